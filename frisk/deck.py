@@ -1,0 +1,215 @@
+# ----------------------------------------------------------------------------
+# deck.py  Whole-macro decks built from one template
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP_PORTS = ("IFI IFQ LOIP LOIN LOQP LOQN GTRIM3 GTRIM2 GTRIM1 GTRIM0 "
+             "PTRIM3 PTRIM2 PTRIM1 PTRIM0 IBIAS OUTP OUTN VDD 0").split()
+KIT_OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+TRIM_POINT = {"flo": 9.6e9, "fif": 1.2e9}
+LOW_BAND = {"flo": 8.5e9, "fif": 1.45e9}
+HIGH_BAND = {"flo": 11e9, "fif": 0.95e9}
+DEFAULT_CODE = 8
+WINDOW_START = 4e-9
+RECORD_MARGIN = 10e-12
+FINGERPRINT_NETS = {
+    "fp_amp_i": ("xdut.gip", "xdut.gin"),
+    "fp_amp_q": ("xdut.gqp", "xdut.gqn"),
+    "fp_lo_i": ("xdut.cip", "xdut.cin"),
+    "fp_lo_q": ("xdut.cqp", "xdut.cqn"),
+}
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
+FAILURE = re.compile(r"^(?!.*warning).*\berror\b|timestep too small|simulation interrupted|"
+                     r"could not find|cannot (open|find)|aborted", re.IGNORECASE)
+
+
+class DeckError(Exception):
+    pass
+
+
+# ============================================================================
+# Template
+# ============================================================================
+
+def bits(code):
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code {code} outside 0..15")
+    return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def environment():
+    try:
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), \
+            Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise DeckError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+
+
+def header(path, temp, vdd):
+    """The sample's header with only its temperature and supply lines replaced."""
+    text = Path(path).read_text()
+    text, temps = re.subn(r"(?m)^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}", text)
+    text, vdds = re.subn(r"(?m)^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}", text)
+    if temps != 1 or vdds != 1:
+        raise DeckError(f"{path}: expected one .temp and one .param vdd line, found {temps} and {vdds}")
+    return text
+
+
+def probes(cells_text):
+    """Terminal nets of every npn13G2 and sg13_lv device in the macro."""
+    devices = netlist.flatten(cells_text, "frisk", "xdut", TOP_PORTS)
+    hbts = [d for d in devices if d.model == "npn13g2"]
+    lvs = [d for d in devices if d.model.startswith("sg13_lv_")]
+    if not hbts:
+        raise DeckError("no npn13G2 found in the macro")
+    return hbts, lvs
+
+
+def circuit(header_path, netlist_path, point, temp, vdd, ion=1, qon=1, gcode=DEFAULT_CODE,
+            pcode=DEFAULT_CODE, qgain=1.0, qlag=0.0):
+    g, p = bits(gcode), bits(pcode)
+    params = dict(flo=point["flo"], fif=point["fif"], ion=ion, qon=qon, qgain=qgain, qlag=qlag,
+                  g3=g[0], g2=g[1], g1=g[2], g0=g[3], p3=p[0], p2=p[1], p1=p[2], p0=p[3])
+    lines = [f"FRISK whole macro at {temp:g} C and {vdd:g} V", header(header_path, temp, vdd).rstrip(),
+             f".include {netlist_path}", f".include {ROOT / 'cells' / 'frisk.spice'}",
+             f".include {ROOT / 'benches' / 'detector.inc'}"]
+    lines += [f".param {key}={value:g}" for key, value in params.items()]
+    lines += [f".include {ROOT / 'benches' / 'stimulus.inc'}"]
+    return "\n".join(lines) + "\n"
+
+
+def set_code(source, code, vdd):
+    return [f"alter v{source}{bit} {level * vdd:g}" for bit, level in zip((3, 2, 1, 0), bits(code))]
+
+
+def fingerprint_control(temp, vdd, gcode=DEFAULT_CODE, pcode=DEFAULT_CODE):
+    """Operating point at 27 C, 2.5 V and code 8, then back to the deck's own conditions."""
+    lines = ["save all", "option temp=27", "alter vdd 2.5", "alter vdet 2.5"]
+    lines += set_code("g", DEFAULT_CODE, 2.5) + set_code("p", DEFAULT_CODE, 2.5)
+    lines += ["op"]
+    for name, (plus, minus) in FINGERPRINT_NETS.items():
+        lines += [f"let {name} = 1e6*(v({plus}) - v({minus}))", f"print {name}"]
+    lines += [f"option temp={temp:g}", f"alter vdd {vdd:g}", f"alter vdet {vdd:g}"]
+    lines += set_code("g", gcode, vdd) + set_code("p", pcode, vdd)
+    return lines
+
+
+def probe_control(hbts, lvs):
+    """Largest Vce, forward Vbc and sg13_lv terminal voltage over the whole run."""
+    lines, nets = [], set()
+
+    def voltage(node):
+        return "0" if node == "0" else f"v({node})"
+
+    def extreme(name, function, plus, minus):
+        lines.extend([f"let {name} = {function}({voltage(plus)} - {voltage(minus)})", f"print {name}"])
+
+    for index, device in enumerate(hbts):
+        collector, base, emitter = device.nodes[:3]
+        nets.update((collector, base, emitter))
+        extreme(f"probe_vce_{index}", "vecmax", collector, emitter)
+        extreme(f"probe_vbc_{index}", "vecmax", base, collector)
+    for index, device in enumerate(lvs):
+        terminals = device.nodes[:4]
+        nets.update(terminals)
+        for first in range(4):
+            for second in range(first + 1, 4):
+                pair = f"probe_lv_{index}_{first}{second}"
+                extreme(f"{pair}_hi", "vecmax", terminals[first], terminals[second])
+                extreme(f"{pair}_lo", "vecmin", terminals[first], terminals[second])
+    return lines, sorted(n for n in nets if n != "0")
+
+
+def spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {kit / (name + '.osdi')}" for name in KIT_OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+# ============================================================================
+# Running
+# ============================================================================
+
+def run(name, text, folder, timeout=1700):
+    """Run one deck in folder and return every 'name = number' line it printed."""
+    folder = Path(folder)
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise DeckError(f"{name}: ngspice ran past {timeout} s") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise DeckError(f"{name}: ngspice exit {done.returncode}, see {log}")
+    values = {}
+    for line in (done.stdout + done.stderr).splitlines():
+        if FAILURE.search(line):
+            raise DeckError(f"{name}: {line.strip()} (see {log})")
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def require(values, names, deck_name):
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise DeckError(f"{deck_name}: no value printed for {', '.join(missing)}")
+    return [values[n] for n in names]
+
+
+def extremes(values, count_hbt, count_lv):
+    """Figures of the device budget from the probe measures."""
+    names = [f"probe_vce_{i}" for i in range(count_hbt)] + [f"probe_vbc_{i}" for i in range(count_hbt)]
+    lv = [f"probe_lv_{i}_{a}{b}_{side}" for i in range(count_lv) for a in range(4) for b in range(a + 1, 4)
+          for side in ("hi", "lo")]
+    require(values, names + lv, "probes")
+    result = {"hbt_vce_max_v": max(values[f"probe_vce_{i}"] for i in range(count_hbt)),
+              "hbt_vbc_forward_max_v": max(values[f"probe_vbc_{i}"] for i in range(count_hbt))}
+    if count_lv:
+        result["lv_terminal_max_v"] = max(abs(values[n]) for n in lv)
+    return result
+
+
+def cells_text(netlist_path):
+    return Path(netlist_path).read_text() + "\n" + (ROOT / "cells" / "frisk.spice").read_text()
+
+
+def fingerprint(values, deck_name):
+    return dict(zip(FINGERPRINT_NETS, require(values, list(FINGERPRINT_NETS), deck_name)))
+
+
+def compare_fingerprints(prints, tolerance_uv=10.0):
+    """Fail when two decks of one sample disagree, which means they drew different mismatch."""
+    names = list(prints)
+    for other in names[1:]:
+        for key in FINGERPRINT_NETS:
+            if abs(prints[other][key] - prints[names[0]][key]) > tolerance_uv:
+                raise DeckError(f"fingerprint {key} differs between {names[0]} "
+                                f"({prints[names[0]][key]:.3f} uV) and {other} ({prints[other][key]:.3f} uV)")
+
+
+def emit(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(body):
+    """Entry point of a command bench: figures on stdout, a message and exit 1 on any failure."""
+    try:
+        emit(body())
+    except Exception as failure:  # every failure voids the run
+        print(f"FAILED: {type(failure).__name__}: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,55 @@
+# ----------------------------------------------------------------------------
+# function.py  Function bench: whole macro at the trim point, code 8
+# ----------------------------------------------------------------------------
+import os
+
+from . import deck, spectrum
+
+POINT = deck.TRIM_POINT
+
+
+def measure(folder, header_path, netlist_path, temp, vdd):
+    text = deck.cells_text(netlist_path)
+    hbts, lvs = deck.probes(text)
+    probe_lines, nets = deck.probe_control(hbts, lvs)
+    length = 2 / POINT["fif"]
+    stop = deck.WINDOW_START + length + deck.RECORD_MARGIN
+    control = [".control",
+               "save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(vdd) vdd#branch "
+               + " ".join(f"v({net})" for net in nets),
+               f"tran 1p {stop:g} 0 1p"]
+    control += probe_lines
+    control += [f"meas tran supply_current avg i(vdd) from={deck.WINDOW_START:g} to={stop:g}",
+                f"meas tran supply_voltage avg v(vdd) from={deck.WINDOW_START:g} to={stop:g}",
+                "let vout = v(outp) - v(outn)", "let vsum = v(xdut.sump) - v(xdut.sumn)",
+                "wrdata output.txt vout", "wrdata sum.txt vsum", ".endc", ".end"]
+    circuit = deck.circuit(header_path, netlist_path, POINT, temp, vdd)
+    values = deck.run("function", circuit + "\n".join(control) + "\n", folder)
+    current, voltage = deck.require(values, ["supply_current", "supply_voltage"], "function")
+
+    time, (output,) = spectrum.read_wave(folder / "output.txt")
+    figures = spectrum.sideband(time, output, POINT["flo"], POINT["fif"], deck.WINDOW_START, length,
+                                coherent=True)
+    time, (summed,) = spectrum.read_wave(folder / "sum.txt")
+    wanted, unwanted = abs(spectrum.tones(time, summed, deck.WINDOW_START, length,
+                                          [POINT["flo"] - POINT["fif"], POINT["flo"] + POINT["fif"]]))
+    return {
+        "rejection_db": figures["rejection_db"],
+        "lo_dbc": figures["lo_dbc"],
+        "output_wanted_mv": figures["wanted_mv"],
+        "settle_db": figures["settle_db"],
+        "sum_wanted_mv": 1e3 * wanted,
+        "sum_rejection_db": spectrum.db(wanted / unwanted),
+        "power_mw": -1e3 * current * voltage,
+        **deck.extremes(values, len(hbts), len(lvs)),
+    }
+
+
+def body():
+    header_path, netlist_path, folder = deck.environment()
+    return measure(folder, header_path, netlist_path, float(os.environ["SIGNOFF_TEMP"]),
+                   float(os.environ["SIGNOFF_VDD"]))
+
+
+if __name__ == "__main__":
+    deck.main(body)
