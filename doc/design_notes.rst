@@ -32,21 +32,67 @@ With the reference base 0.79 V below VDD the input transistor reached 1.39 V of 
 slow_cold with 2.625 V. The base bias was raised to 0.7 V below VDD, which gives 1.29 V of
 Vce and 0.22 V of forward base-collector bias.
 
-1.4 Gain step at typical
-------------------------
+1.4 Gain step and reach in the block bench
+------------------------------------------
 
-The largest gain step at tt is 0.181 dB (code 14 to 15) against a budget of 0.18 dB and a
-limit of 0.2 dB. A shunt trim lowers the load conductance as the code rises, so the step
-grows toward code 15. Grading the units gained only about 0.02 dB. The short side of the
-reach is slow_cold at 1.056 dB, not fast_hot as budgeted, because the pmos on-resistance
-rises at ss and low temperature. These figures come from the block bench of pad, amplifier
-and trim (``.ac`` at 1.2 GHz, confirmed by one transient at code 8). The gain trim also
-moves the IF phase by about 0.2 degrees a code, which the phase trim must absorb.
+In the block bench of pad, amplifier and trim (``.ac`` at 1.2 GHz, confirmed by one
+transient at code 8) the largest gain step at tt was 0.181 dB (code 14 to 15) against a
+budget of 0.18 dB. A shunt trim lowers the load conductance as the code rises, so the step
+grows toward code 15, and grading the units gained only about 0.02 dB. The short side of
+the reach was slow_cold at 1.056 dB, not fast_hot as budgeted, because the pmos
+on-resistance rises at ss and low temperature. The gain trim also moves the IF phase by
+about 0.2 degrees a code. The whole macro reads different slopes at net sum (note 4.1).
 
-2. Limiter
+2. LO path and mixer
+====================
+
+2.1 Tail sink sized by the wrong ratio
+--------------------------------------
+
+The LO buffer's 5 mA sink was first drawn w=50u with ng=10, which carries only 0.5 mA,
+because every 100 uA takes 10 um of the unit device. It is now w=500u with ng=100.
+
+2.2 Tail capacitor starved the pair
+-----------------------------------
+
+A capacitor on the LO buffer's tail, added to flatten the Vce peak at the crossings,
+starved the current and then overshot it. The swing rose to 0.66 V and the forward
+base-collector bias to 0.40 V. It was removed. The base now sits a fixed 0.36 V below VDD
+and the input coupling was made smaller, so that about 0.1 V of the 0.15 V per side
+reaches the base.
+
+2.3 Capacitor-only node in the half cell
+----------------------------------------
+
+The phase half cell was first two cap_cmim cells in series with the switch to VSS below
+them, which left a node with only capacitors on it and a singular operating point. The
+switch now sits between the two cells.
+
+2.4 Switch loss of the phase units
+----------------------------------
+
+With 1 um switches the phase LSB came out at 0.41 degrees, and bit 3 about 0.1 LSB large.
+Each unit now has 2 um of switch, bit 0 uses ng=2 so that every unit has the same drain
+area, and the cells are graded from bit 0 to bit 3.
+
+2.5 Both switches on through the crossings when hot
+---------------------------------------------------
+
+With 0.68 V between the gate bias VG and the channel bias VCH, both switches of a pair
+conducted through the LO crossings at fast_hot, and the wanted tone at the summing node
+fell to 72 mV. The gap is now about 0.52 V, which gives 118 mV in the mixer bench.
+
+2.6 Series resistor in the reference diode
+------------------------------------------
+
+An rppd between the drain and gate of the reference diode let the transient operating
+point settle on a meaningless solution (NB near -1e16 V). The diode is now tied straight
+to NB and the resistor sits between the IBIAS pin and NB.
+
+3. Limiter
 ==========
 
-2.1 Too little gain per stage
+3.1 Too little gain per stage
 -----------------------------
 
 At 20 mV peak differential drive the first cut gave only 450 mVpp out. The npn13G2 emitter
@@ -54,7 +100,7 @@ resistance at Nx=2 and the Miller load on the 400 ohm summing node left 2.3 dB p
 The pairs are now Nx=4 and Nx=8, with cross-coupled cap_cmim matched to the full
 base-collector capacitance, and the input loss went from 0.48 to 0.64.
 
-2.2 Forward base-collector bias in stage 2
+3.2 Forward base-collector bias in stage 2
 ------------------------------------------
 
 Stage 2 reached 0.34 V of forward base-collector bias at slow_cold. That bias is half the
@@ -62,7 +108,7 @@ incoming swing plus the stage's own I times R, less the drop from VDD to its bas
 Vce budget caps that drop. The swings were cut to 0.40 V and 0.38 V and stage 2 is biased
 at 0.835 of VDD.
 
-2.3 Directly coupled stages
+3.3 Directly coupled stages
 ---------------------------
 
 Three directly coupled stages with followers put about 1.9 V across the off transistor at
@@ -71,17 +117,82 @@ biased from its own rppd divider, so each common emitter stays within 1.35 V of 
 pair's Vce peaks as the bases cross, not on the flat tops, so every common emitter was
 sized from that crossing value.
 
-2.4 Hard limiting at 125 C
+3.4 Hard limiting at 125 C
 --------------------------
 
 At 125 C a 20 mV peak differential drive does not limit hard, about 2 dB short of the
 saturated swing. Hard limiting starts near 40 mV at 125 C. The summing node carries at
-least 68 mV at fast_hot in the function bench, so the design keeps this margin for now.
+least 102 mV in the function bench at every corner, so the design keeps this margin for
+now.
 
-3. Benches
+4. Whole macro
+==============
+
+4.1 Trim slopes at net sum differ from the block benches
+--------------------------------------------------------
+
+Read at net sum in the whole macro, the gain LSB came out at 0.126 dB at tt and 0.133 dB at
+fast_hot, against 0.160 and 0.167 dB in the block bench of pad, amplifier and trim. The
+mixer compresses the slope that the sum sees. The gain reach missed 1 dB at every corner
+(0.84 dB at tt, 0.80 dB at slow_cold, 0.93 dB at fast_hot). Every gain unit was made 1.3
+times larger, which gave 1.02 dB at slow_cold and 1.17 dB at fast_hot. After the units
+were split one by one (note 4.5) slow_cold fell to 1.011 dB, and the units were made a
+further 1.06 times larger.
+
+The phase LSB at net sum came out at 0.74 degrees at tt against 0.66 degrees in the LO
+bench, and the largest step (code 0 to 1) at 0.88 degrees against the 0.8 degree limit.
+Every phase cell was scaled to 0.89 of its area, which left 0.804 degrees, and then to 0.86
+of its area, which gave 0.781 degrees. That meets the limit but not the budget of 0.70 to
+0.76 degrees. The phase steps shrink from code 0 to code 15 by a factor of about 1.4,
+because the LO node's phase follows the arctangent of omega R C, so the first step sets
+the limit and the last steps set the reach.
+
+4.2 The phase half cell is half a unit again
+--------------------------------------------
+
+The LO bench had made the phase half cell about 0.9 LSB to even the reach on both sides.
+That moves I/Q balance away from the midpoint of codes 7 and 8 that the conventions fix,
+so the half cell is again a series pair of two bit-0 cells. The whole macro keeps 4.38
+degrees of reach at fast_hot on its short side.
+
+4.3 Phase trim moves the Q amplitude
+------------------------------------
+
+Each phase LSB lowers the Q path's wanted tone at net sum by about 0.09 dB at tt, 1.4 dB
+from code 0 to code 15, because the added capacitance slows the gate edges and the
+switches conduct less. The gain trim has to absorb this, and the model must carry the
+cross term. It is not fixed in this cut.
+
+4.4 Systematic I/Q gain offset at slow_cold
+-------------------------------------------
+
+At code 8 the I path is 0.18 dB above the Q path at slow_cold and 0.14 dB at tt. The gain
+half cell accounts for about 0.08 dB and the phase half cell, through note 4.3, for about
+0.05 dB. The rest, up to 0.05 dB at slow_cold, is not yet traced. The offset eats into the
+low side of the gain reach, which is the short side at every corner.
+
+4.5 Gain units one by one slowed the whole macro
+------------------------------------------------
+
+The gain trim first drew each bit as one wide rppd a side. Those were split into unit
+resistors, each its own instance, so that each unit takes its own mismatch draw. That added
+44 rppd instances and lengthened the trim bench at tt from about 17 to about 25 minutes,
+near the 30 minutes a run may take. The trim bench now runs its I sweep and its Q sweep
+side by side, each in its own ngspice on the same netlist and header.
+
+4.6 Summing node below its level budget
+---------------------------------------
+
+The plan puts 130 to 190 mV peak differential of wanted tone on net sum. The function
+bench reads 125 mV at tt, 102 mV at slow_cold and 104 mV at fast_hot. The mixer's input
+impedance is about 380 ohm differential, so the followers lose about 15 percent into it,
+and the switches carry about 200 ohm each. The limiter needs about 40 mV at 125 C to limit
+hard, so the output is unaffected, but the margin is smaller than planned.
+
+5. Benches
 ==========
 
-3.1 Detector load
+5.1 Detector load
 -----------------
 
 A detector with its loads straight from VDD put 1.9 V across its off device at 2.625 V and

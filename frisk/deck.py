@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from . import netlist
@@ -131,7 +132,10 @@ def spiceinit(folder):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {kit / (name + '.osdi')}" for name in KIT_OSDI]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # written aside and renamed, because two decks of one bench may start together
+    staged = Path(folder) / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    staged.write_text("\n".join(lines) + "\n")
+    os.replace(staged, Path(folder) / ".spiceinit")
 
 
 # ============================================================================

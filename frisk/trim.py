@@ -2,6 +2,7 @@
 # trim.py  Trim bench: gain and phase codes read at net sum
 # ----------------------------------------------------------------------------
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 from . import deck, spectrum
 
@@ -39,12 +40,29 @@ def largest_step(errors, codes):
     return max(abs(errors[b] - errors[a]) for a, b in zip(codes, codes[1:]))
 
 
-def analyse(phasors, codes):
+def errors(phasors, codes):
+    """Gain error over the gain codes and phase error over the phase codes, I against Q."""
     reference = deck.DEFAULT_CODE
     gain = {c: spectrum.iq_error(phasors[("i", c, reference)], phasors[("q", reference, reference)])[0]
             for c in codes}
     phase = {c: spectrum.iq_error(phasors[("i", reference, reference)], phasors[("q", reference, c)])[1]
              for c in codes}
+    return gain, phase
+
+
+def read_phasors(folder, plan):
+    phasors = {}
+    length = 1 / POINT["fif"]
+    for run in plan:
+        time, (summed,) = spectrum.read_wave(folder / "sum_{}_{}_{}.txt".format(*run))
+        phasors[run] = spectrum.tones(time, summed, deck.WINDOW_START, length,
+                                      [POINT["flo"] - POINT["fif"]])[0]
+    return phasors
+
+
+def analyse(phasors, codes):
+    reference = deck.DEFAULT_CODE
+    gain, phase = errors(phasors, codes)
     figures = {"gain_range_db": reach(gain), "phase_range_deg": reach(phase),
                "gain_lsb_db": (gain[15] - gain[0]) / 15, "phase_lsb_deg": (phase[15] - phase[0]) / 15,
                "gain_at_default_db": gain[reference], "phase_at_default_deg": phase[reference]}
@@ -62,19 +80,24 @@ def body():
     length = 1 / POINT["fif"]
     stop = deck.WINDOW_START + length + deck.RECORD_MARGIN
     text = deck.circuit(header_path, netlist_path, POINT, temp, vdd)
-    values = deck.run("trim", text + control(temp, vdd, plan, stop), folder)
-    start = deck.fingerprint(values, "trim")
-    end = {key: values.get(key.replace("fp_", "fp_end_")) for key in start}
-    if None in end.values():
-        raise deck.DeckError("trim: no closing fingerprint printed")
-    deck.compare_fingerprints({"trim start": start, "trim end": end})
 
-    phasors = {}
-    for run in plan:
-        time, (summed,) = spectrum.read_wave(folder / "sum_{}_{}_{}.txt".format(*run))
-        phasors[run] = spectrum.tones(time, summed, deck.WINDOW_START, length,
-                                      [POINT["flo"] - POINT["fif"]])[0]
-    return analyse(phasors, codes)
+    # The I sweep and the Q sweep run side by side, each in its own ngspice, on one
+    # netlist and header, so the fingerprints must agree across both sessions.
+    sessions = {path: [run for run in plan if run[0] == path] for path in ("i", "q")}
+    with ThreadPoolExecutor(max_workers=len(sessions)) as pool:
+        pending = {path: pool.submit(deck.run, f"trim_{path}", text + control(temp, vdd, runs_of, stop), folder)
+                   for path, runs_of in sessions.items()}
+        results = {path: job.result() for path, job in pending.items()}
+    prints = {}
+    for path, values in results.items():
+        prints[f"trim_{path} start"] = deck.fingerprint(values, f"trim_{path}")
+        end = {key: values.get(key.replace("fp_", "fp_end_")) for key in deck.FINGERPRINT_NETS}
+        if None in end.values():
+            raise deck.DeckError(f"trim_{path}: no closing fingerprint printed")
+        prints[f"trim_{path} end"] = end
+    deck.compare_fingerprints(prints)
+
+    return analyse(read_phasors(folder, plan), codes)
 
 
 if __name__ == "__main__":

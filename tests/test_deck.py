@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------------
 # test_deck.py  Deck template, netlist walk and trim arithmetic
 # ----------------------------------------------------------------------------
+import cmath
+import math
+
 import pytest
 
 from frisk import deck, netlist, trim
@@ -63,6 +66,12 @@ def test_flatten_port_count_mismatch():
                         deck.TOP_PORTS)
 
 
+@pytest.mark.parametrize("first, second", [(1.2, 1.4), (1.4, 1.2)])
+def test_probe_extremes_in_both_orders(first, second):
+    values = {"probe_vce_0": first, "probe_vce_1": second, "probe_vbc_0": -first, "probe_vbc_1": -second}
+    assert deck.extremes(values, 2, 0) == {"hbt_vce_max_v": 1.4, "hbt_vbc_forward_max_v": -1.2}
+
+
 def test_probe_extremes_pick_largest():
     values = {"probe_vce_0": 1.2, "probe_vce_1": 1.4, "probe_vbc_0": 0.1, "probe_vbc_1": -0.3}
     values.update({f"probe_lv_0_{a}{b}_{s}": 0.2 for a in range(4) for b in range(a + 1, 4) for s in ("hi", "lo")})
@@ -89,6 +98,25 @@ def test_reach_and_step_either_slope(slope):
     assert trim.largest_step(errors, list(range(16))) == pytest.approx(0.21)
 
 
-def test_reach_offset_balance():
-    errors = {c: 0.16 * (c - 3.5) for c in range(16)}
+@pytest.mark.parametrize("slope", [0.16, -0.16])
+def test_reach_offset_balance(slope):
+    errors = {c: slope * (c - 3.5) for c in range(16)}
     assert trim.reach(errors) == pytest.approx(0.56)
+
+
+def test_trim_analysis_known_errors():
+    # I gain rises 0.16 dB a code and Q lags 0.7 degree more a code, both balanced at 7.5
+    codes = list(range(16))
+    phasors = {}
+    for code in codes:
+        phasors[("i", code, 8)] = 10 ** (0.16 * (code - 7.5) / 20)
+        phasors[("q", 8, code)] = cmath.exp(-1j * math.radians(0.7 * (code - 7.5)))
+    figures = trim.analyse(phasors, codes)
+    assert figures["gain_lsb_db"] == pytest.approx(0.16)
+    assert figures["phase_lsb_deg"] == pytest.approx(0.7)
+    assert figures["gain_range_db"] == pytest.approx(1.2)
+    assert figures["phase_range_deg"] == pytest.approx(5.25)
+    assert figures["gain_at_default_db"] == pytest.approx(0.08)
+    assert figures["phase_step_deg"] == pytest.approx(0.7)
+    short = trim.analyse(phasors, trim.SHORT_CODES)
+    assert "gain_step_db" not in short and short["gain_range_db"] == pytest.approx(1.2)
