@@ -198,3 +198,24 @@ hard, so the output is unaffected, but the margin is smaller than planned.
 A detector with its loads straight from VDD put 1.9 V across its off device at 2.625 V and
 -40 C, and a shared rppd saturated it at 125 C (0.52 V forward base-collector bias). A
 diode-connected npn13G2 above each pair's loads now tracks the bases.
+
+5.2 Settling check misread close mixing products
+------------------------------------------------
+
+The first settling check fitted f_LO + n f_IF (n from -4 to 4) in each 3 ns half of a
+band-point window. At fast_hot it failed three of six mismatch samples at the low band
+point, with the LO tone moving by 3 to 6 dB between the halves at about -42 dBc. The
+limiter's products 2 f_LO - 6 f_IF (8.3 GHz) and 3 f_LO - 11 f_IF (9.55 GHz) stand 0.2 and
+1.05 GHz from the LO at -46 to -50 dBc, inside a 3 ns window's main lobe, and they leaked
+into the LO estimate by a different amount in each half. The fit now holds every product
+m f_LO + n f_IF (m up to 3, n up to 14) within 3 GHz of the LO, and each half refits the LO
+tone alone with all other tones held at their whole-window values. Samples were
+interpolated linearly before, and are now interpolated with a cubic spline.
+
+5.3 LO tone still moving at slow_cold
+-------------------------------------
+
+With the check of note 5.2, the LO tone at the high band point at slow_cold still moves by
+up to 4.6 dB between the halves of the window, at -50 to -59 dBc. That is below the -40 dBc
+floor under which the check does not judge, so it passes, but it points at a slow node on
+the LO side, such as the 3 ns gate bias of the mixer switches. It is not traced yet.

@@ -48,7 +48,11 @@ The table below holds findings R1 to R10 of that review.
      - IF sources rise over 1 ns on a raised cosine, Q being I delayed by a quarter
        period. LO trapezoids start at mid level. IF coupling time constants are at most
        1 ns, windows open 3 ns after the ramp, and the spectrum script fails when the LO
-       tone moves by more than 1 dB between the halves of a window.
+       tone moves by more than 1 dB between the halves of a window. The check judges
+       only an LO tone above -40 dBc, 10 dB under the limit, and refits the LO alone in
+       each half with the other mixing products held, because some stand 150 MHz from
+       the LO. The trim-point record holds two coherent periods so that each half is
+       coherent.
      - ``test_decaying_offset_fails`` and ``test_steady_lo_passes``. The function and
        sideband benches apply the check to every record and print ``settle_db``.
    * - R4

@@ -5,6 +5,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 SAMPLE_STEP = 0.5e-12
 SETTLE_LIMIT_DB = 1.0
@@ -12,7 +13,10 @@ SETTLE_LIMIT_DB = 1.0
 # Below this floor in both halves, a 3 ns half window is limited by intermodulation
 # products a few hundred MHz from the LO, so the halves are not compared.
 SETTLE_FLOOR_DBC = -40.0
-NEIGHBOURS = 4
+# Mixing products that may stand near the LO: m f_LO + n f_IF up to these orders.
+LO_ORDER = 3
+IF_ORDER = 14
+NEAR_SPAN = 3.0e9
 
 
 class MeasurementError(Exception):
@@ -66,18 +70,22 @@ def blackman_harris(count):
             - 0.01168 * np.cos(3 * phase))
 
 
-def tones(time, value, start, length, freqs, window="rect"):
+def tones(time, value, start, length, freqs, window="rect", known=()):
     """Complex peak amplitudes of the known tones freqs over [start, start + length).
 
     A weighted least-squares fit with a constant term, so that tones closer than the window's
-    main lobe are still separated when all of them are listed.
+    main lobe are still separated when all of them are listed. Tones in known, as
+    (frequency, complex amplitude) pairs, are subtracted first and held.
     """
     if start < time[0] or start + length > time[-1] * (1 + 1e-9):
         raise MeasurementError(
             f"window {start:.4g}..{start + length:.4g} s outside the record {time[0]:.4g}..{time[-1]:.4g} s")
     count = int(round(length / SAMPLE_STEP))
     grid = start + np.arange(count) * (length / count)
-    samples = np.interp(grid, time, value)
+    # cubic, because linear interpolation of the wanted tone leaves products near -70 dBc
+    samples = CubicSpline(time, value)(grid)
+    for freq, amplitude in known:
+        samples = samples - np.real(amplitude * np.exp(2j * np.pi * freq * grid))
     if window == "rect":
         weight = np.ones(count)
     elif window == "bh":
@@ -106,24 +114,43 @@ def is_coherent(length, freqs, tolerance=1e-6):
 # Sideband measurement
 # ============================================================================
 
+def near_tones(f_lo, f_if, span=NEAR_SPAN):
+    """Mixing products within span of the LO, coincident ones once.
+
+    The limiter's products stand as close as 150 MHz to the LO at the band points (for
+    example 2 f_LO - 6 f_IF), inside any short window's main lobe, so they are fitted along
+    with the three measured tones rather than left to leak into them.
+    """
+    found = {}
+    for m in range(LO_ORDER + 1):
+        for n in range(-IF_ORDER, IF_ORDER + 1):
+            freq = m * f_lo + n * f_if
+            if freq > 0 and abs(freq - f_lo) <= span:
+                found.setdefault(round(freq, -3), freq)
+    return sorted(found.values())
+
+
 def sideband(time, value, f_lo, f_if, start, length, coherent):
     """Wanted, unwanted and LO tones at a limiter output, with the settling check."""
-    family = [f_lo + n * f_if for n in range(-NEIGHBOURS, NEIGHBOURS + 1)]
-    family = [f for f in family if f > 0]
+    family = near_tones(f_lo, f_if)
     window = "rect" if coherent else "bh"
     if coherent and not is_coherent(length / 2, family):
         raise MeasurementError("coherent record whose halves hold no whole number of periods")
 
-    def fit(begin, span):
-        amplitudes = np.abs(tones(time, value, begin, span, family, window))
-        return dict(zip(family, amplitudes))
+    whole = dict(zip((round(f, -3) for f in family), tones(time, value, start, length, family, window)))
 
-    whole = fit(start, length)
-    wanted, unwanted, lo = whole[f_lo - f_if], whole[f_lo + f_if], whole[f_lo]
+    def at(freq):
+        return abs(whole[round(freq, -3)])
+
+    wanted, unwanted, lo = at(f_lo - f_if), at(f_lo + f_if), at(f_lo)
     if wanted <= 0:
         raise MeasurementError("no wanted tone")
-    first = fit(start, length / 2)[f_lo]
-    second = fit(start + length / 2, length / 2)[f_lo]
+
+    # Each half refits the LO tone alone, with every other tone held at its whole-window
+    # value, because products 150 MHz from the LO cannot be separated in half a window.
+    held = [(f, whole[round(f, -3)]) for f in family if round(f, -3) != round(f_lo, -3)]
+    first, second = (abs(tones(time, value, begin, length / 2, [f_lo], window, held)[0])
+                     for begin in (start, start + length / 2))
     settle = db(second / first) if first > 0 and second > 0 else math.inf
     louder = max(first, second) / wanted
     if db(louder) > SETTLE_FLOOR_DBC and abs(settle) > SETTLE_LIMIT_DB:

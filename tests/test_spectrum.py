@@ -30,6 +30,7 @@ def signal(point, wanted=0.3, unwanted=0.003, lo=0.001, lo_decay=None, stop=None
              + lo_envelope * np.cos(2 * np.pi * f_lo * time + 2.0)
              + 0.1 * wanted * np.cos(2 * np.pi * 3 * (f_lo - f_if) * time)
              + 0.02 * np.cos(2 * np.pi * (f_lo - 2 * f_if) * time)
+             + 0.003 * np.cos(2 * np.pi * (2 * f_lo - 6 * f_if) * time + 0.7)
              + 0.05)
     return time, value
 
@@ -89,6 +90,14 @@ def test_rejection_formula():
     assert spectrum.rejection_db(0.0, 0.0) == math.inf
     assert spectrum.rejection_db(0.5, 0.0) == pytest.approx(30.8, abs=0.1)
     assert spectrum.rejection_db(0.0, 1.0) == pytest.approx(41.2, abs=0.1)
+
+
+def test_near_tones_hold_the_close_products():
+    tones = spectrum.near_tones(8.5e9, 1.45e9)
+    for freq in (7.05e9, 8.3e9, 8.5e9, 9.95e9):
+        assert min(abs(t - freq) for t in tones) < 1e3
+    trim_point = spectrum.near_tones(9.6e9, 1.2e9)
+    assert len(trim_point) == len(set(round(t, -3) for t in trim_point))
 
 
 # ============================================================================
