@@ -152,7 +152,7 @@ the limit and the last steps set the reach.
 
 The LO bench had made the phase half cell about 0.9 LSB to even the reach on both sides.
 That moves I/Q balance away from the midpoint of codes 7 and 8 that the conventions fix,
-so the half cell is again a series pair of two bit-0 cells. The whole macro keeps 4.38
+so the half cell is again a series pair of two bit-0 cells. The whole macro keeps 4.31
 degrees of reach at fast_hot on its short side.
 
 4.3 Phase trim moves the Q amplitude
@@ -178,7 +178,8 @@ The gain trim first drew each bit as one wide rppd a side. Those were split into
 resistors, each its own instance, so that each unit takes its own mismatch draw. That added
 44 rppd instances and lengthened the trim bench at tt from about 17 to about 25 minutes,
 near the 30 minutes a run may take. The trim bench now runs its I sweep and its Q sweep
-side by side, each in its own ngspice on the same netlist and header.
+side by side, each in its own ngspice on the same netlist and header. One 9 ns run of the
+whole macro at tt now takes 92 s on an idle machine, against the plan's 80 s for 10 ns.
 
 4.6 Summing node below its level budget
 ---------------------------------------
