@@ -90,15 +90,15 @@ def set_code(source, code, vdd):
     return [f"alter v{source}{bit} {level * vdd:g}" for bit, level in zip((3, 2, 1, 0), bits(code))]
 
 
-def fingerprint_control(temp, vdd, gcode=DEFAULT_CODE, pcode=DEFAULT_CODE):
+def fingerprint_control(temp, vdd, suffix=""):
     """Operating point at 27 C, 2.5 V and code 8, then back to the deck's own conditions."""
     lines = ["save all", "option temp=27", "alter vdd 2.5", "alter vdet 2.5"]
     lines += set_code("g", DEFAULT_CODE, 2.5) + set_code("p", DEFAULT_CODE, 2.5)
     lines += ["op"]
     for name, (plus, minus) in FINGERPRINT_NETS.items():
-        lines += [f"let {name} = 1e6*(v({plus}) - v({minus}))", f"print {name}"]
+        lines += [f"let {name}{suffix} = 1e6*(v({plus}) - v({minus}))", f"print {name}{suffix}"]
     lines += [f"option temp={temp:g}", f"alter vdd {vdd:g}", f"alter vdet {vdd:g}"]
-    lines += set_code("g", gcode, vdd) + set_code("p", pcode, vdd)
+    lines += set_code("g", DEFAULT_CODE, vdd) + set_code("p", DEFAULT_CODE, vdd)
     return lines
 
 
@@ -191,8 +191,8 @@ def cells_text(netlist_path):
     return Path(netlist_path).read_text() + "\n" + (ROOT / "cells" / "frisk.spice").read_text()
 
 
-def fingerprint(values, deck_name):
-    return dict(zip(FINGERPRINT_NETS, require(values, list(FINGERPRINT_NETS), deck_name)))
+def fingerprint(values, deck_name, suffix=""):
+    return dict(zip(FINGERPRINT_NETS, require(values, [n + suffix for n in FINGERPRINT_NETS], deck_name)))
 
 
 def compare_fingerprints(prints, tolerance_uv=10.0):

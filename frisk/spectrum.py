@@ -151,7 +151,9 @@ def sideband(time, value, f_lo, f_if, start, length, coherent):
     held = [(f, whole[round(f, -3)]) for f in family if round(f, -3) != round(f_lo, -3)]
     first, second = (abs(tones(time, value, begin, length / 2, [f_lo], window, held)[0])
                      for begin in (start, start + length / 2))
-    settle = db(second / first) if first > 0 and second > 0 else math.inf
+    if first <= 0 or second <= 0:
+        raise MeasurementError("no LO tone in one half of the window")
+    settle = db(second / first)
     louder = max(first, second) / wanted
     if db(louder) > SETTLE_FLOOR_DBC and abs(settle) > SETTLE_LIMIT_DB:
         raise SettlingError(f"LO tone moves {settle:.2f} dB between the halves of the window")
@@ -161,7 +163,7 @@ def sideband(time, value, f_lo, f_if, start, length, coherent):
         "lo_mv": 1e3 * lo,
         "rejection_db": db(wanted / unwanted),
         "lo_dbc": db(lo / wanted),
-        "settle_db": settle if math.isfinite(settle) else 0.0,
+        "settle_db": settle,
     }
 
 

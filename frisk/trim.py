@@ -26,7 +26,7 @@ def control(temp, vdd, plan, stop):
         lines += [f"tran 1p {stop:g} 0 1p", "let vsum = v(xdut.sump) - v(xdut.sumn)",
                   f"wrdata sum_{path}_{gcode}_{pcode}.txt vsum"]
     # the same operating point again, to show that the runs kept one mismatch draw
-    lines += [line.replace("fp_", "fp_end_") for line in deck.fingerprint_control(temp, vdd)]
+    lines += deck.fingerprint_control(temp, vdd, suffix="_end")
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -91,10 +91,7 @@ def body():
     prints = {}
     for path, values in results.items():
         prints[f"trim_{path} start"] = deck.fingerprint(values, f"trim_{path}")
-        end = {key: values.get(key.replace("fp_", "fp_end_")) for key in deck.FINGERPRINT_NETS}
-        if None in end.values():
-            raise deck.DeckError(f"trim_{path}: no closing fingerprint printed")
-        prints[f"trim_{path} end"] = end
+        prints[f"trim_{path} end"] = deck.fingerprint(values, f"trim_{path}", suffix="_end")
     deck.compare_fingerprints(prints)
 
     return analyse(read_phasors(folder, plan), codes)
