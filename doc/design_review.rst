@@ -67,8 +67,8 @@ The table below holds findings R1 to R10 of that review.
        10 uV.
      - ``test_decks_at_both_temperature_ends_agree`` and ``test_an_added_instance_is_caught``
        run the macro's operating point on a mismatch sample. The sideband bench compares
-       its three decks, and the trim bench compares the fingerprint before and after its
-       runs.
+       its three decks, and the trim bench compares the fingerprints of its two sessions
+       before and after their runs.
    * - R5
      - The first run list came to 310 to 680 CPU-minutes, 39 to 85 minutes on 8 cores.
      - medium
