@@ -185,7 +185,8 @@ whole macro at tt now takes 92 s on an idle machine, against the plan's 80 s for
 ---------------------------------------
 
 The plan puts 130 to 190 mV peak differential of wanted tone on net sum. The function
-bench reads 125 mV at tt, 102 mV at slow_cold and 104 mV at fast_hot. The mixer's input
+bench of the CI run of commit 1e27d1f reads 124 mV at tt, 101 mV at slow_cold and 103 mV
+at fast_hot (schematic). The mixer's input
 impedance is about 380 ohm differential, so the followers lose about 15 percent into it,
 and the switches carry about 200 ohm each. The limiter needs about 40 mV at 125 C to limit
 hard, so the output is unaffected, but the margin is smaller than planned.
@@ -204,9 +205,9 @@ diode-connected npn13G2 above each pair's loads now tracks the bases.
 ------------------------------------------------
 
 The first settling check fitted f_LO + n f_IF (n from -4 to 4) in each 3 ns half of a
-band-point window. At fast_hot it failed three of six mismatch samples at the low band
-point, with the LO tone moving by 3 to 6 dB between the halves at about -42 dBc. The
-limiter's products 2 f_LO - 6 f_IF (8.3 GHz) and 3 f_LO - 11 f_IF (9.55 GHz) stand 0.2 and
+band-point window. In the CI run of commit 45cb2a2 (schematic) it failed three of six
+mismatch samples at fast_hot at the low band point, with the LO tone moving by 3 to 6 dB
+between the halves at about -42 dBc. The limiter's products 2 f_LO - 6 f_IF (8.3 GHz) and 3 f_LO - 11 f_IF (9.55 GHz) stand 0.2 and
 1.05 GHz from the LO at -46 to -50 dBc, inside a 3 ns window's main lobe, and they leaked
 into the LO estimate by a different amount in each half. The fit now holds every product
 m f_LO + n f_IF (m up to 3, n up to 14) within 3 GHz of the LO, and each half refits the LO
@@ -216,7 +217,7 @@ interpolated linearly before, and are now interpolated with a cubic spline.
 5.3 LO tone still moving at slow_cold
 -------------------------------------
 
-With the check of note 5.2, the LO tone at the high band point at slow_cold still moves by
-up to 4.6 dB between the halves of the window, at -50 to -59 dBc. That is below the -40 dBc
+With the check of note 5.2 applied again to the records of that run, the LO tone at the
+high band point at slow_cold still moves by up to 4.6 dB between the halves of the window, at -50 to -59 dBc. That is below the -40 dBc
 floor under which the check does not judge, so it passes, but it points at a slow node on
 the LO side, such as the 3 ns gate bias of the mixer switches. It is not traced yet.

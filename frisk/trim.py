@@ -9,6 +9,7 @@ from . import deck, spectrum
 POINT = deck.TRIM_POINT
 ALL_CODES = list(range(16))
 SHORT_CODES = [0, deck.DEFAULT_CODE, 15]
+RECORD = 1 / POINT["fif"]
 
 
 def runs(codes):
@@ -52,10 +53,9 @@ def errors(phasors, codes):
 
 def read_phasors(folder, plan):
     phasors = {}
-    length = 1 / POINT["fif"]
     for run in plan:
         time, (summed,) = spectrum.read_wave(folder / "sum_{}_{}_{}.txt".format(*run))
-        phasors[run] = spectrum.tones(time, summed, deck.WINDOW_START, length,
+        phasors[run] = spectrum.tones(time, summed, deck.WINDOW_START, RECORD,
                                       [POINT["flo"] - POINT["fif"]])[0]
     return phasors
 
@@ -77,8 +77,7 @@ def body():
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     codes = ALL_CODES if os.environ.get("SIGNOFF_CORNER") == "tt" else SHORT_CODES
     plan = runs(codes)
-    length = 1 / POINT["fif"]
-    stop = deck.WINDOW_START + length + deck.RECORD_MARGIN
+    stop = deck.WINDOW_START + RECORD + deck.RECORD_MARGIN
     text = deck.circuit(header_path, netlist_path, POINT, temp, vdd)
 
     # The I sweep and the Q sweep run side by side, each in its own ngspice, on one
