@@ -5,7 +5,10 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: function test check pending
+CROSSED := fast_hot_low,slow_hot,fast_cold,mos_ss_passive_bcs,mos_ff_passive_wcs,ibias_90,ibias_110
+BLOCKS  := if_pad if_amp gain_trim lo_buffer phase_trim mixer limiter bias
+
+.PHONY: function test check pending mismatch corners
 
 function:
 	$(SIGNOFF) sim signoff/frisk.toml function --corner tt
@@ -25,3 +28,17 @@ check: test
 pending:
 	@echo "# signoff/pending"
 	@cat signoff/pending
+
+# design sweeps, outside CI; each writes its record into doc/
+mismatch:
+	$(SIGNOFF) sim sweeps/mismatch.toml mismatch --samples 20 --out build/sweeps/mismatch
+	for block in $(BLOCKS); do \
+		$(SIGNOFF) sim sweeps/mismatch.toml mismatch --corner tt --samples 20 -D keep=$$block \
+			--out build/sweeps/mismatch_keep_$$block || exit 1; \
+	done
+	$(SIGNOFF) sim signoff/frisk.toml trim --out build/sweeps/trim
+	$(PYTHON) -m frisk.record mismatch
+
+corners:
+	$(SIGNOFF) sim sweeps/corners.toml function trim vce edge s11 --corner $(CROSSED) --out build/sweeps/corners
+	$(PYTHON) -m frisk.record corners

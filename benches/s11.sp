@@ -1,6 +1,6 @@
 FRISK IF input reflection
 * ----------------------------------------------------------------------------
-* s11.sp  IF input reflection of pad and amplifier
+* s11.sp  IF input reflection of pad, attenuator and amplifier
 * ----------------------------------------------------------------------------
 
 * supply and bias
@@ -12,33 +12,53 @@ XMBIAS nb nb 0 0 sg13_hv_nmos w=10u l=0.5u ng=2
 VPORT  src 0 dc 0 ac 1
 RPORT  src pad 50
 
-* pad, amplifier and trim at the default code
-XPAD   pad in vdd 0 if_pad
-XAMP   in outp outn lp ln nb vdd 0 if_amp
-XTRIM  lp ln vdd 0 0 0 vdd vdd 0 gain_trim
+* pad, amplifier and gain array, stepped through every code below
+XPAD   pad vdd 0 if_pad
+XAMP   pad t outp outn nb vdd 0 if_amp
+XTRIM  t b3 b2 b1 b0 vdd 0 gain_trim
+VB3    b3 0 0
+VB2    b2 0 0
+VB1    b1 0 0
+VB0    b0 0 0
 
 * mixer input, estimate
-* Each follower output is AC-coupled by 2 pF into 500 ohm returned to a 0.4 V channel bias.
-XCMP   outp mp cap_cmim w=36.5u l=36.5u
-XCMN   outn mn cap_cmim w=36.5u l=36.5u
-XRMP   mp vch 0 rppd w=2u l=3.7u
-XRMN   mn vch 0 rppd w=2u l=3.7u
+* Each follower output is AC-coupled by 2 pF into 450 ohm returned to a 0.4 V channel bias.
+XCMP   outp mp cap_cmim w=36u l=36u
+XCMN   outn mn cap_cmim w=36u l=36u
+XRMP   mp vch 0 rppd w=2u l=3.2u
+XRMN   mn vch 0 rppd w=2u l=3.2u
 VCH    vch 0 0.4
 
 .options method=gear reltol=1e-4
 
 * ============================================================================
-* Reflection from port voltage and current
+* Reflection from port voltage and current, worst over the codes
 * ============================================================================
+* The gain array loads the pad through the attenuator, so the match moves with
+* the code. The fixed Q array sits at one of these codes.
 .control
-ac lin 101 0.5e9 1.5e9
-let zin = v(pad)/(-i(vport))
-let s11 = (zin-50)/(zin+50)
-let s11db = db(s11)
-meas ac s11_db max s11db from=0.5e9 to=1.5e9
-meas ac s11_at_1g_db find s11db at=1e9
-
-* A measure that finds nothing leaves no vector, so this line stops the run.
-let found = s11_db + s11_at_1g_db
+op
+let supply = v(vdd)
+set supply = "$&supply"
+set worst = -1000
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level = $supply*floor($code/8)
+  alter vb3 $&level
+  let level = $supply*(floor($code/4) - 2*floor($code/8))
+  alter vb2 $&level
+  let level = $supply*(floor($code/2) - 2*floor($code/4))
+  alter vb1 $&level
+  let level = $supply*($code - 2*floor($code/2))
+  alter vb0 $&level
+  ac lin 101 0.5e9 1.5e9
+  let zin = v(pad)/(-i(vport))
+  let s11 = db((zin-50)/(zin+50))
+  let peak = vecmax(s11)
+  let prior = $worst
+  if peak gt prior
+    set worst = "$&peak"
+  end
+end
+echo "s11_db = $worst"
 .endc
 .end

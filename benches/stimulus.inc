@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * stimulus.inc  Ports of FRISK driven as on the chip
 * ----------------------------------------------------------------------------
-* The deck sets flo, fif, ion, qon, qgain, qlag and the trim bits g3..g0, p3..p0
-* before this file. The path enables and trim pins are sources, so that a trim search
-* can alter them without reloading the circuit and redrawing its mismatch.
+* The deck sets flo, fif, ion, qon, qgain and qlag, and writes the trim-pin
+* sources VG3..VG0 and VP3..VP0, static or stepped, before this file. The path
+* enables and trim pins are sources, so that a trim search can change them
+* without reloading the circuit and redrawing its mismatch.
 
 .param tramp   = 1n
 .param vemf    = 0.2
@@ -15,7 +16,7 @@
 * supplies
 Vdd   VDD  0 {vdd}
 Vdet  VDET 0 {vdd}
-Ibias VDD IBIAS 100u
+Ibias VDD IBIAS {ibias}
 
 * IF, -10 dBm available from 50 ohm, raised-cosine start
 * Q is I delayed by a quarter period, so it lags by 90 degrees.
@@ -43,15 +44,7 @@ RLOIN SLOIN LOIN 50
 RLOQP SLOQP LOQP 50
 RLOQN SLOQN LOQN 50
 
-* trim pins, static, from 50 ohm
-VG3 SG3 0 {g3*vdd}
-VG2 SG2 0 {g2*vdd}
-VG1 SG1 0 {g1*vdd}
-VG0 SG0 0 {g0*vdd}
-VP3 SP3 0 {p3*vdd}
-VP2 SP2 0 {p2*vdd}
-VP1 SP1 0 {p1*vdd}
-VP0 SP0 0 {p0*vdd}
+* trim pins from 50 ohm
 RG3 SG3 GTRIM3 50
 RG2 SG2 GTRIM2 50
 RG1 SG1 GTRIM1 50

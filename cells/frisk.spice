@@ -8,22 +8,22 @@
 XBIAS IBIAS NB VCH VG VDD VSS bias
 
 * I path, gain trimmed
-XPADI IFI PADI VDD VSS if_pad
-XAMPI PADI FIP FIN GIP GIN NB VDD VSS if_amp
-XGTI  GIP GIN GTRIM3 GTRIM2 GTRIM1 GTRIM0 VDD VDD VSS gain_trim
+XPADI IFI VDD VSS if_pad
+XAMPI IFI TI FIP FIN NB VDD VSS if_amp
+XGTI  TI GTRIM3 GTRIM2 GTRIM1 GTRIM0 VDD VSS gain_trim
 
-* Q path, gain array fixed at code 8 with the half cell off
-XPADQ IFQ PADQ VDD VSS if_pad
-XAMPQ PADQ FQP FQN GQP GQN NB VDD VSS if_amp
-XGTQ  GQP GQN VDD VSS VSS VSS VSS VDD VSS gain_trim
+* Q path, gain array fixed at code 7 with the half cell on
+XPADQ IFQ VDD VSS if_pad
+XAMPQ IFQ TQ FQP FQN NB VDD VSS if_amp
+XGTQ  TQ VSS VDD VDD VDD VDD VSS gain_trim
 
 * I LO, phase array fixed at code 8 with the half cell off
-XLOI LOIP LOIN MIP MIN CIP CIN VG NB VDD VSS lo_buffer
-XPTI CIP CIN VDD VSS VSS VSS VSS VSS phase_trim
+XLOI LOIP LOIN MIP MIN AIP AIN VG NB VDD VSS lo_buffer
+XPTI AIP AIN VDD VSS VSS VSS VSS VDD VSS phase_trim
 
 * Q LO, phase trimmed
-XLOQ LOQP LOQN MQP MQN CQP CQN VG NB VDD VSS lo_buffer
-XPTQ CQP CQN PTRIM3 PTRIM2 PTRIM1 PTRIM0 VDD VSS phase_trim
+XLOQ LOQP LOQN MQP MQN AQP AQN VG NB VDD VSS lo_buffer
+XPTQ AQP AQN PTRIM3 PTRIM2 PTRIM1 PTRIM0 VDD VDD VSS phase_trim
 
 * quads and sum
 XMIX FIP FIN FQP FQN MIP MIN MQP MQN SUMP SUMN VCH VSS mixer
@@ -33,10 +33,16 @@ XLIM SUMP SUMN OUTP OUTN NB VDD VSS limiter
 
 * wire loads, estimates before layout
 * The I and Q runs are drawn alike, so each pair of nets carries the same estimate.
+XWTI  TI VSS cparasitic c=10f
+XWTQ  TQ VSS cparasitic c=10f
 XWFIP FIP VSS cparasitic c=20f
 XWFIN FIN VSS cparasitic c=20f
 XWFQP FQP VSS cparasitic c=20f
 XWFQN FQN VSS cparasitic c=20f
+XWAIP AIP VSS cparasitic c=5f
+XWAIN AIN VSS cparasitic c=5f
+XWAQP AQP VSS cparasitic c=5f
+XWAQN AQN VSS cparasitic c=5f
 XWMIP MIP VSS cparasitic c=10f
 XWMIN MIN VSS cparasitic c=10f
 XWMQP MQP VSS cparasitic c=10f

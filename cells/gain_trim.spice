@@ -1,59 +1,72 @@
 * ----------------------------------------------------------------------------
-* gain_trim.spice  4-bit switched-rppd gain trim
+* gain_trim.spice  4-bit switched-rppd gain trim, shunt on the attenuator node
 * ----------------------------------------------------------------------------
-.subckt gain_trim LP LN B3 B2 B1 B0 H VDD VSS
+.subckt gain_trim T B3 B2 B1 B0 H VSS
 
-* Each unit is split around its switch, so the switch sits at the differential
-* virtual ground. The switch carries about half the unit resistance to keep the
-* rppd short, because an open unit still loads the collector through its rppd
-* capacitance. Bits 1 to 3 are drawn 2, 4 and 6 % over binary, as the simulated
-* weights required. Every unit is 1.38 times the block bench's size, because the
-* mixer compresses the slope that the summing node sees.
-
-* half cell
-XRH1   LP  H1  VSS rppd w=0.689u l=19.4u              ; half unit, 0.5 LSB across the load
-XMH    H1  H   H2  VDD sg13_hv_pmos w=0.724u l=1.2u ng=1 ; long channel, its on resistance is part of the unit
-XRH2   H2  LN  VSS rppd w=0.689u l=19.4u
+* Every unit is an rppd, a cap_cmim across it and an sg13_hv nmos to VSS. The
+* switch carries about a fifth of the unit, so its spread over the corners moves
+* the LSB little. The cap gives each unit the small phase lead that cancels the
+* phase slope of the attenuator into the amplifier's capacitive input.
+* A bit at VDD closes its switches and lowers the gain.
 
 * bit 0
-XR01   LP  N01 VSS rppd w=0.689u l=19.4u              ; one LSB, about 0.16 dB at the sum
-XM0    N01 B0  N02 VDD sg13_hv_pmos w=0.724u l=0.45u ng=1 ; carries about half the unit resistance
-XR02   N02 LN  VSS rppd w=0.689u l=19.4u
+XR0    T     N0    VSS rppd w=0.5u l=3.25u  ; 2.3 k with its switch, about 0.16 dB at the sum
+XC0    T     N0    cap_cmim w=3u l=3u      ; 9 fF, phase lead of the unit
+XM0    N0    B0    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; about 500 ohm on, Vgs is the full VDD
 
 * bit 1
-XR11A  LP  N11 VSS rppd w=0.7049u l=19.4u             ; 2 units of 0.7049u, each its own draw
-XR11B  LP  N11 VSS rppd w=0.7049u l=19.4u
-XM1    N11 B1  N12 VDD sg13_hv_pmos w=1.473u l=0.45u ng=1       ; switches scale with their bit
-XR12A  N12 LN  VSS rppd w=0.7049u l=19.4u
-XR12B  N12 LN  VSS rppd w=0.7049u l=19.4u
+XR1A   T     N1A   VSS rppd w=0.5u l=3.25u
+XC1A   T     N1A   cap_cmim w=3u l=3u
+XM1A   N1A   B1    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XR1B   T     N1B   VSS rppd w=0.5u l=3.25u
+XC1B   T     N1B   cap_cmim w=3u l=3u
+XM1B   N1B   B1    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
 * bit 2
-XR21A  LP  N21 VSS rppd w=0.7155u l=19.4u             ; 4 units of 0.7155u, each its own draw
-XR21B  LP  N21 VSS rppd w=0.7155u l=19.4u
-XR21C  LP  N21 VSS rppd w=0.7155u l=19.4u
-XR21D  LP  N21 VSS rppd w=0.7155u l=19.4u
-XM2    N21 B2  N22 VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XR22A  N22 LN  VSS rppd w=0.7155u l=19.4u
-XR22B  N22 LN  VSS rppd w=0.7155u l=19.4u
-XR22C  N22 LN  VSS rppd w=0.7155u l=19.4u
-XR22D  N22 LN  VSS rppd w=0.7155u l=19.4u
+XR2A   T     N2A   VSS rppd w=0.5u l=3.25u
+XC2A   T     N2A   cap_cmim w=3u l=3u
+XM2A   N2A   B2    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XR2B   T     N2B   VSS rppd w=0.5u l=3.25u
+XC2B   T     N2B   cap_cmim w=3u l=3u
+XM2B   N2B   B2    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XR2C   T     N2C   VSS rppd w=0.5u l=3.25u
+XC2C   T     N2C   cap_cmim w=3u l=3u
+XM2C   N2C   B2    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XR2D   T     N2D   VSS rppd w=0.5u l=3.25u
+XC2D   T     N2D   cap_cmim w=3u l=3u
+XM2D   N2D   B2    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
 * bit 3
-XR31A  LP  N31 VSS rppd w=0.7288u l=19.4u            ; 8 units of 0.7288u, each its own draw
-XR31B  LP  N31 VSS rppd w=0.7288u l=19.4u
-XR31C  LP  N31 VSS rppd w=0.7288u l=19.4u
-XR31D  LP  N31 VSS rppd w=0.7288u l=19.4u
-XR31E  LP  N31 VSS rppd w=0.7288u l=19.4u
-XR31F  LP  N31 VSS rppd w=0.7288u l=19.4u
-XR31G  LP  N31 VSS rppd w=0.7288u l=19.4u
-XR31H  LP  N31 VSS rppd w=0.7288u l=19.4u
-XM3    N31 B3  N32 VDD sg13_hv_pmos w=6.116u l=0.45u ng=1
-XR32A  N32 LN  VSS rppd w=0.7288u l=19.4u
-XR32B  N32 LN  VSS rppd w=0.7288u l=19.4u
-XR32C  N32 LN  VSS rppd w=0.7288u l=19.4u
-XR32D  N32 LN  VSS rppd w=0.7288u l=19.4u
-XR32E  N32 LN  VSS rppd w=0.7288u l=19.4u
-XR32F  N32 LN  VSS rppd w=0.7288u l=19.4u
-XR32G  N32 LN  VSS rppd w=0.7288u l=19.4u
-XR32H  N32 LN  VSS rppd w=0.7288u l=19.4u
+XR3A   T     N3A   VSS rppd w=0.5u l=3.25u
+XC3A   T     N3A   cap_cmim w=3u l=3u
+XM3A   N3A   B3    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XR3B   T     N3B   VSS rppd w=0.5u l=3.25u
+XC3B   T     N3B   cap_cmim w=3u l=3u
+XM3B   N3B   B3    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XR3C   T     N3C   VSS rppd w=0.5u l=3.25u
+XC3C   T     N3C   cap_cmim w=3u l=3u
+XM3C   N3C   B3    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XR3D   T     N3D   VSS rppd w=0.5u l=3.25u
+XC3D   T     N3D   cap_cmim w=3u l=3u
+XM3D   N3D   B3    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XR3E   T     N3E   VSS rppd w=0.5u l=3.25u
+XC3E   T     N3E   cap_cmim w=3u l=3u
+XM3E   N3E   B3    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XR3F   T     N3F   VSS rppd w=0.5u l=3.25u
+XC3F   T     N3F   cap_cmim w=3u l=3u
+XM3F   N3F   B3    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XR3G   T     N3G   VSS rppd w=0.5u l=3.25u
+XC3G   T     N3G   cap_cmim w=3u l=3u
+XM3G   N3G   B3    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XR3H   T     N3H   VSS rppd w=0.5u l=3.25u
+XC3H   T     N3H   cap_cmim w=3u l=3u
+XM3H   N3H   B3    VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+
+* half unit, two units in series on one gate
+XRHA   T     NHA   VSS rppd w=0.5u l=3.25u
+XCHA   T     NHA   cap_cmim w=3u l=3u
+XMHA   NHA   H     MH    VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XRHB   MH    NHB   VSS rppd w=0.5u l=3.25u
+XCHB   MH    NHB   cap_cmim w=3u l=3u
+XMHB   NHB   H     VSS   VSS sg13_hv_nmos w=4u l=0.45u ng=1
 .ends gain_trim

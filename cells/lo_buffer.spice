@@ -1,36 +1,62 @@
 * ----------------------------------------------------------------------------
-* lo_buffer.spice  CML LO buffer driving the mixer gates
+* lo_buffer.spice  LO input network, followers and CML pair to the mixer gates
 * ----------------------------------------------------------------------------
-.subckt lo_buffer INP INN OUTP OUTN CP CN VG NB VDD VSS
+.subckt lo_buffer INP INN OUTP OUTN AP AN VG NB VDD VSS
 
-* base bias
-* The base sits a fixed drop below VDD, not at a fraction of it, so the
+* ============================================================================
+* Input network and phase trim node
+* ============================================================================
+* The phase trim hangs on AP and AN, the follower bases. Their source is the
+* 50 ohm LO driver and RS, nearly real, and the follower hides the pair's large
+* input capacitance, so the trim delays the LO with little change of amplitude,
+* and the pair strips what is left.
+
+* series resistors and coupling
+XRSP  INP   XP    VSS   rppd w=4u l=0.3u             ; 37 ohm, sets the trim node's source with the driver
+XRSN  INN   XN    VSS   rppd w=4u l=0.3u
+XCIP  AP    XP    cap_cmim w=31.6u l=31.6u           ; 1.5 pF, a large series cap keeps the phase steps even
+XCIN  AN    XN    cap_cmim w=31.6u l=31.6u
+XRBP  VDD   AP    VSS   rppd w=1u l=1.27u            ; 400 ohm straight to VDD, 0.6 ns with the coupling
+XRBN  VDD   AN    VSS   rppd w=1u l=1.27u
+
+* ============================================================================
+* Followers
+* ============================================================================
+XQFP  VDD   AP    FP    VSS npn13G2 Nx=1
+XQFN  VDD   AN    FN    VSS npn13G2 Nx=1
+XMFP  FP    NB    VSS   VSS sg13_hv_nmos w=200u l=0.5u ng=40 ; 2 mA pulls the pair's input down on falling edges
+XMFN  FN    NB    VSS   VSS sg13_hv_nmos w=200u l=0.5u ng=40
+
+* ============================================================================
+* Switching pair
+* ============================================================================
+* The pair keeps the old level plan, its base a fixed drop below VDD, so the
 * off-side Vce and the on-side base-collector bias hold over the supply range.
-XRB   VDD   VB    VSS   rppd w=1u l=11.5u       ; 100 uA and the base current set VB 0.36 V below VDD
-XMB   VB    NB    VSS   VSS sg13_hv_nmos w=10u l=0.5u ng=2 ; 100 uA for the base-bias drop
-XCB   VB    VDD   cap_cmim w=20u l=20u               ; 0.6 pF holds VB to VDD at the LO
-XRBP  VB    BP    VSS   rppd w=0.5u l=4u             ; about 2 k, high against the 50 ohm LO source
-XRBN  VB    BN    VSS   rppd w=0.5u l=4u
 
-* input coupling
-* The coupling is kept small on purpose. It passes about 0.1 V of the 0.15 V
-* per side, which trims the base-collector bias at slow_cold.
-XCIP  INP   BP    cap_cmim w=10u l=10u               ; 0.15 pF, see the note above
-XCIN  INN   BN    cap_cmim w=10u l=10u
+* base bias and coupling from the followers
+XRB   VDD   VB    VSS   rppd w=1u l=11.5u            ; 100 uA and the base current set VB 0.36 V below VDD
+XMB   VB    NB    VSS   VSS sg13_hv_nmos w=10u l=0.5u ng=2
+XCB   VB    VDD   cap_cmim w=20u l=20u
+XCPP  BP    FP    cap_cmim w=26u l=26u               ; 1 pF, 0.46 ns with the base bias
+XCPN  BN    FN    cap_cmim w=26u l=26u
+XRPP  VB    BP    VSS   rppd w=1u l=1.5u             ; 460 ohm
+XRPN  VB    BN    VSS   rppd w=1u l=1.5u
 
-* switching pair
-XQP   CN    BP    TAIL  VSS npn13G2 Nx=4         ; 1.25 mA per finger when fully on
+* pair
+XQP   CN    BP    TAIL  VSS npn13G2 Nx=4             ; 1.25 mA per finger when fully on
 XQN   CP    BN    TAIL  VSS npn13G2 Nx=4
 XMT   TAIL  NB    VSS   VSS sg13_hv_nmos w=500u l=0.5u ng=100 ; 5 mA tail
 
 * loads
-XRLP  VDD   CP    VSS   rppd w=4u l=1.22u        ; 96 ohm gives 0.5 V per side at 5 mA
+XRLP  VDD   CP    VSS   rppd w=4u l=1.22u            ; 96 ohm gives 0.5 V per side at 5 mA
 XRLN  VDD   CN    VSS   rppd w=4u l=1.22u
 
-* gate coupling and bias
-XCOP  CP    OUTP  cap_cmim w=22u l=22u           ; 0.73 pF keeps the gate divider near 0.9
-XCON  CN    OUTN  cap_cmim w=22u l=22u
-XRGP  VG    OUTP  VSS   rppd w=0.5u l=8u             ; about 4.3 k gate bias from VG
-XRGN  VG    OUTN  VSS   rppd w=0.5u l=8u
+* ============================================================================
+* Gate coupling and bias
+* ============================================================================
+XCOP  OUTP  CP    cap_cmim w=16u l=16u               ; 0.39 pF against about 50 fF of gates
+XCON  OUTN  CN    cap_cmim w=16u l=16u
+XRGP  VG    OUTP  VSS   rppd w=0.5u l=3u             ; 1.7 k, 0.65 ns, was the slowest node at 3.1 ns
+XRGN  VG    OUTN  VSS   rppd w=0.5u l=3u
 
 .ends lo_buffer

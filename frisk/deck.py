@@ -21,10 +21,10 @@ DEFAULT_CODE = 8
 WINDOW_START = 4e-9
 RECORD_MARGIN = 10e-12
 FINGERPRINT_NETS = {
-    "fp_amp_i": ("xdut.gip", "xdut.gin"),
-    "fp_amp_q": ("xdut.gqp", "xdut.gqn"),
-    "fp_lo_i": ("xdut.cip", "xdut.cin"),
-    "fp_lo_q": ("xdut.cqp", "xdut.cqn"),
+    "fp_amp_i": ("xdut.xampi.lp", "xdut.xampi.ln"),
+    "fp_amp_q": ("xdut.xampq.lp", "xdut.xampq.ln"),
+    "fp_lo_i": ("xdut.xloi.cp", "xdut.xloi.cn"),
+    "fp_lo_q": ("xdut.xloq.cp", "xdut.xloq.cn"),
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 FAILURE = re.compile(r"^(?!.*warning).*\berror\b|timestep too small|simulation interrupted|"
@@ -74,16 +74,37 @@ def probes(cells_text):
 
 
 def circuit(header_path, netlist_path, point, temp, vdd, ion=1, qon=1, gcode=DEFAULT_CODE,
-            pcode=DEFAULT_CODE, qgain=1.0, qlag=0.0):
-    g, p = bits(gcode), bits(pcode)
+            pcode=DEFAULT_CODE, qgain=1.0, qlag=0.0, pins=None):
+    """The whole-macro deck; pins replaces the static trim-pin sources, as stepped ones."""
+    # IBIAS is 100 uA unless a corner of the crossed set moves it
     params = dict(flo=point["flo"], fif=point["fif"], ion=ion, qon=qon, qgain=qgain, qlag=qlag,
-                  g3=g[0], g2=g[1], g1=g[2], g0=g[3], p3=p[0], p2=p[1], p1=p[2], p0=p[3])
+                  ibias=float(os.environ.get("SIGNOFF_IBIAS", 100e-6)))
     lines = [f"FRISK whole macro at {temp:g} C and {vdd:g} V", header(header_path, temp, vdd).rstrip(),
              f".include {netlist_path}", f".include {ROOT / 'cells' / 'frisk.spice'}",
              f".include {ROOT / 'benches' / 'detector.inc'}"]
     lines += [f".param {key}={value:g}" for key, value in params.items()]
+    lines += pins if pins is not None else static_pins("g", gcode, vdd) + static_pins("p", pcode, vdd)
     lines += [f".include {ROOT / 'benches' / 'stimulus.inc'}"]
     return "\n".join(lines) + "\n"
+
+
+def static_pins(array, code, vdd):
+    return [f"V{array.upper()}{bit} S{array.upper()}{bit} 0 {level * vdd:g}"
+            for bit, level in zip((3, 2, 1, 0), bits(code))]
+
+
+def stepped_pins(array, schedule, vdd, edge=50e-12):
+    """Trim-pin sources that hold schedule[0][1] from the start and switch to each later
+    (time, code) with a linear edge; the DC value is the first code, for the operating point."""
+    lines = []
+    for index, bit in enumerate((3, 2, 1, 0)):
+        levels = [bits(code)[index] * vdd for _, code in schedule]
+        points = [(0.0, levels[0])]
+        for (when, _), before, after in zip(schedule[1:], levels, levels[1:]):
+            points += [(when, before), (when + edge, after)]
+        pwl = " ".join(f"{time:.6g} {level:g}" for time, level in points)
+        lines.append(f"V{array.upper()}{bit} S{array.upper()}{bit} 0 DC {levels[0]:g} PWL({pwl})")
+    return lines
 
 
 def set_code(source, code, vdd):

@@ -13,7 +13,10 @@ from . import trim  # noqa: E402
 
 
 def trim_curves(folder, target):
-    gain, phase = trim.errors(trim.read_phasors(Path(folder), trim.runs(trim.ALL_CODES)), trim.ALL_CODES)
+    phasors = trim.read_phasors(Path(folder), trim.ALL_CODES)
+    default = trim.deck.DEFAULT_CODE
+    gain = {code: trim.gain_error(phasors, code, default) for code in trim.ALL_CODES}
+    phase = {code: trim.phase_error(phasors, default, code) for code in trim.ALL_CODES}
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=110)
     for axis, values, label in ((left, gain, "I/Q gain error (dB)"), (right, phase, "I/Q phase error (deg)")):
         axis.plot(list(values), list(values.values()), "o-", markersize=3)

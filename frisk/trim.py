@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # trim.py  Trim bench: gain and phase codes read at net sum
 # ----------------------------------------------------------------------------
+import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 
@@ -9,27 +10,65 @@ from . import deck, spectrum
 POINT = deck.TRIM_POINT
 ALL_CODES = list(range(16))
 SHORT_CODES = [0, deck.DEFAULT_CODE, 15]
+SQUARE_CODES = [0, deck.DEFAULT_CODE, 15]
 RECORD = 1 / POINT["fif"]
+SETTLE = 1e-9
 
 
-def runs(codes):
-    """I alone over the gain codes, then Q alone over the phase codes."""
-    return ([("i", code, deck.DEFAULT_CODE) for code in codes]
-            + [("q", deck.DEFAULT_CODE, code) for code in codes])
+def windows(count):
+    """Start of each code's coherent window; every code after the first settles for SETTLE."""
+    return [deck.WINDOW_START + index * (SETTLE + RECORD) for index in range(count)]
 
 
-def control(temp, vdd, plan, stop):
+def session(path, codes, vdd):
+    """Trim-pin sources of one session: the path's own array steps up through the codes and the
+    other array holds the default. The reference session holds both at the default."""
+    stepped = codes if path != "ref" else [deck.DEFAULT_CODE] * len(codes)
+    schedule = [(start - SETTLE, code) for start, code in zip(windows(len(stepped)), stepped)]
+    schedule[0] = (0.0, stepped[0])
+    array, held = ("p", "g") if path == "q" else ("g", "p")
+    return deck.stepped_pins(array, schedule, vdd) + deck.static_pins(held, deck.DEFAULT_CODE, vdd)
+
+
+def control(path, codes, temp, vdd):
+    stop = windows(len(codes))[-1] + RECORD + deck.RECORD_MARGIN
+    first = codes[0] if path != "ref" else deck.DEFAULT_CODE
     lines = [".control"] + deck.fingerprint_control(temp, vdd)
-    lines += ["save v(xdut.sump) v(xdut.sumn)"]
-    for path, gcode, pcode in plan:
-        lines += [f"alter vion {1 if path == 'i' else 0}", f"alter vqon {1 if path == 'q' else 0}"]
-        lines += deck.set_code("g", gcode, vdd) + deck.set_code("p", pcode, vdd)
-        lines += [f"tran 1p {stop:g} 0 1p", "let vsum = v(xdut.sump) - v(xdut.sumn)",
-                  f"wrdata sum_{path}_{gcode}_{pcode}.txt vsum"]
-    # the same operating point again, to show that the runs kept one mismatch draw
+    lines += deck.set_code("p" if path == "q" else "g", first, vdd)
+    lines += [f"alter vion {0 if path == 'q' else 1}", f"alter vqon {1 if path == 'q' else 0}",
+              "save v(xdut.sump) v(xdut.sumn)", f"tran 1p {stop:g} 0 1p",
+              "let vsum = v(xdut.sump) - v(xdut.sumn)", f"wrdata sum_{path}.txt vsum"]
+    # the same operating point again, to show that the run kept one mismatch draw
     lines += deck.fingerprint_control(temp, vdd, suffix="_end")
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
+
+def window_phasors(wave, count):
+    """Wanted-tone phasor at net sum in each of the first count windows of a session."""
+    time, (summed,) = spectrum.read_wave(wave)
+    return [spectrum.tones(time, summed, start, RECORD, [POINT["flo"] - POINT["fif"]])[0]
+            for start in windows(count)]
+
+
+def read_phasors(folder, codes):
+    """Wanted-tone phasor at net sum: I alone over the gain codes, Q alone over the phase codes.
+
+    The macro's gain drifts by a few hundredths of a dB over a session, common to both paths,
+    as the devices warm to their switching dissipation. Each window is divided by the
+    reference session's window at the same time, which holds both codes at the default.
+    """
+    reference = window_phasors(folder / "sum_ref.txt", len(codes))
+    drift = [value / reference[0] for value in reference]
+    phasors = {}
+    for path in ("i", "q"):
+        for code, value, change in zip(codes, window_phasors(folder / f"sum_{path}.txt", len(codes)), drift):
+            phasors[(path, code)] = value / change
+    return phasors
+
+
+# ============================================================================
+# Figures
+# ============================================================================
 
 def reach(errors):
     """Reach on each side of balance, the shorter of the two, whatever the sign of the slope."""
@@ -38,37 +77,67 @@ def reach(errors):
 
 
 def largest_step(errors, codes):
+    """Largest change between neighbouring codes of the run."""
     return max(abs(errors[b] - errors[a]) for a, b in zip(codes, codes[1:]))
 
 
-def errors(phasors, codes):
-    """Gain error over the gain codes and phase error over the phase codes, I against Q."""
-    reference = deck.DEFAULT_CODE
-    gain = {c: spectrum.iq_error(phasors[("i", c, reference)], phasors[("q", reference, reference)])[0]
-            for c in codes}
-    phase = {c: spectrum.iq_error(phasors[("i", reference, reference)], phasors[("q", reference, c)])[1]
-             for c in codes}
-    return gain, phase
+def largest_slope(values):
+    """Largest change per code over the halves of the range, codes 0 to 8 and 8 to 15.
+
+    Every corner reads the cross terms the same way. Over a half range the slope is not
+    moved by the one-code ripple that the carry of a binary array leaves in a single step.
+    """
+    return max(abs(values[b] - values[a]) / (b - a) for a, b in zip(SQUARE_CODES, SQUARE_CODES[1:]))
 
 
-def read_phasors(folder, plan):
-    phasors = {}
-    for run in plan:
-        time, (summed,) = spectrum.read_wave(folder / "sum_{}_{}_{}.txt".format(*run))
-        phasors[run] = spectrum.tones(time, summed, deck.WINDOW_START, RECORD,
-                                      [POINT["flo"] - POINT["fif"]])[0]
-    return phasors
+def step_ratio(errors, codes):
+    steps = [abs(errors[b] - errors[a]) for a, b in zip(codes, codes[1:])]
+    if min(steps) <= 0:
+        raise spectrum.MeasurementError("a trim step of zero")
+    return max(steps) / min(steps)
+
+
+def gain_error(phasors, gcode, pcode):
+    return spectrum.iq_error(phasors[("i", gcode)], phasors[("q", pcode)])[0]
+
+
+def phase_error(phasors, gcode, pcode):
+    return spectrum.iq_error(phasors[("i", gcode)], phasors[("q", pcode)])[1]
+
+
+def unwrap(degrees):
+    return (degrees + 180) % 360 - 180
 
 
 def analyse(phasors, codes):
-    reference = deck.DEFAULT_CODE
-    gain, phase = errors(phasors, codes)
-    figures = {"gain_range_db": reach(gain), "phase_range_deg": reach(phase),
-               "gain_lsb_db": (gain[15] - gain[0]) / 15, "phase_lsb_deg": (phase[15] - phase[0]) / 15,
-               "gain_at_default_db": gain[reference], "phase_at_default_deg": phase[reference]}
+    """Trim figures over the code square from single-path phasors.
+
+    The I path depends only on the gain code and the Q path only on the phase code, so the
+    I/Q error at any pair of codes follows from the two single-path runs.
+    """
+    default = deck.DEFAULT_CODE
+    gain_reach = min(reach({g: gain_error(phasors, g, p) for g in codes}) for p in SQUARE_CODES)
+    phase_reach = min(reach({p: phase_error(phasors, g, p) for p in codes}) for g in SQUARE_CODES)
+    gain = {g: gain_error(phasors, g, default) for g in codes}
+    phase = {p: phase_error(phasors, default, p) for p in codes}
+    i_phase = {g: math.degrees(math.atan2(phasors[("i", g)].imag, phasors[("i", g)].real)) for g in codes}
+    q_gain = {p: spectrum.db(abs(phasors[("q", p)])) for p in codes}
+    i_phase = {g: i_phase[default] + unwrap(value - i_phase[default]) for g, value in i_phase.items()}
+    figures = {
+        "gain_range_db": gain_reach,
+        "phase_range_deg": phase_reach,
+        "gain_lsb_db": (gain[15] - gain[0]) / 15,
+        "phase_lsb_deg": (phase[15] - phase[0]) / 15,
+        "gain_cross_deg": largest_slope(i_phase),
+        "phase_cross_db": largest_slope(q_gain),
+        "gain_at_default_db": gain[default],
+        "phase_at_default_deg": phase[default],
+    }
     if codes == ALL_CODES:
         figures["gain_step_db"] = largest_step(gain, codes)
         figures["phase_step_deg"] = largest_step(phase, codes)
+        figures["gain_step_ratio"] = step_ratio(gain, codes)
+        figures["phase_step_ratio"] = step_ratio(phase, codes)
     return figures
 
 
@@ -76,24 +145,22 @@ def body():
     header_path, netlist_path, folder = deck.environment()
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     codes = ALL_CODES if os.environ.get("SIGNOFF_CORNER") == "tt" else SHORT_CODES
-    plan = runs(codes)
-    stop = deck.WINDOW_START + RECORD + deck.RECORD_MARGIN
-    text = deck.circuit(header_path, netlist_path, POINT, temp, vdd)
 
-    # The I sweep and the Q sweep run side by side, each in its own ngspice, on one
-    # netlist and header, so the fingerprints must agree across both sessions.
-    sessions = {path: [run for run in plan if run[0] == path] for path in ("i", "q")}
-    with ThreadPoolExecutor(max_workers=len(sessions)) as pool:
-        pending = {path: pool.submit(deck.run, f"trim_{path}", text + control(temp, vdd, runs_of, stop), folder)
-                   for path, runs_of in sessions.items()}
-        results = {path: job.result() for path, job in pending.items()}
+    # The three sessions run side by side, each in its own ngspice, on one netlist and
+    # header, so the fingerprints must agree across all of them.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = {}
+        for path in ("i", "q", "ref"):
+            text = deck.circuit(header_path, netlist_path, POINT, temp, vdd, pins=session(path, codes, vdd))
+            jobs[path] = pool.submit(deck.run, f"trim_{path}", text + control(path, codes, temp, vdd), folder)
+        results = {path: job.result() for path, job in jobs.items()}
     prints = {}
     for path, values in results.items():
         prints[f"trim_{path} start"] = deck.fingerprint(values, f"trim_{path}")
         prints[f"trim_{path} end"] = deck.fingerprint(values, f"trim_{path}", suffix="_end")
     deck.compare_fingerprints(prints)
 
-    return analyse(read_phasors(folder, plan), codes)
+    return analyse(read_phasors(folder, codes), codes)
 
 
 if __name__ == "__main__":

@@ -104,19 +104,64 @@ def test_reach_offset_balance(slope):
     assert trim.reach(errors) == pytest.approx(0.56)
 
 
-def test_trim_analysis_known_errors():
-    # I gain rises 0.16 dB a code and Q lags 0.7 degree more a code, both balanced at 7.5
-    codes = list(range(16))
+@pytest.mark.parametrize("first, second", [(0.02, 0.05), (0.05, 0.02)])
+def test_cross_slope_takes_the_steeper_half_in_both_orders(first, second):
+    values = {0: 0.0, 8: 8 * first, 15: 8 * first - 7 * second}
+    assert trim.largest_slope(values) == pytest.approx(max(first, second))
+
+
+def known_phasors(gain_slope=-0.17, phase_slope=0.7, gain_cross=0.0, phase_cross=0.0):
+    """I gain falls 0.17 dB a code and Q lags 0.7 degree more a code, both balanced at 7.5,
+    with an optional I phase move per gain code and Q gain move per phase code."""
     phasors = {}
-    for code in codes:
-        phasors[("i", code, 8)] = 10 ** (0.16 * (code - 7.5) / 20)
-        phasors[("q", 8, code)] = cmath.exp(-1j * math.radians(0.7 * (code - 7.5)))
-    figures = trim.analyse(phasors, codes)
-    assert figures["gain_lsb_db"] == pytest.approx(0.16)
+    for code in range(16):
+        phasors[("i", code)] = 10 ** (gain_slope * (code - 7.5) / 20) * cmath.exp(
+            1j * math.radians(gain_cross * code))
+        phasors[("q", code)] = 10 ** (phase_cross * code / 20) * cmath.exp(
+            -1j * math.radians(phase_slope * (code - 7.5)))
+    return phasors
+
+
+def test_trim_analysis_known_errors():
+    codes = list(range(16))
+    figures = trim.analyse(known_phasors(), codes)
+    assert figures["gain_lsb_db"] == pytest.approx(-0.17)
     assert figures["phase_lsb_deg"] == pytest.approx(0.7)
-    assert figures["gain_range_db"] == pytest.approx(1.2)
+    assert figures["gain_range_db"] == pytest.approx(0.17 * 7.5)
     assert figures["phase_range_deg"] == pytest.approx(5.25)
-    assert figures["gain_at_default_db"] == pytest.approx(0.08)
+    assert figures["gain_at_default_db"] == pytest.approx(-0.085)
     assert figures["phase_step_deg"] == pytest.approx(0.7)
-    short = trim.analyse(phasors, trim.SHORT_CODES)
-    assert "gain_step_db" not in short and short["gain_range_db"] == pytest.approx(1.2)
+    assert figures["gain_step_ratio"] == pytest.approx(1.0)
+    assert figures["gain_cross_deg"] == pytest.approx(0.0, abs=1e-9)
+    short = trim.analyse(known_phasors(), trim.SHORT_CODES)
+    assert "gain_step_db" not in short and short["gain_range_db"] == pytest.approx(0.17 * 7.5)
+
+
+def test_square_reach_loses_the_cross_terms():
+    # the Q gain at phase code 15 sits 0.3 dB low, and the I phase at gain code 15 0.75 degree
+    # early, so each reach over the square loses that much on one side
+    plain = trim.analyse(known_phasors(), list(range(16)))
+    crossed = trim.analyse(known_phasors(gain_cross=0.05, phase_cross=-0.02), list(range(16)))
+    assert crossed["gain_range_db"] == pytest.approx(plain["gain_range_db"] - 0.02 * 15, abs=1e-6)
+    assert crossed["phase_range_deg"] == pytest.approx(plain["phase_range_deg"] - 0.05 * 15, abs=1e-6)
+    assert crossed["gain_cross_deg"] == pytest.approx(0.05)
+    assert crossed["phase_cross_db"] == pytest.approx(0.02)
+
+
+def test_stepped_pins_hold_then_switch():
+    lines = deck.stepped_pins("g", [(0.0, 8), (5e-9, 7)], 2.5, edge=50e-12)
+    assert lines[0] == "VG3 SG3 0 DC 2.5 PWL(0 2.5 5e-09 2.5 5.05e-09 0)"
+    assert lines[3] == "VG0 SG0 0 DC 0 PWL(0 0 5e-09 0 5.05e-09 2.5)"
+
+
+def test_sessions_share_one_timeline():
+    codes = list(range(16))
+    starts = trim.windows(len(codes))
+    assert starts[0] == deck.WINDOW_START
+    assert starts[1] - starts[0] == pytest.approx(trim.SETTLE + trim.RECORD)
+    # the reference session holds the gain pins at the default code all along
+    reference = trim.session("ref", codes, 2.5)
+    for line, level in zip(reference[:4], (2.5, 0, 0, 0)):
+        values = line.split("PWL(")[1].rstrip(")").split()[1::2]
+        assert {float(value) for value in values} == {level}
+    assert len(reference) == 8
