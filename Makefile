@@ -42,3 +42,18 @@ mismatch:
 corners:
 	$(SIGNOFF) sim sweeps/corners.toml function trim vce edge s11 --corner $(CROSSED) --out build/sweeps/corners
 	$(PYTHON) -m frisk.record corners
+
+# layouts of the drawn blocks into build/gds, from a Python with the klayout module
+KLAYOUT_PYTHON = $(or $(PYTHON_EXE),python3)
+KLAYOUT_CHECK  = $(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || \
+	{ echo "$(KLAYOUT_PYTHON) has no klayout module: set PYTHON_EXE to the kit's Python" >&2; exit 1; }
+
+.PHONY: layout layout-png
+
+layout:
+	@$(KLAYOUT_CHECK)
+	$(KLAYOUT_PYTHON) layout/core.py build/gds
+
+layout-png: layout
+	@$(KLAYOUT_CHECK)
+	$(KLAYOUT_PYTHON) layout/png.py build/gds doc
