@@ -16,8 +16,8 @@ XRSP  INP   XP    VSS   rppd w=4u l=0.3u             ; 37 ohm, sets the trim nod
 XRSN  INN   XN    VSS   rppd w=4u l=0.3u
 XCIP  AP    XP    cap_cmim w=31.6u l=31.6u           ; 1.5 pF, a large series cap keeps the phase steps even
 XCIN  AN    XN    cap_cmim w=31.6u l=31.6u
-XRBP  VDD   AP    VSS   rppd w=1u l=1.27u            ; 400 ohm straight to VDD, 0.6 ns with the coupling
-XRBN  VDD   AN    VSS   rppd w=1u l=1.27u
+XRBP  VDD   AP    VSS   rppd w=1u l=2.05u            ; 600 ohm straight to VDD, 0.9 ns with the coupling
+XRBN  VDD   AN    VSS   rppd w=1u l=2.05u
 
 * ============================================================================
 * Followers
@@ -37,8 +37,8 @@ XMFN  FN    NB    VSS   VSS sg13_hv_nmos w=200u l=0.5u ng=40
 XRB   VDD   VB    VSS   rppd w=1u l=11.5u            ; 100 uA and the base current set VB 0.36 V below VDD
 XMB   VB    NB    VSS   VSS sg13_hv_nmos w=10u l=0.5u ng=2
 XCB   VB    VDD   cap_cmim w=20u l=20u
-XCPP  BP    FP    cap_cmim w=26u l=26u               ; 1 pF, 0.46 ns with the base bias
-XCPN  BN    FN    cap_cmim w=26u l=26u
+XCPP  BP    FP    cap_cmim w=36.5u l=36.5u           ; 2 pF, 0.9 ns with the base bias
+XCPN  BN    FN    cap_cmim w=36.5u l=36.5u
 XRPP  VB    BP    VSS   rppd w=1u l=1.5u             ; 460 ohm
 XRPN  VB    BN    VSS   rppd w=1u l=1.5u
 

@@ -4,7 +4,8 @@ FRISK design notes
 
 Each note records a design failure met while building FRISK, with its cause and the fix
 that went in. Figures come from schematic simulations with ``signoff sim`` at the corner
-named, unless a note says otherwise.
+named, unless a note says otherwise. Notes 1.1, 1.4, 2.3, 2.4 and 4.1 to 4.5 describe the
+first circuit's trims, which section 6 replaced. They stay as its record.
 
 1. IF path
 ==========
@@ -221,3 +222,109 @@ With the check of note 5.2 applied again to the records of that run, the LO tone
 high band point at slow_cold still moves by up to 4.6 dB between the halves of the window, at -50 to -59 dBc. That is below the -40 dBc
 floor under which the check does not judge, so it passes, but it points at a slow node on
 the LO side, such as the 3 ns gate bias of the mixer switches. It is not traced yet.
+
+6. Orthogonal trims
+===================
+
+6.1 The gain code moved the I phase
+-----------------------------------
+
+The first gain trim switched rppd conductance across the amplifier loads, under a fixed
+load capacitance whose pole sat near twice the IF. In the CI run of commit 4a4b662 the gain
+code moved the I phase by 0.47 degrees a code at tt and 0.60 at slow_cold (schematic), and
+the gain reach over the code square fell to 0.55 dB at tt. Any shunt across that node moves
+the pole, and keeping the cross term under 0.04 degrees a code would need the pole above
+30 GHz, under 11 fF on a 440 ohm load.
+
+6.2 A degeneration trim lost its reach when hot
+-----------------------------------------------
+
+Shunt units across the amplifier's emitters moved the I phase by only 0.02 degrees a code
+in a block bench of pad, amplifier and trim. The range at fast_hot fell to 0.77 of tt's,
+because re grows a third at 125 C and the hv nmos switches sit at the emitter level, 0.7 to
+1.2 V over the corners, where their on-resistance doubles at fast_hot. The steps also shrank
+1.6 to 1.8 times across the codes. With a largest step of 0.19 dB at tt the reach at
+fast_hot came to 0.84 dB, so the approach was dropped.
+
+6.3 An attenuator behind the followers saw the mixer's reactive input
+---------------------------------------------------------------------
+
+A series rppd and a shunt array after the amplifier's followers moved the I phase by 0.17
+degrees a code. The followers feed the quads through 2 pF into about 180 ohm, so the load of
+that divider is reactive at the IF and any change of its shunt conductance turns its phase.
+
+6.4 Input attenuator
+--------------------
+
+The gain trim now shunts node T between a 33 ohm series rppd from the pad and the
+amplifier's 0.5 pF input coupling. T sits at 0 V, so the hv nmos switches see the full
+VDD at the gate and carry about a fifth of each 2.3 k unit. The source of the divider (the
+pad's 28 ohm and the 33 ohm) and its load are both nearly real. What phase slope remains,
+from the amplifier's capacitive input and the pad capacitance, is cancelled by a cap_cmim
+across each unit, sized on the whole macro. The range holds to 0.96 of tt's at fast_hot, and
+the steps grow 1.25 times across the codes, the linear gain ratio of the range. The Q array
+holds code 7 with its half cell on and the I array's half cell is on, so I/Q balance falls
+at GTRIM 7, where both sides reach 1.27 dB. The pad's termination was raised to 68 ohm,
+because the attenuator hangs about 250 ohm on the pad. S11 now depends on the code, so the
+s11 bench steps all 16 codes, and it stays at -14.9 dB or better (slow_cold, schematic).
+
+6.5 The quads turned IF amplitude into phase
+--------------------------------------------
+
+Read at net sum, the input attenuator still moved the I phase by 0.1 degrees a code at tt.
+Driving I alone at three IF levels showed the cause in the quads themselves, not in the
+attenuator or the limiter. Their output phase moved by 0.6 degrees per dB of IF level at
+tt and 1.0 degree per dB at slow_cold, because the switches' gate bias sat a fixed 0.52 V
+above the channels, close to the threshold when cold, so the IF swing on the sources
+shifted the switching instants. Wider switches did not help. Two changes fixed it. The IF
+amplifier's degeneration went from 70 to 110 ohm, which lowers the IF swing at the quads by
+3.3 dB. The gate bias now comes from a replica of one switch finger, so VG sits one switch
+Vgs above VCH at every corner and the crossings overlap equally, cold or hot.
+
+6.6 The phase trim moved the Q amplitude
+----------------------------------------
+
+The first phase array sat on the LO buffer's collectors, where omega R C is about 0.8 and
+the amplitude falls with the phase (0.076 dB a code at tt, 0.16 at slow_cold), and the
+switches then conduct less. The array now hangs on the bases of new input followers in the
+LO buffer. Their source is the 50 ohm driver and a 37 ohm series rppd, nearly real, and the
+followers hide the switching pair's large input capacitance from the array. The pair
+limits what amplitude change is left. Each follower draws 2 mA, which took the power at tt
+from 110 to 132 mW.
+
+6.7 A series coupling cap bent the phase steps
+----------------------------------------------
+
+With 0.6 pF between the driver and the follower base, the steps shrank 1.2 times across
+the codes even in a linear model, because the series reactance changes the divider's phase
+sensitivity as the array's capacitance grows. The coupling is now 1.5 pF, and the follower
+base is biased by 600 ohm straight from VDD, 0.9 ns with the coupling.
+
+6.8 Floating switch nodes settled over nanoseconds
+--------------------------------------------------
+
+With the trim codes stepped inside one transient, the Q phase after the carry from code 7
+to 8 overshot by 0.15 degrees and settled with a time constant of about 3 ns. An open
+switch left its node between the cap_cmim and the switch drain floating, at whatever the
+gate's charge put it, and its junction capacitance followed as it drifted back. In silicon
+it would drift back through leakage over milliseconds. A long, always-on hv nmos keeper now
+holds each switch node at VSS, and the carry settles within the 1 ns each code is given.
+The keeper's own gate capacitance first cost a fifth of the LSB at 2 um of length, and it
+is now 1 um long (about 13 k).
+
+6.9 Phase step ratio and spread over the corners
+------------------------------------------------
+
+The plan budgets the phase array's largest over smallest step at 1.1 at tt and the mean
+step at the weakest corner at 0.88 of tt's. Three attempts were recorded on the schematic
+with the trim bench (step ratio at tt, then fast_hot mean step over tt's):
+
+* 4 um switches and a 2 um keeper: 1.245 and 0.81.
+* the 37 ohm series rppd removed, so the 50 ohm driver alone sets the node: 1.41 and 0.81.
+* a 1 um keeper and 4 um switches, 1.5 pF and 600 ohm at the input: 1.21 and 0.83.
+
+The ratio comes from the arctangent of the node's omega R C and from the switches' loss in
+series with the caps, and the spread from cap_cmim and rppd moving 10 percent each way and
+the switch junctions. Neither budget is met. The largest step at tt (0.777 degrees) and the
+reach at fast_hot (4.26 degrees) both hold, because the cross terms came out far below their
+budgets.

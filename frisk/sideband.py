@@ -47,6 +47,8 @@ def body():
         "high_lo_dbc": high["lo_dbc"],
         "band_rejection_db": band["rejection_db"],
         "band_lo_dbc": band["lo_dbc"],
+        "low_settle_db": low["settle_db"],
+        "high_settle_db": high["settle_db"],
         "fingerprint_amp_i_uv": trim_print["fp_amp_i"],
     }
 

@@ -17,7 +17,6 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 ACTIV, GATPOLY, TGO, MIM, POLYRES = 1, 5, 44, 36, 128
 M1, M2, M3, M5, TM1 = 8, 10, 30, 67, 126
 LAYER_NAMES = {GATPOLY: "GatPoly", M1: "Metal1", M2: "Metal2", M3: "Metal3", M5: "Metal5", TM1: "TopMetal1"}
-MIRROR = db.DTrans.M90
 VARIANTS = {}
 
 
@@ -27,8 +26,8 @@ class Pen:
     def __init__(self, layout, cell, trans=db.DTrans()):
         self.layout, self.cell, self.trans = layout, cell, trans
 
-    def moved(self, x, y=0.0, mirror=False):
-        return Pen(self.layout, self.cell, self.trans * db.DTrans(MIRROR if mirror else db.DTrans.R0, db.DVector(x, y)))
+    def moved(self, x, y=0.0, turn=db.DTrans.R0):
+        return Pen(self.layout, self.cell, self.trans * db.DTrans(turn, db.DVector(x, y)))
 
     def box(self, layer, x1, y1, x2, y2):
         shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(self.trans)
@@ -150,17 +149,24 @@ def quad(layout):
     return cell
 
 
-# Half-cell frame: quad origin, cap origins, bias and sum resistors
+# Half-cell frame: quad origin, cap origins, bias resistors. The Q half is the
+# I half mirrored about CENTRE_X, so both quads reach the sum node by the same
+# route.
 QUAD_X, QUAD_Y = 30.89, 9.58
 CAP_Y = 15.4
 CAP_X = (0.6, 39.8)
 HALF_WIDTH = 76.4
 HALF_GAP = 2.0
-SUM_Y = 5.0
+CENTRE_X = HALF_WIDTH + HALF_GAP / 2
+VCH_Y = 3.75
 
-# SUMP and SUMN have the same neighbours, a VSS shield below and VCH above,
-# so the two sum nodes see equal wiring capacitance
-BUS = {"VSS": (1.35, 0.3), "SUMP": (2.1, 0.6), "SUMN": (3.0, 0.6), "VCH": (3.75, 0.3)}
+# Summing resistors beside the centre line, the P one under the drain tracks
+# and the N one mirrored above them, so that SUMP and SUMN are each a short
+# bar across the centre between the I and Q resistors
+SUM_X = CENTRE_X - 1.5
+SUM_Y = 8.62
+TRACK_MIDDLE = QUAD_Y + (DRAIN_Y[0] + DRAIN_Y[1]) / 2
+SUM_BAR_Y = (SUM_Y - 0.25, 2 * TRACK_MIDDLE - SUM_Y + 0.25)
 
 
 def mixer_half(layout, quad_cell):
@@ -174,7 +180,6 @@ def mixer_half(layout, quad_cell):
     quad_end = QUAD_X + QUAD_WIDTH
     for side, (edge, outward) in enumerate(((QUAD_X, -1.0), (quad_end, 1.0))):
         source_y = QUAD_Y + SOURCE_Y[side]
-        drain_y = QUAD_Y + DRAIN_Y[side]
 
         # source track to the cap's bottom plate
         stack_x = edge + outward * 1.5
@@ -187,18 +192,18 @@ def mixer_half(layout, quad_cell):
         pen.device("rppd", bias_x - 1.0, bias_y, w="2u", l="3.2u")
         pen.via(M1, M2, bias_x, source_y, columns=3)
         bus(pen, source_y, edge, bias_x)
-        pen.box(M1, bias_x - 0.15, BUS["VCH"][0] - 0.1, bias_x + 0.15, bias_y - 0.2)
-        pen.via(M1, M2, bias_x, BUS["VCH"][0])
+        pen.box(M1, bias_x - 0.15, VCH_Y - 0.1, bias_x + 0.15, bias_y - 0.2)
+        pen.via(M1, M2, bias_x, VCH_Y)
 
-        # summing resistor from the drain track to SUMP or SUMN
-        sum_x = edge + outward * 4.5
-        pen.device("rppd", sum_x - 1.0, SUM_Y, w="2u", l="0.5u")
-        pen.via(M1, M3, sum_x, SUM_Y + 0.78, columns=3)
-        pen.box(M3, edge, drain_y - 0.25, sum_x + outward * 0.25, drain_y + 0.25)
-        pen.box(M3, sum_x - 0.25, SUM_Y + 0.6, sum_x + 0.25, drain_y)
-        sum_bus = BUS["SUMP" if side == 0 else "SUMN"][0]
-        pen.box(M1, sum_x - 0.15, sum_bus - 0.1, sum_x + 0.15, SUM_Y - 0.2)
-        pen.via(M1, M2, sum_x, sum_bus)
+    # drain tracks, summing resistors and half of each sum bar, P then N
+    track = SUM_Y + 0.78
+    for frame in (pen, pen.moved(0.0, 2 * TRACK_MIDDLE, db.DTrans.M0)):
+        frame.box(M3, quad_end, track - 0.15, quad_end + 0.5, QUAD_Y + DRAIN_Y[0])
+        frame.box(M3, quad_end, track - 0.15, SUM_X + 0.555, track + 0.15)
+        frame.device("rppd", SUM_X - 1.0, SUM_Y, w="2u", l="0.5u")
+        frame.via(M1, M3, SUM_X, track, columns=3)
+        frame.via(M1, M2, SUM_X, SUM_BAR_Y[0], columns=3)
+        frame.box(M2, SUM_X - 0.55, SUM_BAR_Y[0] - 0.15, CENTRE_X, SUM_BAR_Y[0] + 0.15)
     return cell
 
 
@@ -207,37 +212,29 @@ def mixer(folder):
     top = layout.create_cell("mixer")
     pen = Pen(layout, top)
     half = mixer_half(layout, quad(layout))
-    offsets = (0.0, HALF_WIDTH + HALF_GAP)
-    for x in offsets:
-        pen.place(half, x, 0.0)
-    width = offsets[1] + HALF_WIDTH
+    width = 2 * CENTRE_X
+    halves = (pen, pen.moved(width, 0.0, db.DTrans.M90))
+    for side in halves:
+        side.place(half, 0.0, 0.0)
     ptap_strip(pen, 0.0, width)
-    for name, (y, thickness) in BUS.items():
-        bus(pen, y, 0.0, width, M2, thickness)
-    for x in (0.5, width / 2, width - 0.5):
-        pen.box(M1, x - 0.15, 0.5, x + 0.15, BUS["VSS"][0])
-        pen.via(M1, M2, x, BUS["VSS"][0])
-
-    # Take SUMP and SUMN at their labels, halfway between the I and Q
-    # resistors, so that both quads see the same length of bus
-    between = (HALF_WIDTH + HALF_GAP) / 2
-    pen.label(M2, "SUMP", QUAD_X - 4.5 + between, BUS["SUMP"][0])
-    pen.label(M2, "SUMN", QUAD_X + QUAD_WIDTH + 4.5 + between, BUS["SUMN"][0])
-    pen.label(M2, "VCH", 1.0, BUS["VCH"][0])
+    bus(pen, VCH_Y, 0.0, width)
+    pen.label(M2, "SUMP", CENTRE_X, SUM_BAR_Y[0])
+    pen.label(M2, "SUMN", CENTRE_X, SUM_BAR_Y[1])
+    pen.label(M2, "VCH", 1.0, VCH_Y)
     pen.label(M1, "VSS", 1.0, 0.39)
 
     # ports of each half
     middle = CAP_Y + 18.0
-    for x, names in zip(offsets, (("IP", "IN", "LIP", "LIN"), ("QP", "QN", "LQP", "LQN"))):
-        pen.label(TM1, names[0], x + CAP_X[0] + 18.0, middle)
-        pen.label(TM1, names[1], x + CAP_X[1] + 18.0, middle)
-        pen.label(M2, names[2], x + QUAD_X + 0.3, QUAD_Y + GATE_Y[0])
-        pen.label(M2, names[3], x + QUAD_X + 0.3, QUAD_Y + GATE_Y[1])
+    for side, names in zip(halves, (("IP", "IN", "LIP", "LIN"), ("QP", "QN", "LQP", "LQN"))):
+        side.label(TM1, names[0], CAP_X[0] + 18.0, middle)
+        side.label(TM1, names[1], CAP_X[1] + 18.0, middle)
+        side.label(M2, names[2], QUAD_X + 0.3, QUAD_Y + GATE_Y[0])
+        side.label(M2, names[3], QUAD_X + 0.3, QUAD_Y + GATE_Y[1])
     write(layout, top, folder)
 
 
 # ============================================================================
-# Trim arrays: one row of units between two dummies
+# Trim arrays: switched units between dummies
 # ============================================================================
 
 # Unit order: bits 1 to 3 share the row's centre, the half unit sits beside bit 0
@@ -258,13 +255,13 @@ def stub(pen, x, top, target, width=0.16):
         pen.via(M1, M2, x, bottom)
 
 
-# Gain unit of pitch 4.8: switch, rppd beside it, cap above
-GAIN_PITCH = 4.8
+# Gain unit of pitch 5.6: switch, rppd beside it, cap above
+GAIN_PITCH = 5.6
 GAIN_SWITCH_Y = 5.6
 GAIN_RES_Y = 6.0
 GAIN_CAP_Y = 10.9
 GAIN_STACK_Y = 10.15
-GAIN_BAR_Y = 15.3
+GAIN_BAR_Y = 16.3
 GAIN_MH_Y = 4.95
 
 
@@ -273,7 +270,7 @@ def gain_unit(pen, role):
     top = GAIN_SWITCH_Y + 4.0
     pen.device("nmosHV", 0.5, GAIN_SWITCH_Y, w="4u", l="0.45u", ng=1)
     pen.device("rppd", 2.9, GAIN_RES_Y, w="0.5u", l="3.25u")
-    pen.device("cmim", 0.9, GAIN_CAP_Y, w="3u", l="3u")
+    pen.device("cmim", 0.9, GAIN_CAP_Y, w="3.35u", l="3.35u")
 
     # switch gate and source
     pen.via(GATPOLY, M1, 1.065, GAIN_SWITCH_Y - 0.22)
@@ -333,83 +330,130 @@ def gain_trim(folder):
     write(layout, top, folder)
 
 
-# Phase unit of pitch 3.8: switch and keeper side by side, cap above
+# Phase unit of pitch 3.8: switch and keeper side by side, the cap straight
+# over them. Every other unit is flipped about PHASE_GLIDE_Y, so that each
+# cap's bottom plate, the switch node, has the empty half of the next column
+# beside it. Two such plates 0.63 um apart couple 0.3 fF, and a unit's weight
+# then depends on whether its neighbours are switched.
 PHASE_PITCH = 3.8
 PHASE_SWITCH_W = 4.0
 PHASE_SWITCH_Y = 5.3
 PHASE_TOP = PHASE_SWITCH_Y + PHASE_SWITCH_W
+PHASE_GATE_Y = PHASE_SWITCH_Y - 0.22
 PHASE_KEEPER_Y = PHASE_TOP - 0.35
-PHASE_LINK_Y = PHASE_TOP - 0.3
-PHASE_STACK_Y = PHASE_TOP + 0.65
-PHASE_CAP_Y = PHASE_TOP + 1.5
-PHASE_BAR_Y = PHASE_CAP_Y + 3.45
+PHASE_NODE_Y = PHASE_KEEPER_Y + 0.15
+PHASE_GLIDE_Y = PHASE_TOP + 0.5
+PHASE_CAP_Y = PHASE_GLIDE_Y - 2.57
+PHASE_MHP_Y = PHASE_GLIDE_Y + 0.6
+PHASE_HEIGHT = 2 * PHASE_GLIDE_Y
+PHASE_MARGIN = 4.4
+PHASE_CENTRE = 1.64
+
+# VDD runs nearest the devices, and every gate strap crosses the lines down to H
+PHASE_BUS_Y = {"H": 1.35, "B0": 1.95, "B1": 2.55, "B2": 3.15, "B3": 3.75, "VDD": 4.35}
+
+# Unit order from the outer end: every bit centred on bit 0, the half unit
+# out at the end, where its MHP top plate stays clear of the AP bar
+PHASE_ORDER = ["D", "HB", "HA", 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
 
 
 def phase_unit(pen, role):
     dummy = role == "D"
-    top = PHASE_TOP
     if role != "HB":
         pen.device("nmosHV", 0.3, PHASE_SWITCH_Y, w=f"{PHASE_SWITCH_W:g}u", l="0.45u", ng=1)
-        pen.via(GATPOLY, M1, 0.865, PHASE_SWITCH_Y - 0.22)
-        stub(pen, 0.865, PHASE_SWITCH_Y - 0.3, None if dummy else gate_bus(role))
+        pen.via(GATPOLY, M1, 0.865, PHASE_GATE_Y)
+
+        # gate strap over all five select lines, via on its own
+        bottom = TIE_Y if dummy else PHASE_BUS_Y["H"] - 0.15
+        pen.box(M1, 0.785, bottom, 0.945, PHASE_GATE_Y - 0.08)
+        if not dummy:
+            pen.via(M1, M2, 0.865, PHASE_BUS_Y[gate_bus(role)])
+
+        # source
         if role == "HA":
-            pen.via(M1, M2, 0.45, PHASE_LINK_Y)
+            pen.via(M1, M2, 0.45, PHASE_NODE_Y)
         else:
             stub(pen, 0.45, PHASE_SWITCH_Y, None)
-        pen.box(M1, 1.2, top, 1.36, top + 0.4)
+
+    # keeper
     pen.device("nmosHV", 1.9, PHASE_KEEPER_Y, w="0.35u", l="1u", ng=1)
     pen.via(GATPOLY, M1, 2.74, PHASE_KEEPER_Y - 0.22)
-    stub(pen, 2.74, PHASE_KEEPER_Y - 0.3, None if dummy else "VDD")
+    stub(pen, 2.74, PHASE_KEEPER_Y - 0.3, None if dummy else PHASE_BUS_Y["VDD"])
     stub(pen, 3.43, PHASE_KEEPER_Y, None)
+
+    # cap
     pen.device("cmim", 0.9, PHASE_CAP_Y, w="1.97u", l="1.97u")
     pen.box(TM1, 1.065, PHASE_CAP_Y + 0.165, 2.705, PHASE_CAP_Y + 1.805)
 
     if role == "HB":
-        # MHP on the keeper drain and top plate, VSS on the bottom plate
-        pen.via(M1, M5, 1.885, PHASE_LINK_Y, columns=2, rows=2)
-        pen.via(M5, TM1, 1.885, PHASE_LINK_Y)
-        pen.box(TM1, 1.065, PHASE_LINK_Y - 0.82, 2.705, PHASE_CAP_Y + 0.3)
-        pen.box(M1, 3.35, PHASE_KEEPER_Y, 3.51, top + 0.4)
-        pen.via(M1, M5, 3.2, PHASE_STACK_Y, columns=2, rows=2)
+        # MHP from the keeper drain past the plate's edge up to the top
+        # plate, VSS from the keeper source up to the bottom plate
+        pen.box(M1, 1.97, PHASE_KEEPER_Y, 2.13, PHASE_MHP_Y)
+        pen.via(M1, M5, 1.885, PHASE_MHP_Y, columns=2, rows=2)
+        pen.via(M5, TM1, 1.885, PHASE_MHP_Y)
+        pen.box(TM1, 1.065, PHASE_CAP_Y + 0.165, 2.705, PHASE_MHP_Y + 0.82)
+        pen.via(M1, M5, 3.43, PHASE_CAP_Y, rows=3)
         return
 
     # unit node: switch drain, keeper drain, cap bottom plate
-    pen.box(M1, 1.97, top, 2.13, top + 0.4)
-    pen.box(M1, 0.37 if dummy else 1.2, top + 0.1, 2.13, top + 0.4)
+    pen.box(M1, 1.2, PHASE_KEEPER_Y, 2.13, PHASE_NODE_Y + 0.15)
+    pen.via(M1, M5, 1.665, PHASE_NODE_Y, columns=3)
     if dummy:
-        pen.box(M1, 0.37, top, 0.53, top + 0.4)
-    pen.via(M1, M5, 1.885, PHASE_STACK_Y, columns=2, rows=2)
-    if dummy:
-        pen.via(M5, TM1, 1.885, PHASE_STACK_Y)
-        pen.box(TM1, 1.065, PHASE_STACK_Y - 0.82, 2.705, PHASE_CAP_Y + 0.3)
-    else:
-        pen.box(TM1, 1.065, PHASE_CAP_Y + 1.5, 2.705, PHASE_BAR_Y + 0.1)
+        # node and top plate on VSS
+        pen.box(M1, 0.37, PHASE_NODE_Y - 0.15, 1.36, PHASE_TOP + 0.25)
+        pen.via(M5, TM1, 1.885, PHASE_GLIDE_Y + 0.2)
+        pen.box(TM1, 1.065, PHASE_CAP_Y + 0.165, 2.705, PHASE_GLIDE_Y + 1.02)
 
 
 def phase_trim(folder):
     layout = new_layout()
     top = layout.create_cell("phase_trim")
     pen = Pen(layout, top)
-    count = 2 * (len(TRIM_ORDER) + 1)
-    end = count * PHASE_PITCH
+    half = PHASE_MARGIN + len(PHASE_ORDER) * PHASE_PITCH + PHASE_CENTRE / 2
+    width = 2 * half
+    flip = db.DTrans.M0
 
-    # AP half on the left, AN half its mirror image on the right
-    for mirror, name in ((False, "AP"), (True, "AN")):
-        side = pen.moved(end, 0.0, True) if mirror else pen
-        for index, role in enumerate(["D", *TRIM_ORDER]):
-            phase_unit(side.moved(index * PHASE_PITCH), role)
-        half = (1 + TRIM_ORDER.index("HA")) * PHASE_PITCH
-        side.box(M2, half + 0.45 - 0.145, PHASE_LINK_Y - 0.15, half + PHASE_PITCH + 1.885, PHASE_LINK_Y + 0.15)
-        last = len(TRIM_ORDER) * PHASE_PITCH
-        side.box(TM1, PHASE_PITCH + 1.065, PHASE_BAR_Y, last + 2.705, PHASE_BAR_Y + 1.64)
-        side.label(TM1, name, PHASE_PITCH + 2.0, PHASE_BAR_Y + 0.82)
+    # AP half on the left, AN half turned about the row's centre on the right
+    for side, name in ((pen, "AP"), (pen.moved(width, PHASE_HEIGHT, db.DTrans.R180), "AN")):
+        for index, role in enumerate(PHASE_ORDER):
+            x = PHASE_MARGIN + index * PHASE_PITCH
+            phase_unit(side.moved(x, PHASE_HEIGHT, flip) if index % 2 else side.moved(x), role)
 
-    # thick gate oxide over every switch and keeper
-    pen.box(TGO, 0.03, PHASE_SWITCH_Y - 0.52, end - 0.03, PHASE_KEEPER_Y + 0.87)
-    ptap_strip(pen, 0.0, end)
-    for name in ("VDD", "H", "B0", "B1", "B2", "B3"):
-        bus(pen, TRIM_BUS_Y[name], 0.0, end)
-        pen.label(M2, name, 1.0, TRIM_BUS_Y[name])
+        # half unit link: HA source across to the MHP stack of the flipped HB
+        link_x = PHASE_MARGIN + PHASE_ORDER.index("HA") * PHASE_PITCH + 0.45
+        stack_x = PHASE_MARGIN + PHASE_ORDER.index("HB") * PHASE_PITCH + 1.885
+        side.box(M2, stack_x, PHASE_NODE_Y - 0.15, link_x + 0.15, PHASE_NODE_Y + 0.15)
+
+        # AP bar on the glide line over the top plates' inner edges. The
+        # centre gap keeps the AP and AN bar ends one TopMetal1 space apart
+        # while each bar still covers its last plate like the others.
+        first = link_x + 0.615
+        last = half - PHASE_CENTRE / 2 - 0.015
+        side.box(TM1, first, PHASE_GLIDE_Y - 0.82, last, PHASE_GLIDE_Y + 0.82)
+        side.label(TM1, name, first + 1.0, PHASE_GLIDE_Y)
+
+        # lower and upper select lines joined past the dummy, VSS strips likewise
+        for column, line in enumerate(PHASE_BUS_Y.values()):
+            x = 0.9 + 0.6 * column
+            side.box(M3, x - 0.1, line, x + 0.1, PHASE_HEIGHT - line)
+            side.via(M2, M3, x, line)
+            side.via(M2, M3, x, PHASE_HEIGHT - line)
+        side.box(M1, 0.15, TIE_Y, 0.45, PHASE_HEIGHT - TIE_Y)
+
+    # thick gate oxide over both device rows
+    pen.box(TGO, 0.03, PHASE_SWITCH_Y - 0.52, width - 0.03, PHASE_HEIGHT - PHASE_SWITCH_Y + 0.52)
+    for row in (pen, pen.moved(0.0, PHASE_HEIGHT, flip)):
+        ptap_strip(row, 0.0, width)
+        for line in PHASE_BUS_Y.values():
+            bus(row, line, 0.0, width)
+
+        # Metal3 lid on VSS over the select lines. Without it the top plates
+        # and switch nodes see the inner lines more than the outer ones.
+        row.box(M3, PHASE_MARGIN, 0.15, width - PHASE_MARGIN, PHASE_BUS_Y["B3"] + 0.15)
+        for x in (PHASE_MARGIN + 0.7, width - PHASE_MARGIN - 0.7):
+            row.via(M1, M3, x, TIE_Y, columns=3)
+    for name, line in PHASE_BUS_Y.items():
+        pen.label(M2, name, 0.6, line)
     pen.label(M1, "VSS", 1.0, 0.39)
     write(layout, top, folder)
 
