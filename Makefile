@@ -30,7 +30,7 @@ pending:
 	@cat signoff/pending
 
 # design sweeps, outside CI; each writes its record into doc/
-mismatch:
+mismatch: layout
 	$(SIGNOFF) sim sweeps/mismatch.toml mismatch --samples 20 --out build/sweeps/mismatch
 	for block in $(BLOCKS); do \
 		$(SIGNOFF) sim sweeps/mismatch.toml mismatch --corner tt --samples 20 -D keep=$$block \

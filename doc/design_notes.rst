@@ -328,3 +328,94 @@ series with the caps, and the spread from cap_cmim and rppd moving 10 percent ea
 the switch junctions. Neither budget is met. The largest step at tt (0.777 degrees) and the
 reach at fast_hot (4.26 degrees) both hold, because the cross terms came out far below their
 budgets.
+
+7. Trim bench
+=============
+
+7.1 The macro's gain drifts through a long session
+--------------------------------------------------
+
+With both codes held at 8 for 30 ns, the wanted tone at net sum fell by 0.045 dB, the same in
+the I and the Q session, while its phase moved by 0.02 degree. The npn13G2 model carries
+self-heating with a thermal time constant near 5 ns, and the switching dissipation differs
+from the operating point's. Stepping 16 codes in one session would put that drift into the
+gain slope, so a third session holds both codes at 8, and every window is divided by its
+window at the same time. Against one separate run per code at tt, the stepped bench then
+agreed within 0.003 dB on the I path and 0.04 degree on the Q path, after the keepers of
+note 6.8.
+
+7.2 The cross terms are read over half ranges
+---------------------------------------------
+
+At the carry from code 7 to 8 the I phase still steps 0.03 to 0.04 degree off its trend,
+which a largest single step would report as a cross term of twice its real size. The
+cross terms are therefore the larger slope over codes 0 to 8 and 8 to 15, as the corners
+with three codes read them anyway.
+
+8. Mismatch and crossed corners
+===============================
+
+8.1 The LO buffer sets the phase spread
+---------------------------------------
+
+make mismatch (doc/mismatch.rst) gives an I/Q phase sigma of 0.94 to 1.42 degrees at the
+default code, almost all of it from lo_buffer alone (1.18 degrees at tt), and a gain sigma
+of 0.16 to 0.18 dB, shared by lo_buffer, if_amp and mixer. The npn13G2 mismatch model draws
+a 10 percent area sigma whatever the device size, so the LO pair's offset moves its
+crossings. At the mean plus 4 sigma the phase error exceeds the reach at slow_cold and
+fast_hot by up to 0.6 degree, and what is left still gives at least 40 dB at net sum, so
+the rule of the plan holds and no matching change was made. Splitting the pair into
+parallel instances, each its own draw, is the first step if the spread must shrink.
+
+8.2 The Q gain follows the phase code at slow_hot
+-------------------------------------------------
+
+make corners (doc/corners.rst) meets every row at the crossed corners except three. At ss
+with every passive and the HBT at wcs, 125 C and 2.375 V, the Q gain falls by 0.028 dB a
+phase code, and the gain reach over the code square drops to 0.94 dB. The phase array's
+switches are weakest there, so the follower bases lose more amplitude as the code rises,
+and the hot LO pair no longer limits all of it away (0.69 dB at the mixer gates over the
+codes, against 0.29 dB at tt, in a block bench of LO buffer, phase array and quads). Two
+attempts were recorded. A 600 ohm base bias and 2 pF into the pair, for more drive, moved
+the cross term from 0.032 to 0.031 dB a code and the reach from 0.89 to 0.91 dB, and 4 um
+switches in place of 2.5 um moved them to 0.028 dB a code and 0.94 dB. Both rows stand in
+signoff/pending.
+
+8.3 The gain trim's phase compensation tracks the passives
+----------------------------------------------------------
+
+With mos ff against res and cap wcs, the I phase rises by 0.083 degree a gain code. The unit
+caps of note 6.4 and the unit resistors both move up with the passives, so each unit's
+phase lead grows by a fifth, while the amplifier's capacitive input, which the leads cancel,
+follows the HBT and MOS corners. It stands in signoff/pending.
+
+9. Layout
+=========
+
+9.1 A long, shielded sum bus cost 3 dB
+--------------------------------------
+
+The first drawn mixer ran SUMP and SUMN along the cell between a VSS shield and VCH, 51.7
+and 51.2 fF. On the extracted core the wanted tone at net sum fell from 111 to 80 mV at tt.
+The four summing resistors now meet at a compact node in the middle of the cell, 1.2 fF a
+side, and the Q half is the I half mirrored, so both quads reach it alike. The extracted
+function bench reads 105 mV at tt.
+
+9.2 Neighbouring switch nodes weighted the phase bits unequally
+---------------------------------------------------------------
+
+In the first drawn phase array, bottom plates 0.63 um apart coupled about 0.3 fF, so a unit's
+weight depended on whether its neighbours were switched. On the extracted core every step
+where bit 1 turns on was 0.08 degree too large and the carry into bit 3 too small, and the
+largest step at tt rose to 0.85 degree. Each unit is now one drawing, every other unit is
+flipped so that a plate has empty field beside it, every gate strap crosses the same select
+lines, and a VSS Metal3 lid covers the lines. The array's largest step in its block bench
+came back to 1.10 times its mean (1.08 on the schematic).
+
+9.3 Extraction moved the gain trim's phase compensation
+-------------------------------------------------------
+
+The unit caps of note 6.4 were sized on the schematic. On the extracted array the I phase
+fell by 0.04 degree a gain code at tt and 0.055 at fast_hot, from the units' wiring to
+VSS. The caps went from 3 to 3.35 um a side, sized on the extracted array, and the unit
+pitch from 4.8 to 5.6 um to keep the TopMetal1 and Metal5 spacing.

@@ -147,4 +147,200 @@ checked by the shortest simulation that could show it. The table below gives the
      - Holds for the plan. Every limiter stage is AC-coupled from the previous follower
        by cap_cmim and biased from its own rppd divider, so each common emitter stays
        within 1.35 V of VDD.
-     - The project's own row limiter_vce_budget, and the hbt_vce row.
+     - The project's own row hbt_vce_budget, and the hbt_vce row.
+
+3. Review of the first circuit
+==============================
+
+The first circuit was read as netlists, decks and waveforms, and its CI run was repeated on
+a clean clone. The table below holds findings F1 to F9 and what became of them. Figures
+named extracted come from ``signoff sim signoff/frisk.toml trim`` on the drawn mixer and
+arrays, the others from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Cover
+   * - F1
+     - The gain code moved the I phase by 0.47 degree a code at tt and the phase code the
+       Q gain by 0.076 dB a code, so the reach over the code square was 0.55 dB and 1.33
+       degrees at tt.
+     - high
+     - The gain trim now shunts a 0 V node between the pad and the amplifier's input
+       coupling, where source and load are nearly real. The phase trim hangs on the bases
+       of new LO input followers, ahead of the limiting pair. The quads' gate bias follows
+       a replica switch, so their AM-PM stays small when cold (design notes 6.1 to 6.6).
+       On the extracted core the cross terms are 0.011, 0.032 and 0.028 degree a gain
+       code and 0.011, 0.014 and 0.013 dB a phase code at tt, slow_cold and fast_hot.
+     - gain_trim_range and phase_trim_range over the code square, and the own rows
+       gain_cross (0.04 degree) and phase_cross (0.02 dB) at every corner.
+   * - F2
+     - The phase steps shrank 1.4 times across the codes, leaving the largest step at
+       0.781 degree.
+     - medium
+     - Partly fixed. The array node's omega R C is lower, and the steps shrink 1.25 times
+       on the extracted core. The budget of 1.1 is missed after three recorded attempts
+       (design note 6.9). The largest step at tt is 0.784 degree.
+     - The trim bench at tt prints phase_step_ratio beside phase_trim_step.
+   * - F3
+     - The output levels of OUTP and OUTN were never stated, so a detector designed for
+       collector levels would fail on the chip.
+     - medium
+     - The function bench prints out_high_v and out_low_v at each corner, and the README's
+       port table gives them with the detector bias the benches assume.
+     - The function bench at every corner.
+   * - F4
+     - A model fitted only at the trim point repeats that point across the band.
+     - high
+     - Not built yet. The model takes each path's gain and phase against IF and LO
+       frequency from block simulations of the same sample, when it is built.
+     - model_band and model_agreement, listed in signoff/pending.
+   * - F5
+     - The mixer gate bias (4.3 k into 0.73 pF, 3.1 ns) was the slowest node, and the LO
+       tone at the high band point at slow_cold moved by up to 4.6 dB between window halves.
+     - medium
+     - The gate bias is 1.7 k into 0.39 pF (0.65 ns), and no LO-path coupling is slower
+       than 0.9 ns. The LO tone at the high band point at slow_cold now moves by 0.4 to 0.5
+       dB between halves at about -41 dBc (sideband bench, two samples, schematic). The
+       windows still open at 4 ns, 3 ns after the IF ramp, because the IF couplings are
+       near 1 ns and need three time constants.
+     - The sideband bench prints low_settle_db and high_settle_db, and the spectrum
+       measurement fails above 1 dB.
+   * - F6
+     - Graded cap_cmim and rppd sizes lay off the 5 nm grid, and an off-grid cap_cmim
+       fails the DRC deck.
+     - medium
+     - Every size in cells/ is on the 5 nm grid, MOS fingers under 0.3 um on 10 nm.
+     - ``test_every_size_on_the_grid`` for every cell, and DRC of the drawn cells.
+   * - F7
+     - The cover of S2 named a row limiter_vce_budget that does not exist.
+     - low
+     - The cover now names hbt_vce_budget.
+     - This table.
+   * - F8
+     - Six samples gave no sigma to design the reach to.
+     - high
+     - ``make mismatch`` runs 20 samples at each corner and 20 more at tt for each block
+       alone, and writes doc/mismatch.rst. The largest contributor is lo_buffer, in phase.
+     - doc/mismatch.rst, with the cells digest of its run.
+   * - F9
+     - Extraction turns an rppd's body into a floating node, so the extracted gain array
+       could look better than silicon.
+     - medium
+     - Compared. The gain units are 0.5 by 3.25 um, and the gain array's LSB in its block
+       bench is 0.188 to 0.196 dB on both the schematic and the extracted layout, so no
+       difference was seen and no 'tool:' row is listed.
+     - The gain_array_lsb row of signoff/gain_trim.toml, run on both views.
+
+4. Review of the revised plan
+=============================
+
+The revised plan was read against the specification, the limits and the first circuit's
+figures. The table below holds findings G1 to G9. G3, G4 and G7 concern the model and the
+trim procedure, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Cover
+   * - G1
+     - With the model as planned the sideband bench alone would take 184 CPU-minutes.
+     - high
+     - The trim bench steps its codes inside one transient per path, each code settling
+       1 ns before its window, with a reference session that divides out the common
+       thermal drift (design note 7.1). The model's part of this finding is not built yet.
+     - The CI time and CPU-minutes in the README.
+   * - G2
+     - A shunt gain array cannot have equal steps, and the first budget did not add up.
+     - medium
+     - The gain steps grow 1.26 times across the codes on the extracted core, within the
+       budget of 1.35. Balance falls at GTRIM 7, where both sides reach 1.27 dB.
+     - The trim bench at tt, gain_step_ratio and gain_trim_step.
+   * - G3
+     - One pass of gain then phase can land two codes off.
+     - medium
+     - Not built yet; the procedure is the model issue's.
+     - trim_procedure in signoff/pending.
+   * - G4
+     - Block decks draw other mismatch than the whole macro.
+     - high
+     - Not built yet for the model. The trim and mismatch benches already run inside the
+       whole-macro template and compare fingerprints.
+     - verilog_a_model in signoff/pending.
+   * - G5
+     - Follower-coupled limiter stages would put 2 Vbe across the off device.
+     - none
+     - None needed. Every stage is AC-coupled from the previous follower. Worst Vce is
+       1.30 V at 2.625 V and -40 C.
+     - hbt_vce and hbt_vce_budget.
+   * - G6
+     - The mean plus 4 sigma of the mismatch can lie beyond a 4-bit array's reach.
+     - high
+     - The rule bounds the residual. doc/mismatch.rst gives, at each corner, what the
+       square reach leaves of the mean plus 4 sigma and the rejection that leaves at net
+       sum, before the limiter's improvement.
+     - ``make mismatch``.
+   * - G7
+     - The limiter's compression would be fitted from a run with no image.
+     - medium
+     - Not built yet; the model fits it from the agreement runs.
+     - model_agreement in signoff/pending.
+   * - G8
+     - Step ratio and spread are budgeted at corners where the bench does not measure them.
+     - medium
+     - The trim bench prints the step ratios at tt and the mean steps (gain_lsb_db,
+       phase_lsb_deg) at every corner. The phase spread, 0.84 of tt's at fast_hot on the
+       extracted core, misses its budget of 0.88 (design note 6.9).
+     - The trim bench at every corner.
+   * - G9
+     - Read from the plan, the settling check seemed blind to a drifting LO tone.
+     - none
+     - None needed. Each half refits the LO tone alone with the other tones held.
+     - ``test_decaying_offset_fails``.
+
+5. Crossed corners
+==================
+
+The locked corners cross process, supply and temperature in one direction only. The sweep
+of ``make corners`` ran the function, trim, vce, edge and s11 benches once at each crossing
+below, on the schematic, and its record is doc/corners.rst. The locked corners stay as they
+are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Crossing
+     - What failed
+     - Where it stands
+   * - ff, bcs, 125 C, 2.375 V
+     - nothing; phase reach 4.27 degrees, the lowest of the sweep
+     -
+   * - ss, wcs, 125 C, 2.375 V
+     - gain reach over the code square 0.94 dB, and 0.028 dB of Q gain per phase code
+     - design note 8.2, two rows in signoff/pending
+   * - ff, bcs, -40 C, 2.625 V
+     - nothing
+     -
+   * - mos ss, res and cap bcs, 27 C
+     - nothing
+     -
+   * - mos ff, res and cap wcs, 27 C
+     - 0.083 degree of I phase per gain code
+     - design note 8.3, one row in signoff/pending
+   * - IBIAS 90 and 110 uA, tt
+     - nothing
+     -
+
+The step rows are read at tt alone, so the sweep prints them as not measured at every
+crossing.
