@@ -419,3 +419,16 @@ The unit caps of note 6.4 were sized on the schematic. On the extracted array th
 fell by 0.04 degree a gain code at tt and 0.055 at fast_hot, from the units' wiring to
 VSS. The caps went from 3 to 3.35 um a side, sized on the extracted array, and the unit
 pitch from 4.8 to 5.6 um to keep the TopMetal1 and Metal5 spacing.
+
+10. Tests
+=========
+
+10.1 The planted LO polarity fault went stale
+---------------------------------------------
+
+The CI run of commit 52514dc failed in the faults check, because the patch that swaps the Q
+LO pins still carried the top cell's context lines from before section 6 renamed the
+follower-base nets, and patch rejected it. The function bench and every other row gave the
+figures of the design notes. The patch now carries the present context. With it applied to
+a copy, ``signoff sim signoff/frisk.toml function --corner tt`` read -43.3 dB of rejection,
+so the function rows catch the fault again.
