@@ -428,7 +428,7 @@ pitch from 4.8 to 5.6 um to keep the TopMetal1 and Metal5 spacing.
 
 The CI run of commit 52514dc failed in the faults check, because the patch that swaps the Q
 LO pins still carried the top cell's context lines from before section 6 renamed the
-follower-base nets, and patch rejected it. The function bench and every other row gave the
-figures of the design notes. The patch now carries the present context. With it applied to
+follower-base nets, and patch rejected it. A separate ``signoff run`` of that commit gave
+every other row the figures of the design notes. The patch now carries the present context. With it applied to
 a copy, ``signoff sim signoff/frisk.toml function --corner tt`` read -43.3 dB of rejection,
 so the function rows catch the fault again.

@@ -155,7 +155,8 @@ checked by the shortest simulation that could show it. The table below gives the
 The first circuit was read as netlists, decks and waveforms, and its CI run was repeated on
 a clean clone. The table below holds findings F1 to F9 and what became of them. Figures
 named extracted come from ``signoff sim signoff/frisk.toml trim`` on the drawn mixer and
-arrays, the others from the schematic.
+arrays, and the CI run of commit 3b35dfc gave the same values; the others come from the
+schematic.
 
 .. list-table::
    :header-rows: 1

@@ -122,7 +122,7 @@ run all three ended `SIGNOFF PASS`.
 | Cell | Area | Block rows |
 |---|---|---|
 | mixer | 8057 um2 | I/Q conversion-gain imbalance of the quads, each driven alone, at most 0.005 dB (limit 0.05); phase imbalance at most 0.034 deg (limit 0.3) |
-| gain_trim | 1942 um2 | mean attenuation step over codes 0 to 15 at 1.2 GHz, 0.188 to 0.197 dB over the corners (limits 0.17 to 0.22) |
+| gain_trim | 1942 um2 | mean attenuation step over codes 0 to 15 at 1.2 GHz, 0.188 to 0.196 dB over the corners (limits 0.17 to 0.22) |
 | phase_trim | 2896 um2 | mean delay step over codes 0 to 15 at 9.6 GHz, 0.550 to 0.788 deg over the corners (limits 0.5 to 0.95) |
 
 Until the trim procedure exists, the sideband bench prints each mismatch sample at the
