@@ -8,16 +8,24 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSED := fast_hot_low,slow_hot,fast_cold,mos_ss_passive_bcs,mos_ff_passive_wcs,ibias_90,ibias_110
 BLOCKS  := if_pad if_amp gain_trim lo_buffer phase_trim mixer limiter bias
 
-.PHONY: function test check pending mismatch corners
+.PHONY: function test check pending mismatch corners model plots
 
 function:
 	$(SIGNOFF) sim signoff/frisk.toml function --corner tt
 
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
 
+# behavioural model, compiled for ngspice
+model: build/model/frisk.osdi
+
+build/model/frisk.osdi: model/frisk.va
+	@command -v openvaf >/dev/null || { echo "openvaf not found on PATH" >&2; exit 1; }
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # every configuration runs even after one fails, then the open list is shown
-check: test layout
+check: model layout test
 	@status=0; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
@@ -28,6 +36,10 @@ check: test layout
 pending:
 	@echo "# signoff/pending"
 	@cat signoff/pending
+
+# datasheet figures from the last run of the macro's configuration
+plots:
+	$(PYTHON) -m frisk.plots all build/signoff/frisk/spec doc
 
 # design sweeps, outside CI; each writes its record into doc/
 mismatch: layout

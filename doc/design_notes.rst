@@ -432,3 +432,58 @@ follower-base nets, and patch rejected it. A separate ``signoff run`` of that co
 every other row the figures of the design notes. The patch now carries the present context. With it applied to
 a copy, ``signoff sim signoff/frisk.toml function --corner tt`` read -43.3 dB of rejection,
 so the function rows catch the fault again.
+
+11. Behavioural model and trim
+==============================
+
+11.1 A 2 ps time step moved the output rejection
+-------------------------------------------------
+
+A 2 ps largest time step in place of 1 ps was tried on the function bench at the three
+corners (``signoff sim signoff/frisk.toml function --corner tt,slow_cold,fast_hot``, working
+tree of this section). The rejection at the output read 51.32, 45.55 and 46.13 dB against
+47.84, 47.10 and 46.67 dB at 1 ps in the CI run of commit 3b35dfc, while the rejection at
+net sum stayed within 0.02 dB and the LO tone within 0.4 dB. A tone 47 dB down at the
+limiter's fast edges depends on the step, and the rule of 0.2 dB fails, so every bench
+keeps 1 ps. The run at tt took 54 s against 69 s, so the step saved little time anyway.
+
+11.2 The sum less Q alone missed the I phase by half a degree
+-------------------------------------------------------------
+
+The first characterisation took the I phasor at code 8 as the both-path phasor at net sum
+less the Q-alone one, which would have saved the I-alone run. At tt without mismatch it
+gave -0.153 dB and 0.963 degrees of I/Q error against -0.169 dB and 0.474 degrees from the
+trim bench (CI run of commit 3b35dfc). The quads and the limiter's input load the sum
+differently with one path than with two at full swing. The I path is now driven alone at
+codes 8, 0 and 15.
+
+11.3 The .ac gain law overstated the step at full drive
+--------------------------------------------------------
+
+By .ac at the amplifier output, GTRIM 0 to 15 moves the I path by 2.94 dB at tt, while the
+trim bench reads 2.55 dB at net sum with the -10 dBm drive. The amplifier compresses a
+little, more at the higher gains. The model keeps the conductances that .ac gives for
+each bit, and its law in dB takes a slope and a bend fitted to the I path alone at codes
+0 and 15 (0.87 and a small bend at tt).
+
+11.4 A law additive in dB gave a 0.31 dB gain step
+--------------------------------------------------
+
+The first model added a dB weight per gain bit and a delay per phase bit. At tt without
+mismatch it gave a largest gain step of 0.305 dB (code 7 to 8), a gain step ratio of 2.0
+and a gain DNL of 0.79 LSB, and a phase step ratio of 1.62, against 0.190 dB, 1.26 and
+1.25 from the trim bench. The shunt units add conductance on the attenuator node, not dB,
+and the phase steps shrink because each unit adds to one RC product. The gain bits are
+now conductances, and the phase trim is an all-pass whose time constant at code 0 is
+fitted with the four bits from Q alone at codes 0, 1, 2, 4 and 15 (17.7 ps at tt). The
+model bench at tt then reads a largest gain step of 0.189 dB, ratio 1.22 and DNL 0.11 LSB,
+and a largest phase step of 0.784 degrees, ratio 1.25 and DNL 0.13 LSB.
+
+11.5 Run time of the sideband bench
+-----------------------------------
+
+Each sample of the sideband bench simulates about 66 ns of the whole macro: the both-path
+run (5.7 ns), I alone (9.5 ns), Q alone (15 ns), four or two LO-only runs (2.5 ns each),
+the agreement run (9.5 ns) and both band points (10 ns each), besides seconds of .ac and
+of the model. Sections 11.1 to 11.3 record three attempts to cut it, each rejected by what
+it did to a figure. The CI time stays over its aim of 30 minutes, and the README gives it.

@@ -20,6 +20,7 @@ HIGH_BAND = {"flo": 11e9, "fif": 0.95e9}
 DEFAULT_CODE = 8
 WINDOW_START = 4e-9
 RECORD_MARGIN = 10e-12
+TIME_STEP = 1e-12
 FINGERPRINT_NETS = {
     "fp_amp_i": ("xdut.xampi.lp", "xdut.xampi.ln"),
     "fp_amp_q": ("xdut.xampq.lp", "xdut.xampq.ln"),
@@ -163,10 +164,10 @@ def spiceinit(folder):
 # Running
 # ============================================================================
 
-def run(name, text, folder, timeout=1700):
+def run(name, text, folder, timeout=3600, init=spiceinit):
     """Run one deck in folder and return every 'name = number' line it printed."""
     folder = Path(folder)
-    spiceinit(folder)
+    init(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
@@ -224,6 +225,10 @@ def compare_fingerprints(prints, tolerance_uv=10.0):
             if abs(prints[other][key] - prints[names[0]][key]) > tolerance_uv:
                 raise DeckError(f"fingerprint {key} differs between {names[0]} "
                                 f"({prints[names[0]][key]:.3f} uV) and {other} ({prints[other][key]:.3f} uV)")
+
+
+def transient(stop):
+    return f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}"
 
 
 def emit(figures):

@@ -28,7 +28,7 @@ def measure(folder, header_path, netlist_path, temp, vdd):
     control = [".control",
                "save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(vdd) vdd#branch "
                + " ".join(f"v({net})" for net in nets),
-               f"tran 1p {stop:g} 0 1p"]
+               deck.transient(stop)]
     control += probe_lines
     control += [f"meas tran supply_current avg i(vdd) from={deck.WINDOW_START:g} to={stop:g}",
                 f"meas tran supply_voltage avg v(vdd) from={deck.WINDOW_START:g} to={stop:g}",

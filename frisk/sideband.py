@@ -1,56 +1,192 @@
 # ----------------------------------------------------------------------------
-# sideband.py  Sideband bench: one mismatch sample at the default code
+# sideband.py  Sideband bench: model fit, trim and trimmed rejection
 # ----------------------------------------------------------------------------
+import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 
-from . import deck, spectrum
+import numpy as np
+from scipy.optimize import minimize_scalar
 
+from . import characterise, deck, fit, model, procedure, spectrum, tester
+
+POINT = deck.TRIM_POINT
 BAND_WINDOW = 6e-9
+# known source error of the agreement runs: Q IF 2 dB low and 10 degrees late
+SOURCE_ERROR = {"qgain": 10 ** (-2 / 20), "qlag": 10.0}
+AGREEMENT_WINDOW = (15.0, 30.0)
+AGREEMENT_TARGETS = (18.0, 22.5, 27.0)
+AGREEMENT_CANDIDATES = [(gain, phase) for gain in (0, 4, 8, 12, 15) for phase in (0, 4, 8, 12, 15)]
+BAND_LO = [8.5e9, 9.0e9, 9.5e9, 10.0e9, 10.5e9, 11.0e9]
+BAND_IF = [0.95e9, 1.2e9, 1.45e9]
+VLIM_RANGE = (1e-4, 0.3)
 
 
-def control(temp, vdd, stop, wave):
+# ============================================================================
+# Transistor runs
+# ============================================================================
+
+def band_run(name, point, temp, vdd, codes, folder, header, netlist):
+    """One band point at the chosen code, read at the output in a Blackman-Harris window."""
+    stop = deck.WINDOW_START + BAND_WINDOW + deck.RECORD_MARGIN
     lines = [".control"] + deck.fingerprint_control(temp, vdd)
-    lines += ["save v(outp) v(outn)", f"tran 1p {stop:g} 0 1p",
-              "let vout = v(outp) - v(outn)", f"wrdata {wave} vout", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def point_run(name, point, temp, vdd, length, coherent, folder, header_path, netlist_path):
-    stop = deck.WINDOW_START + length + deck.RECORD_MARGIN
-    text = deck.circuit(header_path, netlist_path, point, temp, vdd)
-    values = deck.run(name, text + control(temp, vdd, stop, f"{name}.txt"), folder)
+    lines += deck.set_code("g", codes[0], vdd) + deck.set_code("p", codes[1], vdd)
+    lines += ["save v(outp) v(outn)", deck.transient(stop), "let vout = v(outp) - v(outn)",
+              f"wrdata {name}.txt vout", ".endc", ".end"]
+    text = deck.circuit(header, netlist, point, temp, vdd, gcode=codes[0], pcode=codes[1])
+    values = deck.run(name, text + "\n".join(lines) + "\n", folder)
     time, (output,) = spectrum.read_wave(folder / f"{name}.txt")
-    figures = spectrum.sideband(time, output, point["flo"], point["fif"], deck.WINDOW_START, length,
-                                coherent)
+    figures = spectrum.sideband(time, output, point["flo"], point["fif"], deck.WINDOW_START, BAND_WINDOW, False)
     return figures, deck.fingerprint(values, name)
 
 
+def agreement_run(code_sets, folder, header, netlist):
+    """Both paths with the known source error, stepped through the agreement codes."""
+    starts = characterise.code_windows(len(code_sets))
+    times = [0.0] + [start - characterise.SETTLE for start in starts[1:]]
+    pins = (deck.stepped_pins("g", [(t, codes[0]) for t, codes in zip(times, code_sets)], 2.5)
+            + deck.stepped_pins("p", [(t, codes[1]) for t, codes in zip(times, code_sets)], 2.5))
+    stop = starts[-1] + characterise.RECORD + deck.RECORD_MARGIN
+    lines = [".control"] + deck.fingerprint_control(27, 2.5)
+    lines += deck.set_code("g", code_sets[0][0], 2.5) + deck.set_code("p", code_sets[0][1], 2.5)
+    lines += ["save v(outp) v(outn)", deck.transient(stop), "let vout = v(outp) - v(outn)",
+              "wrdata agreement.txt vout", ".endc", ".end"]
+    text = deck.circuit(header, netlist, POINT, 27, 2.5, pins=pins, **SOURCE_ERROR)
+    values = deck.run("agreement", text + "\n".join(lines) + "\n", folder)
+    time, (output,) = spectrum.read_wave(folder / "agreement.txt")
+    rejections = [rejection for rejection, _ in fit.window_rejections(time, output, starts, characterise.RECORD, POINT)]
+    return rejections, deck.fingerprint(values, "agreement")
+
+
+# ============================================================================
+# Model steps
+# ============================================================================
+
+def agreement_codes(params, folder):
+    """Three codes whose model rejection with the source error spreads over the window."""
+    predicted = fit.output_rejection(params, folder, "agreement_search", AGREEMENT_CANDIDATES, **SOURCE_ERROR)
+    low, high = AGREEMENT_WINDOW
+    usable = [(codes, rejection) for codes, (rejection, _) in zip(AGREEMENT_CANDIDATES, predicted)
+              if low + 1 <= rejection <= high - 1]
+    chosen = []
+    for target in AGREEMENT_TARGETS:
+        left = [pair for pair in usable if pair[0] not in chosen]
+        if not left:
+            break
+        chosen.append(min(left, key=lambda pair: abs(pair[1] - target))[0])
+    if len(chosen) < 3:
+        raise spectrum.MeasurementError(f"the model finds only {len(chosen)} codes between "
+                                        f"{low + 1:g} and {high - 1:g} dB with the source error")
+    return chosen
+
+
+def check_agreement(transistor):
+    """Fail unless three transistor rejections fall inside the agreement window."""
+    low, high = AGREEMENT_WINDOW
+    inside = [value for value in transistor if low <= value <= high]
+    if len(inside) < 3:
+        raise spectrum.MeasurementError(
+            f"only {len(inside)} of the agreement runs fall between {low:g} and {high:g} dB "
+            f"({', '.join(f'{value:.1f}' for value in transistor)} dB)")
+
+
+def fit_compression(params, folder, code_sets, measured):
+    """The limiter width that brings the model's rejections closest to the transistors'."""
+    def error(log_width):
+        trial = dict(params, vlim=math.exp(log_width))
+        found = fit.output_rejection(trial, folder, "compression", code_sets, **SOURCE_ERROR)
+        return max(abs(model - transistor) for (model, _), transistor in zip(found, measured))
+
+    grid = np.linspace(math.log(VLIM_RANGE[0]), math.log(VLIM_RANGE[1]), 12)
+    errors = [error(point) for point in grid]
+    best = int(np.argmin(errors))
+    lower, upper = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    found = minimize_scalar(error, bounds=(lower, upper), method="bounded", options={"maxiter": 12})
+    width = found.x if found.fun <= errors[best] else grid[best]
+    return math.exp(width), min(found.fun, errors[best])
+
+
+def model_band(params, folder, codes, temp, vdd):
+    """The model's rejection with the chosen code over the band grid."""
+    results = {}
+    for flo in BAND_LO:
+        for fif in BAND_IF:
+            point = {"flo": flo, "fif": fif}
+            name = f"band_{flo / 1e9:g}_{fif / 1e9:g}"
+            time, output, _, starts, _ = model.stepped(params, name, folder, [codes], point, temp, vdd,
+                                                           record=BAND_WINDOW)
+            figures = spectrum.sideband(time, output, flo, fif, starts[0], BAND_WINDOW, False)
+            results[(flo, fif)] = figures["rejection_db"]
+    return results
+
+
+# ============================================================================
+# One sample
+# ============================================================================
+
 def body():
-    header_path, netlist_path, folder = deck.environment()
+    header, netlist, folder = deck.environment()
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    common = dict(folder=folder, header_path=header_path, netlist_path=netlist_path)
+    common = dict(folder=folder, header=header, netlist=netlist)
 
-    # trim point at 27 C and 2.5 V, whatever the corner's own conditions
-    trim, trim_print = point_run("trim_point", deck.TRIM_POINT, 27, 2.5, 2 / deck.TRIM_POINT["fif"],
-                                 True, **common)
-    low, low_print = point_run("low_band", deck.LOW_BAND, temp, vdd, BAND_WINDOW, False, **common)
-    high, high_print = point_run("high_band", deck.HIGH_BAND, temp, vdd, BAND_WINDOW, False, **common)
-    deck.compare_fingerprints({"trim_point": trim_print, "low_band": low_print, "high_band": high_print})
+    # block measurements and the model at the trim point
+    measured = characterise.measure(folder, header, netlist, temp, vdd)
+    params, checks = fit.fit(measured, folder)
 
-    band = spectrum.worst([low, high])
-    return {
-        "untrimmed_db": trim["rejection_db"],
-        "untrimmed_lo_dbc": trim["lo_dbc"],
-        "low_rejection_db": low["rejection_db"],
-        "high_rejection_db": high["rejection_db"],
-        "low_lo_dbc": low["lo_dbc"],
-        "high_lo_dbc": high["lo_dbc"],
-        "band_rejection_db": band["rejection_db"],
-        "band_lo_dbc": band["lo_dbc"],
-        "low_settle_db": low["settle_db"],
-        "high_settle_db": high["settle_db"],
-        "fingerprint_amp_i_uv": trim_print["fp_amp_i"],
+    # agreement with the known source error, which also sets the limiter's compression
+    code_sets = agreement_codes(params, folder)
+    transistor, agreement_print = agreement_run(code_sets, **common)
+    check_agreement(transistor)
+    params["vlim"], model_error = fit_compression(params, folder, code_sets, transistor)
+    modelled = [rejection for rejection, _ in
+                fit.output_rejection(params, folder, "agreement_model", code_sets, **SOURCE_ERROR)]
+
+    # production trim on the model, as a tester would run it
+    trim_folder = folder / "procedure"
+    codes = procedure.run(tester.measure_with(params, trim_folder), trim_folder, folder / "code.txt")
+
+    # the chosen code on transistors at both band points, at the corner's conditions
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        low_job = pool.submit(band_run, "low_band", deck.LOW_BAND, temp, vdd, codes, **common)
+        high_job = pool.submit(band_run, "high_band", deck.HIGH_BAND, temp, vdd, codes, **common)
+        (low_band, low_print), (high_band, high_print) = low_job.result(), high_job.result()
+    deck.compare_fingerprints({**measured["fingerprints"], "agreement": agreement_print,
+                               "low_band": low_print, "high_band": high_print})
+
+    # the model over the band at the corner's conditions
+    corner_params = fit.at_corner(params, measured, temp, vdd)
+    band = model_band(corner_params, folder, codes, temp, vdd)
+    worst = spectrum.worst([low_band, high_band])
+    rows = [f"{flo:g},{fif:g},{value:.4f},model" for (flo, fif), value in band.items()]
+    rows += [f"{point['flo']:g},{point['fif']:g},{figures['rejection_db']:.4f},transistors"
+             for point, figures in ((deck.LOW_BAND, low_band), (deck.HIGH_BAND, high_band))]
+    (folder / "band.csv").write_text("flo_hz,fif_hz,rejection_db,source\n" + "\n".join(rows) + "\n")
+
+    figures = {
+        "rejection_db": worst["rejection_db"],
+        "lo_leakage_dbc": worst["lo_dbc"],
+        "model_band_db": min(band.values()),
+        "model_error_db": model_error,
+        "untrimmed_db": measured["untrimmed"]["rejection_db"],
+        "untrimmed_lo_dbc": measured["untrimmed"]["lo_dbc"],
+        "gtrim": codes[0],
+        "ptrim": codes[1],
+        "low_rejection_db": low_band["rejection_db"],
+        "high_rejection_db": high_band["rejection_db"],
+        "model_low_rejection_db": band[(deck.LOW_BAND["flo"], deck.LOW_BAND["fif"])],
+        "model_high_rejection_db": band[(deck.HIGH_BAND["flo"], deck.HIGH_BAND["fif"])],
+        "low_lo_dbc": low_band["lo_dbc"],
+        "high_lo_dbc": high_band["lo_dbc"],
+        "low_settle_db": low_band["settle_db"],
+        "high_settle_db": high_band["settle_db"],
+        "vlim_mv": 1e3 * params["vlim"],
+        "fingerprint_amp_i_uv": measured["fingerprints"]["both"]["fp_amp_i"],
     }
+    for index, (codes_set, value, model_value) in enumerate(zip(code_sets, transistor, modelled), 1):
+        figures.update({f"agreement{index}_gtrim": codes_set[0], f"agreement{index}_ptrim": codes_set[1],
+                        f"agreement{index}_transistor_db": value, f"agreement{index}_model_db": model_value})
+    figures.update(checks)
+    return figures
 
 
 if __name__ == "__main__":

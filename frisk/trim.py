@@ -36,7 +36,7 @@ def control(path, codes, temp, vdd):
     lines = [".control"] + deck.fingerprint_control(temp, vdd)
     lines += deck.set_code("p" if path == "q" else "g", first, vdd)
     lines += [f"alter vion {0 if path == 'q' else 1}", f"alter vqon {1 if path == 'q' else 0}",
-              "save v(xdut.sump) v(xdut.sumn)", f"tran 1p {stop:g} 0 1p",
+              "save v(xdut.sump) v(xdut.sumn)", deck.transient(stop),
               "let vsum = v(xdut.sump) - v(xdut.sumn)", f"wrdata sum_{path}.txt vsum"]
     # the same operating point again, to show that the run kept one mismatch draw
     lines += deck.fingerprint_control(temp, vdd, suffix="_end")

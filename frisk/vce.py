@@ -13,7 +13,7 @@ def body():
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     hbts, lvs = deck.probes(deck.cells_text(netlist_path))
     probe_lines, nets = deck.probe_control(hbts, lvs)
-    control = [".control", "save " + " ".join(f"v({net})" for net in nets), f"tran 1p {STOP:g} 0 1p"]
+    control = [".control", "save " + " ".join(f"v({net})" for net in nets), deck.transient(STOP)]
     control += probe_lines + [".endc", ".end"]
     text = deck.circuit(header_path, netlist_path, deck.HIGH_BAND, temp, vdd)
     values = deck.run("vce", text + "\n".join(control) + "\n", folder)

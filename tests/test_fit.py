@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------------
+# test_fit.py  Model fit from block measurements with known answers
+# ----------------------------------------------------------------------------
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from frisk import characterise, deck, fit, model, sideband, spectrum
+
+DEFAULTS = model.parameters()
+
+
+def shunt_gain(conductances, code, loss=1.0):
+    """Gain of an attenuator node whose bits shunt the given conductances."""
+    return loss / (1 + sum(c * b for c, b in zip(conductances, fit.bits(code))))
+
+
+# ============================================================================
+# Gain law
+# ============================================================================
+
+def test_conductances_come_back_from_a_shunt_law():
+    known = [0.02, 0.045, 0.09, 0.2]
+    gain = {code: complex(shunt_gain(known, code), 0) for code in range(16)}
+    assert fit.ac_conductances(gain) == pytest.approx(known, rel=1e-9)
+
+
+def test_bits_in_both_orders_give_their_own_weights():
+    # a swapped pair of bits must come back swapped, not sorted
+    known = [0.02, 0.09, 0.045, 0.2]
+    gain = {code: complex(shunt_gain(known, code), 0) for code in range(16)}
+    found = fit.ac_conductances(gain)
+    assert found[1] > found[2]
+
+
+def test_gain_law_takes_the_compression_of_the_transient():
+    known = [0.02, 0.04, 0.08, 0.16]
+    gain = {code: complex(shunt_gain(known, code), 0) for code in range(16)}
+    small = {code: 20 * math.log10(shunt_gain(known, code) / shunt_gain(known, 8)) for code in (0, 8, 15)}
+    # the transient shrinks every small-signal dB to 0.8 of itself
+    i_alone = {code: 10 ** (0.8 * small[code] / 20) * cmath.exp(0.01j * code) for code in (0, 8, 15)}
+    params = dict(DEFAULTS)
+    fit.gain_law(params, gain, i_alone)
+    assert params["gexp"] == pytest.approx(0.8, abs=1e-9)
+    assert params["gcurve"] == pytest.approx(0.0, abs=1e-9)
+    assert [params[f"wg{bit}"] for bit in range(4)] == pytest.approx(known)
+
+
+def test_a_gain_law_that_moves_nothing_fails():
+    gain = {code: complex(1, 0) for code in range(16)}
+    with pytest.raises(fit.FitError):
+        fit.gain_law(dict(DEFAULTS), gain, {0: 1, 8: 1, 15: 1})
+
+
+# ============================================================================
+# Phase law
+# ============================================================================
+
+def test_phase_law_comes_back_from_the_model_equations():
+    known = dict(DEFAULTS, tau_t=15e-12, wp0=0.2e-12, wp1=0.41e-12, wp2=0.79e-12, wp3=1.6e-12)
+    q_alone = {code: cmath.exp(1j * math.radians(fit.trim_phase(known, code))) for code in characterise.CODES["q"]}
+    params = dict(DEFAULTS)
+    fit.phase_law(params, q_alone)
+    for name in ("tau_t", "wp0", "wp1", "wp2", "wp3"):
+        assert params[name] == pytest.approx(known[name], rel=1e-3), name
+
+
+def test_phase_steps_shrink_as_the_trim_delay_grows():
+    params = dict(DEFAULTS, tau_t=15e-12, wp0=0.2e-12, wp1=0.4e-12, wp2=0.8e-12, wp3=1.6e-12)
+    first = fit.trim_phase(params, 0) - fit.trim_phase(params, 1)
+    last = fit.trim_phase(params, 14) - fit.trim_phase(params, 15)
+    assert first > last > 0
+
+
+# ============================================================================
+# Frequency shapes
+# ============================================================================
+
+def test_if_shape_comes_back_from_a_known_ratio():
+    known = dict(DEFAULTS, tau_p_q=36e-12, tau_a_q=14e-12)
+    paths = {"i": [1.0 + 0j for _ in characterise.AC_FREQS],
+             "q": [fit.if_ratio(known, freq) * 1.05 for freq in characterise.AC_FREQS]}
+    params = dict(DEFAULTS)
+    fit.if_shape(params, paths)
+    assert params["tau_p_q"] == pytest.approx(36e-12, rel=0.02)
+    assert params["tau_a_q"] == pytest.approx(14e-12, rel=0.02)
+
+
+@pytest.mark.parametrize("tau", [3e-12, 9e-12])
+def test_lo_shape_comes_back_from_gate_phases(tau):
+    known = dict(DEFAULTS, tau_l_q=tau)
+    gates = {freq: (cmath.exp(1j * math.radians(fit.lo_advance(known, freq) - 90 + 0.3)), 0.5)
+             for freq in characterise.LO_FREQS}
+    params = dict(DEFAULTS)
+    fit.lo_shape(params, gates)
+    assert params["tau_l_q"] == pytest.approx(tau, rel=1e-4)
+
+
+def test_a_quadrature_slope_beyond_the_all_pass_fails():
+    gates = {8.5e9: (cmath.exp(-1j * math.radians(90)), 0.5), 11e9: (cmath.exp(-1j * math.radians(60)), 0.5)}
+    with pytest.raises(fit.FitError):
+        fit.lo_shape(dict(DEFAULTS), gates)
+
+
+# ============================================================================
+# Figures of the model and the bench
+# ============================================================================
+
+def test_dnl_of_a_straight_law_is_zero_and_of_a_swapped_step_is_two():
+    straight = [0.2 * code for code in range(16)]
+    assert fit.dnl(straight) == pytest.approx(0, abs=1e-12)
+    swapped = list(straight)
+    swapped[4], swapped[5] = swapped[5], swapped[4]
+    assert fit.dnl(swapped) == pytest.approx(2, abs=1e-9)
+
+
+def test_dnl_of_a_flat_law_fails():
+    with pytest.raises(spectrum.MeasurementError):
+        fit.dnl([0.0] * 16)
+
+
+def test_window_rejections_read_known_tones():
+    point = deck.TRIM_POINT
+    record = 1 / point["fif"]
+    time = np.arange(0, 3 * record, 0.5e-12)
+    wanted, unwanted = point["flo"] - point["fif"], point["flo"] + point["fif"]
+    output = np.sin(2 * np.pi * wanted * time) + 10 ** (-25 / 20) * np.sin(2 * np.pi * unwanted * time + 1)
+    (first, first_tone), (second, _) = fit.window_rejections(time, output, [0, record], record, point)
+    assert first == pytest.approx(25, abs=0.01) and second == pytest.approx(25, abs=0.01)
+    assert first_tone == pytest.approx(10 ** (-25 / 20), rel=1e-3)
+
+
+def test_window_without_an_unwanted_tone_fails():
+    point = deck.TRIM_POINT
+    record = 1 / point["fif"]
+    time = np.arange(0, 2 * record, 0.5e-12)
+    output = np.sin(2 * np.pi * (point["flo"] - point["fif"]) * time)
+    with pytest.raises(spectrum.MeasurementError):
+        fit.window_rejections(time, output * 0, [0], record, point)
+
+
+def test_agreement_needs_three_runs_in_the_window():
+    sideband.check_agreement([16.0, 22.0, 29.5])
+    with pytest.raises(spectrum.MeasurementError):
+        sideband.check_agreement([14.0, 22.0, 29.5])
+    with pytest.raises(spectrum.MeasurementError):
+        sideband.check_agreement([16.0, 22.0, 31.0])

@@ -1,0 +1,111 @@
+# ----------------------------------------------------------------------------
+# test_model.py  Behavioural model under the whole-macro stimulus
+# ----------------------------------------------------------------------------
+import math
+import os
+import subprocess
+import time
+
+import pytest
+
+from frisk import deck, function, model, spectrum
+
+POINT = deck.TRIM_POINT
+VDD = 2.5
+START = 3e-9
+LENGTH = 2 / POINT["fif"]
+STOP = START + LENGTH + deck.RECORD_MARGIN
+DEFAULTS = model.parameters()
+STIMULUS = deck.ROOT / "benches" / "stimulus.inc"
+LO_Q_WIRING = ("RLOQP SLOQP LOQP 50\nRLOQN SLOQN LOQN 50\n", "RLOQP SLOQP LOQN 50\nRLOQN SLOQN LOQP 50\n")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def osdi():
+    if not model.OSDI.is_file():
+        subprocess.run(["make", "model"], cwd=deck.ROOT, check=True)
+
+
+def simulate(folder, params=None, text=None):
+    """Output waveform, output levels and supply current over the window."""
+    text = text or model.circuit(params or {}, POINT, 27, VDD)
+    control = [".control", "save v(outp) v(outn) vdd#branch", f"tran 1p {STOP:g} 0 1p",
+               f"meas tran supply_current avg i(vdd) from={START:g} to={STOP:g}",
+               "let vout = v(outp) - v(outn)", "wrdata output.txt vout",
+               "wrdata levels.txt v(outp) v(outn)", ".endc", ".end"]
+    began = time.perf_counter()
+    values = model.run("model", text + "\n".join(control) + "\n", folder)
+    print(f"model run {time.perf_counter() - began:.2f} s")
+
+    times, (output,) = spectrum.read_wave(folder / "output.txt")
+    level_times, single = spectrum.read_wave(folder / "levels.txt", 2)
+    high, low = function.output_levels(level_times, single, START, START + LENGTH)
+    return {"time": times, "output": output, "high_v": high, "low_v": low,
+            "supply_current": -values["supply_current"]}
+
+
+def sideband(result):
+    return spectrum.sideband(result["time"], result["output"], POINT["flo"], POINT["fif"], START, LENGTH,
+                             coherent=True)
+
+
+def tilt_db(*taus):
+    """Gain of the wanted tone over the unwanted one through first-order poles."""
+    wanted, unwanted = (2 * math.pi * (POINT["flo"] + sign * POINT["fif"]) for sign in (-1, 1))
+    return sum(10 * math.log10((1 + (unwanted * tau) ** 2) / (1 + (wanted * tau) ** 2)) for tau in taus)
+
+
+@pytest.fixture(scope="module")
+def defaults(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("defaults"))
+
+
+# ============================================================================
+# Tests
+# ============================================================================
+
+def test_defaults_reject_the_upper_sideband(defaults):
+    figures = sideband(defaults)
+    assert figures["wanted_mv"] > 10 * max(figures["unwanted_mv"], figures["lo_mv"])
+    assert figures["rejection_db"] > 40
+
+
+def test_q_gain_error_follows_the_formula(tmp_path):
+    # The sum pole favours the lower sideband, so its tilt is added to the formula.
+    params = dict(DEFAULTS, gain_q=10 ** (-1 / 20))
+    time, output, summed, starts, record = model.stepped(params, "q_low", tmp_path, [(8, 8)], POINT)
+    tones = [POINT["flo"] - POINT["fif"], POINT["flo"] + POINT["fif"]]
+    at_sum = abs(spectrum.tones(time, summed, starts[0], record, tones))
+    at_output = abs(spectrum.tones(time, output, starts[0], record, spectrum.near_tones(POINT["flo"], POINT["fif"])))
+    family = [round(f, -3) for f in spectrum.near_tones(POINT["flo"], POINT["fif"])]
+    wanted, unwanted = (at_output[family.index(round(f, -3))] for f in tones)
+    sum_rejection = spectrum.db(at_sum[0] / at_sum[1])
+    assert sum_rejection == pytest.approx(spectrum.rejection_db(1, 0) + tilt_db(DEFAULTS["tau_s"]), abs=0.1)
+    # the limiter strips the amplitude half of the image, about 6 dB
+    assert 5 < spectrum.db(wanted / unwanted) - sum_rejection < 7
+
+
+def test_swapped_lo_q_selects_the_upper_sideband(tmp_path):
+    plain, swapped = LO_Q_WIRING
+    stimulus = STIMULUS.read_text()
+    assert plain in stimulus
+    text = model.circuit({}, POINT, 27, VDD).replace(f".include {STIMULUS}\n", stimulus.replace(plain, swapped))
+    result = simulate(tmp_path, text=text)
+
+    # fitted without the settling check, which is scaled to a strong wanted tone
+    family = spectrum.near_tones(POINT["flo"], POINT["fif"])
+    fitted = abs(spectrum.tones(result["time"], result["output"], START, LENGTH, family))
+    amplitude = dict(zip((round(freq, -3) for freq in family), fitted))
+    upper, lower = (amplitude[round(POINT["flo"] + sign * POINT["fif"], -3)] for sign in (1, -1))
+    assert upper > 10 * lower
+
+
+def test_supply_current_and_high_level(defaults):
+    ibias = float(os.environ.get("SIGNOFF_IBIAS", 100e-6))
+    assert defaults["supply_current"] - ibias == pytest.approx(DEFAULTS["idd"], rel=1e-4)
+    assert defaults["high_v"] == pytest.approx(VDD - DEFAULTS["vdrop"], abs=0.02)
+
+
+def test_unknown_parameter_is_refused():
+    with pytest.raises(ValueError):
+        model.circuit({"tau_x": 1e-12}, POINT, 27, VDD)
