@@ -487,3 +487,16 @@ run (5.7 ns), I alone (9.5 ns), Q alone (15 ns), four or two LO-only runs (2.5 n
 the agreement run (9.5 ns) and both band points (10 ns each), besides seconds of .ac and
 of the model. Sections 11.1 to 11.3 record three attempts to cut it, each rejected by what
 it did to a figure. The CI time stays over its aim of 30 minutes, and the README gives it.
+
+11.6 Limiter products beside the image in the band sweep
+--------------------------------------------------------
+
+The first band sweep of the model read each grid point in a 6 ns Blackman-Harris window,
+as the transistor band points are read. On tt sample 2 (sideband bench, this section's
+working tree) a sweep four times finer in each direction dipped to 44.8 dB at LO 8.75 GHz
+and IF 1.45 GHz and to 49.9 dB at 8.5 and 1.05 GHz, between neighbours near 53 dB. There
+the limiter product 2 f_LO - 5 f_IF stands 50 MHz from the unwanted tone, and a 6 ns window
+cannot hold the two apart. Every grid frequency is now a multiple of 50 MHz and each point
+is read in a coherent 20 ns record. The same fine sweep then falls smoothly from 59.5 dB at
+11 GHz and 0.95 GHz to 51.7 dB at 8.5 GHz and 1.45 GHz, and the grid of the bench, LO in
+0.5 GHz steps by IF at 0.95, 1.2 and 1.45 GHz, finds the same worst to 0.01 dB.

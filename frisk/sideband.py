@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # sideband.py  Sideband bench: model fit, trim and trimmed rejection
 # ----------------------------------------------------------------------------
+import json
 import math
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -19,6 +20,7 @@ AGREEMENT_TARGETS = (18.0, 22.5, 27.0)
 AGREEMENT_CANDIDATES = [(gain, phase) for gain in (0, 4, 8, 12, 15) for phase in (0, 4, 8, 12, 15)]
 BAND_LO = [8.5e9, 9.0e9, 9.5e9, 10.0e9, 10.5e9, 11.0e9]
 BAND_IF = [0.95e9, 1.2e9, 1.45e9]
+BAND_RECORD = 20e-9
 VLIM_RANGE = (1e-4, 0.3)
 
 
@@ -107,16 +109,23 @@ def fit_compression(params, folder, code_sets, measured):
 
 
 def model_band(params, folder, codes, temp, vdd):
-    """The model's rejection with the chosen code over the band grid."""
+    """The model's rejection with the chosen code over the band grid, in coherent records.
+
+    Limiter products such as 2 f_LO - 5 f_IF pass within 50 MHz of the unwanted tone at
+    some grid points, too close for a 6 ns window. Every grid frequency is a multiple of
+    50 MHz, so a 20 ns record holds each product in a bin of its own.
+    """
     results = {}
     for flo in BAND_LO:
         for fif in BAND_IF:
             point = {"flo": flo, "fif": fif}
+            if not spectrum.is_coherent(BAND_RECORD, [flo, fif]):
+                raise spectrum.MeasurementError(f"LO {flo:g} Hz and IF {fif:g} Hz are not coherent in the record")
             name = f"band_{flo / 1e9:g}_{fif / 1e9:g}"
-            time, output, _, starts, _ = model.stepped(params, name, folder, [codes], point, temp, vdd,
-                                                           record=BAND_WINDOW)
-            figures = spectrum.sideband(time, output, flo, fif, starts[0], BAND_WINDOW, False)
-            results[(flo, fif)] = figures["rejection_db"]
+            time, output, _, starts, record = model.stepped(params, name, folder, [codes], point, temp, vdd,
+                                                            record=BAND_RECORD)
+            (rejection, _), = fit.window_rejections(time, output, starts, record, point)
+            results[(flo, fif)] = rejection
     return results
 
 
@@ -155,6 +164,8 @@ def body():
 
     # the model over the band at the corner's conditions
     corner_params = fit.at_corner(params, measured, temp, vdd)
+    for name, values in (("model_trim_point.json", params), ("model_corner.json", corner_params)):
+        (folder / name).write_text(json.dumps({key: float(value) for key, value in values.items()}, indent=1) + "\n")
     band = model_band(corner_params, folder, codes, temp, vdd)
     worst = spectrum.worst([low_band, high_band])
     rows = [f"{flo:g},{fif:g},{value:.4f},model" for (flo, fif), value in band.items()]
