@@ -38,8 +38,10 @@ pending:
 	@cat signoff/pending
 
 # datasheet figures from the last run of the macro's configuration
+# the datasheet's figures from the last signoff run of the macro
 plots:
 	$(PYTHON) -m frisk.plots all build/signoff/frisk/spec doc
+	$(PYTHON) -m frisk.plots trim build/signoff/frisk/spec/trim/tt doc/trim_tt.png
 
 # design sweeps, outside CI; each writes its record into doc/
 mismatch: layout

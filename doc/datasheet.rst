@@ -131,7 +131,7 @@ moves with the supply and with Vbe. The detector is expected to hold its collect
 below VDD, as the benches' detector does with a diode-connected npn13G2 above each pair's
 loads. The table below gives the levels that the function bench read at the trim point and
 the default code, as the 95th and 5th percentiles of OUTP and OUTN over its window, in the
-CI run @CI@ on the extracted core.
+CI run of commit 0d8a6ce on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -141,17 +141,17 @@ CI run @CI@ on the extracted core.
      - Low level
      - Difference
    * - tt, 2.5 V, 27 C
-     - @CI@ V
-     - @CI@ V
-     - @CI@ V
+     - 1.627 V
+     - 1.256 V
+     - 0.371 V
    * - slow_cold, 2.375 V, -40 C
-     - @CI@ V
-     - @CI@ V
-     - @CI@ V
+     - 1.440 V
+     - 1.045 V
+     - 0.395 V
    * - fast_hot, 2.625 V, 125 C
-     - @CI@ V
-     - @CI@ V
-     - @CI@ V
+     - 1.843 V
+     - 1.496 V
+     - 0.347 V
 
 A detector that takes OUTP and OUTN DC-coupled must accept inputs over the whole span of
 these levels.
@@ -269,111 +269,112 @@ specification.
      - Unwanted-sideband rejection at the output, no mismatch
      - trim point at tt, default code
      - at least 30 dB
-     - @CI@ dB
+     - 47.8 dB
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - function_corners
      - Unwanted-sideband rejection at the output, no mismatch
      - trim point frequencies at each corner's temperature and supply, default code
      - at least 30 dB
-     - @CI@ dB
+     - 46.7 dB
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - rejection_trimmed
      - Unwanted-sideband rejection at the output after trim
      - code chosen on the sample's model, worst of both band points at each corner's
        temperature and supply, 6 mismatch samples a corner
      - at least 30 dB
-     - @CI@ dB
+     - 44.5 dB
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - lo_leakage
      - LO tone against the wanted tone at the output after trim
      - as rejection_trimmed
      - at most -30 dBc
-     - @CI@ dBc
+     - -39.4 dBc
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - rejection_untrimmed
      - Unwanted-sideband rejection at the output before trim
      - default code, trim point, 6 mismatch samples a corner
      - printed only
-     - @CI@ dB
+     - 37.5 dB
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - model_agreement
      - Largest rejection difference between model and transistors
      - Q IF 2 dB low and 10 degrees late, three codes where the transistors give 15 to
        30 dB, trim point, 6 mismatch samples a corner
      - at most 2 dB
-     - @CI@ dB
+     - 1.51 dB
      - model against extracted
-     - @CI@
+     - CI 0d8a6ce
    * - model_band
      - Worst rejection of the model over the band
      - chosen code, LO 8.5 to 11 GHz in 0.5 GHz steps, IF 0.95, 1.2 and 1.45 GHz, each
-       corner's temperature and supply, 6 mismatch samples a corner
+       point in a coherent 20 ns record, each corner's temperature and supply, 6 mismatch
+       samples a corner
      - at least 30 dB
-     - @CI@ dB
+     - 50.6 dB
      - model
-     - @CI@
+     - CI 0d8a6ce
    * - gain_trim_range
      - Gain trim reach on each side of I/Q balance
      - shortest over PTRIM 0, 8 and 15, read at net sum with one path driven, each corner
      - at least 1 dB
-     - @CI@ dB
+     - 1.150 dB
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - phase_trim_range
      - Phase trim reach on each side of quadrature
      - shortest over GTRIM 0, 8 and 15, read at net sum with one path driven, each corner
      - at least 4 deg
-     - @CI@ deg
+     - 4.05 deg
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - gain_trim_step
      - Largest gain change between adjacent codes
      - PTRIM 8, read at net sum, tt
      - at most 0.2 dB
-     - @CI@ dB
+     - 0.190 dB
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - phase_trim_step
      - Largest phase change between adjacent codes
      - GTRIM 8, read at net sum, tt
      - at most 0.8 deg
-     - @CI@ deg
+     - 0.784 deg
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - if_s11
      - IF input reflection
      - worst over GTRIM 0 to 15 from 0.5 to 1.5 GHz, each corner
      - at most -10 dB
-     - @CI@ dB
+     - -14.8 dB
      - schematic pad and amplifier, extracted gain array
-     - @CI@
+     - CI 0d8a6ce
    * - limiter_rise
      - Differential 20 to 80 percent rise time at the output
      - 10.05 GHz drive through 500 ohm a side, detector load, each corner at -40, 27 and
        125 C
      - at most 20 ps
-     - @CI@ ps
+     - 14.7 ps
      - schematic with wire loads
-     - @CI@
+     - CI 0d8a6ce
    * - hbt_vce
      - Largest npn13G2 collector-emitter voltage
      - high band point, each corner at 2.625 V and -40, 27 and 125 C
      - at most 1.5 V
-     - @CI@ V
+     - 1.302 V
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - power
      - Supply power
      - LO and IF running, trim point, tt
      - at most 150 mW
-     - @CI@ mW
+     - 132.3 mW
      - extracted
-     - @CI@
+     - CI 0d8a6ce
 
 The project adds rows for the budgets of its design under the limits above and for the
 model fitted without mismatch. They are listed below.
@@ -393,75 +394,75 @@ model fitted without mismatch. They are listed below.
      - Largest voltage between two terminals of any sg13_lv device
      - function bench, each corner
      - at most 1.5 V
-     - @CI@ V
+     - 1.323 V
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - hbt_forward_vbc
      - Largest npn13G2 forward base-collector bias
      - function bench at slow_cold
      - at most 0.3 V
-     - @CI@ V
+     - 0.265 V
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - hbt_vce_budget
      - Largest npn13G2 collector-emitter voltage
      - high band point at 2.625 V and -40 C, each corner
      - at most 1.35 V
-     - @CI@ V
+     - 1.302 V
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - gain_cross
      - I phase moved by one gain code
      - larger slope over GTRIM 0 to 8 and 8 to 15, read at net sum, each corner
      - at most 0.04 deg
-     - @CI@ deg
+     - 0.032 deg
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - phase_cross
      - Q gain moved by one phase code
      - larger slope over PTRIM 0 to 8 and 8 to 15, read at net sum, each corner
      - at most 0.02 dB
-     - @CI@ dB
+     - 0.014 dB
      - extracted
-     - @CI@
+     - CI 0d8a6ce
    * - model_gain_dnl
      - Largest departure of a gain step from the mean step
      - model fitted at the trim point, each process corner
      - at most 0.5 LSB
-     - @CI@ LSB
+     - 0.110 LSB
      - model
-     - @CI@
+     - CI 0d8a6ce
    * - model_phase_dnl
      - Largest departure of a phase step from the mean step
      - model fitted at the trim point, each process corner
      - at most 0.5 LSB
-     - @CI@ LSB
+     - 0.164 LSB
      - model
-     - @CI@
+     - CI 0d8a6ce
    * - model_gain_reach
      - Gain trim reach on each side of balance over the code square
      - model fitted at the trim point, each process corner
      - at least 1 dB
-     - @CI@ dB
+     - 1.093 dB
      - model
-     - @CI@
+     - CI 0d8a6ce
    * - model_phase_reach
      - Phase trim reach on each side of quadrature over the code square
      - model fitted at the trim point, each process corner
      - at least 4 deg
-     - @CI@ deg
+     - 4.38 deg
      - model
-     - @CI@
+     - CI 0d8a6ce
    * - model_rejection
      - Unwanted-sideband rejection at the output
      - model fitted at the trim point, default code, each process corner
      - at least 30 dB
-     - @CI@ dB
+     - 46.9 dB
      - model
-     - @CI@
+     - CI 0d8a6ce
 
 The figure below gives the output spectrum at the trim point and the default code at tt. It
-was drawn by ``make plots`` from the function bench of the CI run @CI@ on the extracted
+was drawn by ``make plots`` from the function bench of the CI run of commit 0d8a6ce on the extracted
 core.
 
 .. image:: spectrum_tt.png
@@ -469,11 +470,19 @@ core.
 
 The rejection of the model over the band with each sample's chosen code is shown below,
 with the transistor results at both band points. It was drawn by ``make plots`` from the
-sideband bench of the CI run @CI@. The lines come from the model and the crosses from the
+sideband bench of the CI run of commit 0d8a6ce. The lines come from the model and the crosses from the
 extracted core.
 
 .. image:: band_model.png
    :alt: Model rejection over the band per corner, with the extracted band points
+
+After trim, the model and the extracted core both stand 44 dB or more down at every band
+point, but they differ there by -8.4 to +19.0 dB over the 36 band points of the run. At
+that depth the unwanted tone is no longer set by the I/Q error alone, and limiter
+products and the LO tone's intermodulation, which the model carries only roughly, decide
+it. The model is held to the transistors where the I/Q error dominates, at 15 to 30 dB
+(model_agreement), and its band figure bounds the band with the chosen code rather than
+predicting the transistors' figure beyond about 45 dB.
 
 6. Trim codes and production procedure
 ======================================
@@ -483,12 +492,12 @@ pin is at VDD. Raising GTRIM shunts more of the I attenuator node and lowers the
 Raising PTRIM adds capacitance on the Q follower bases and delays the Q LO. The fixed
 codes and half-LSB cells of section 2 place I/Q gain balance at GTRIM 7, where both sides
 reach equally in dB, and I/Q phase balance between PTRIM 7 and 8. The default code is 8 on
-both arrays. At tt the mean step is @CI@ dB a gain code and @CI@ degree a
-phase code, read at net sum on the extracted core in the CI run @CI@.
+both arrays. At tt the mean step is 0.170 dB a gain code and 0.698 degree a
+phase code, read at net sum on the extracted core in the CI run of commit 0d8a6ce.
 
 The figure below gives the trim curves at tt, one path driven at a time and read at net sum
 on the extracted core. It was drawn by ``python3 -m frisk.plots trim`` from the trim bench
-of the CI run @CI@.
+of the CI run of commit 0d8a6ce.
 
 .. image:: trim_tt.png
    :alt: Gain and phase trim curves at tt, extracted core
@@ -743,14 +752,14 @@ theta_q then give the I/Q error measured at code 8, and gmix and leak_i the want
 tones at net sum. The model is then run through the same single-path code steps and checked
 up to three times, with a correction of the two offsets after each miss. The fit fails
 unless the model lands within 0.01 dB and 0.05 degree of the I/Q error at code 8 and within
-3 percent of each trim law figure (0.015 dB or 0.06 degree where that is larger). The
+3 percent of each trim law figure (0.03 dB or 0.1 degree where that is larger). The
 sideband bench then fits vlim to the three agreement runs, whose image stands 15 to 30 dB
 down, and moves the model to the corner's temperature and supply from the ``.ac`` and gate
 measurements before it sweeps the band.
 
 The model's trim curves at each process corner are shown below, with the trim bench's I/Q
 error at code 8 on the extracted core as markers. The figure was drawn by ``make plots``
-from the model and trim benches of the CI run @CI@.
+from the model and trim benches of the CI run of commit 0d8a6ce.
 
 .. image:: trim_corners.png
    :alt: Model trim curves per process corner, with extracted markers at code 8
@@ -773,9 +782,10 @@ parameters of a fitted sample take their place.
    NFRISK IFI IFQ LOIP LOIN LOQP LOQN GTRIM3 GTRIM2 GTRIM1 GTRIM0
    + PTRIM3 PTRIM2 PTRIM1 PTRIM0 IBIAS OUTP OUTN VDD VSS frisk_sample
 
-The benches keep each fitted parameter set in memory and do not write it out. A set for a
-PLL testbench must therefore come from a run of the fit. The model has no temperature term
-and no noise, and a parameter set holds only at the temperature and supply it was
+The sideband bench writes the fitted parameters of each sample beside its runs, as
+``model_trim_point.json`` for the trim point and ``model_corner.json`` for the corner's
+temperature and supply, one name and value per parameter. The model has no temperature
+term and no noise, and a parameter set holds only at the temperature and supply it was
 fitted at.
 
 8. Layout
@@ -793,25 +803,25 @@ blocks have not been drawn. The drawn cells and their areas are listed below.
      - Area
      - Drawing
    * - mixer
-     - @CI@ um2
+     - 8057 um2
      - Two quads, each switch split into two halves in the row A B C D D C B A so that
        each switch's centroid is the quad's centre. The Q half mirrors the I half, and the
        four summing resistors meet at a compact node in the middle. The four large squares
        are the 2 pF IF coupling capacitors.
    * - gain_trim
-     - @CI@ um2
+     - 1942 um2
      - One row of units, each a switch with its rppd beside it and its cap above, bits 1
        to 3 spread about the centre, the half unit beside bit 0 and a dummy at each end.
    * - phase_trim
-     - @CI@ um2
+     - 2896 um2
      - Rows of units, each a switch and a keeper under its cap, with the bits centred on
        bit 0 and the half unit and a dummy toward the outer end. Every other unit is
        flipped so that no two switch nodes face each other, and a VSS Metal3 lid covers
        the select lines.
 
-The areas come from the CI run @CI@. The pictures below show the mixer, the gain array and
+The areas come from the CI run of commit 0d8a6ce. The pictures below show the mixer, the gain array and
 the phase array in that order. They were drawn by ``make layout-png`` from the layouts of
-commit @CI@.
+commit e6d5b53, the last commit that changed the layout script.
 
 .. image:: layout_mixer.png
    :alt: Mixer layout
@@ -838,23 +848,23 @@ listed below.
    * - mixer
      - I/Q conversion-gain imbalance of the quads, each driven alone, read at net sum
      - at most 0.05 dB
-     - @CI@ dB
-     - @CI@
+     - 0.005 dB
+     - CI 0d8a6ce
    * - mixer
      - I/Q phase imbalance of the quads, each driven alone, read at net sum
      - at most 0.3 deg
-     - @CI@ deg
-     - @CI@
+     - 0.034 deg
+     - CI 0d8a6ce
    * - gain_trim
      - Mean attenuation step on its attenuator node at 1.2 GHz, codes 0 to 15
      - 0.17 to 0.22 dB
-     - @CI@ dB
-     - @CI@
+     - 0.188 to 0.196 dB
+     - CI 0d8a6ce
    * - phase_trim
      - Mean delay step on a follower base at 9.6 GHz, codes 0 to 15
      - 0.5 to 0.95 deg
-     - @CI@ deg
-     - @CI@
+     - 0.550 to 0.788 deg
+     - CI 0d8a6ce
 
 9. Verification summary
 =======================
@@ -941,13 +951,18 @@ They are listed below.
      - macro
      - model_gain_dnl
 
-The project's tests cover the tone measurement with known answers, the deck template and
-its fingerprints, the trim procedure against a synthetic tester and on the model with known
-gain and phase errors of both signs, an unreadable power log, the model's sideband and
-supply behaviour, and the figures of this datasheet.
+In the CI run of commit 0d8a6ce the first fault moved function_tt to -43.3 dB, the second
+failed LVS of gain_trim, and the third moved model_gain_dnl to 2.16 to 2.17 LSB at the
+three corners.
 
-The CI run @CI@ took @CI@ minutes on 8 cores and @CI@ CPU-minutes, against the aim of 30
-minutes, and its verdict for the macro was @CI@.
+The project's tests cover the tone measurement with known answers, the deck template and
+its fingerprints, the model fit with known laws and shapes, the trim procedure against a synthetic tester and on the model with known
+gain and phase errors of both signs, an unreadable power log, the model's sideband and
+supply behaviour, and the plot script that draws the figures of this datasheet.
+
+The CI run of commit 0d8a6ce took 56.5 minutes on 8 cores and 418 CPU-minutes, against the
+aim of 30 minutes, and its verdict for the macro was SIGNOFF PASS. Every configuration of
+a drawn cell ended SIGNOFF PASS in the same run.
 
 The upper-sideband mode and the additive noise floor have not been simulated, and the
 limiter, LO buffers, IF pads and amplifiers have not been drawn.

@@ -492,11 +492,13 @@ it did to a figure. The CI time stays over its aim of 30 minutes, and the README
 --------------------------------------------------------
 
 The first band sweep of the model read each grid point in a 6 ns Blackman-Harris window,
-as the transistor band points are read. On tt sample 2 (sideband bench, this section's
-working tree) a sweep four times finer in each direction dipped to 44.8 dB at LO 8.75 GHz
-and IF 1.45 GHz and to 49.9 dB at 8.5 and 1.05 GHz, between neighbours near 53 dB. There
-the limiter product 2 f_LO - 5 f_IF stands 50 MHz from the unwanted tone, and a 6 ns window
-cannot hold the two apart. Every grid frequency is now a multiple of 50 MHz and each point
-is read in a coherent 20 ns record. The same fine sweep then falls smoothly from 59.5 dB at
-11 GHz and 0.95 GHz to 51.7 dB at 8.5 GHz and 1.45 GHz, and the grid of the bench, LO in
-0.5 GHz steps by IF at 0.95, 1.2 and 1.45 GHz, finds the same worst to 0.01 dB.
+as the transistor band points are read. A sweep of 11 LO by 6 IF points (LO in 0.25 GHz
+and IF in 0.1 GHz steps) of the model of tt sample 2, fitted up to its limiter width,
+which kept its default, dipped to 44.8 dB at LO 8.75 GHz and IF 1.45 GHz and to 49.9 dB
+at 8.5 and 1.05 GHz, between neighbours near 53 dB (sideband bench, this section's working
+tree). There the limiter products 2 f_LO - 5 f_IF and 2 f_LO - 7 f_IF stand 50 and 100 MHz
+from the unwanted tone, and a 6 ns window cannot hold them apart. Every grid frequency is
+now a multiple of 50 MHz and each point is read in a coherent 20 ns record. The same fine
+sweep then falls smoothly from 59.5 dB at 11 GHz and 0.95 GHz to 51.7 dB at 8.5 GHz and
+1.45 GHz, and the grid of the bench, LO in 0.5 GHz steps by IF at 0.95, 1.2 and 1.45 GHz,
+finds the same worst to 0.01 dB.

@@ -198,9 +198,15 @@ schematic.
    * - F4
      - A model fitted only at the trim point repeats that point across the band.
      - high
-     - Not built yet. The model takes each path's gain and phase against IF and LO
-       frequency from block simulations of the same sample, when it is built.
-     - model_band and model_agreement, listed in signoff/pending.
+     - Fixed. The model takes each path's gain and phase against IF frequency from .ac of
+       the IF paths with the LO held, and against LO frequency from LO-only runs read at
+       the mixer gates at 8.5 and 11 GHz, both inside the sample's whole-macro deck at the
+       trim point and at the corner's temperature and supply. The model's band sweep with
+       the chosen code gave at worst 50.6 dB in the CI run of commit 0d8a6ce. Its rejection
+       at the band points stands beside the transistors' in the sideband bench's figures,
+       and differs from it by -8.4 to +19.0 dB at those depths (44 dB or more), where
+       limiter products and not the I/Q error set the unwanted tone.
+     - model_band and model_agreement at every corner and sample.
    * - F5
      - The mixer gate bias (4.3 k into 0.73 pF, 3.1 ns) was the slowest node, and the LO
        tone at the high band point at slow_cold moved by up to 4.6 dB between window halves.
@@ -243,7 +249,7 @@ schematic.
 
 The revised plan was read against the specification, the limits and the first circuit's
 figures. The table below holds findings G1 to G9. G3, G4 and G7 concern the model and the
-trim procedure, which are not built yet.
+trim procedure.
 
 .. list-table::
    :header-rows: 1
@@ -259,8 +265,13 @@ trim procedure, which are not built yet.
      - high
      - The trim bench steps its codes inside one transient per path, each code settling
        1 ns before its window, with a reference session that divides out the common
-       thermal drift (design note 7.1). The model's part of this finding is not built yet.
-     - The CI time and CPU-minutes in the README.
+       thermal drift (design note 7.1). The sideband bench steps the single-path and
+       agreement codes the same way, takes the frequency data from .ac and short LO-only
+       runs, and runs its decks side by side. It still simulates about 66 ns a sample, and
+       the CI run of commit 0d8a6ce took 56.5 minutes and 418 CPU-minutes against the aim of
+       30 minutes. Three attempts to cut it are recorded in design notes 11.1 to 11.3. Not
+       met.
+     - The CI time and CPU-minutes in the README, ci_run_time in signoff/pending.
    * - G2
      - A shunt gain array cannot have equal steps, and the first budget did not add up.
      - medium
@@ -270,14 +281,20 @@ trim procedure, which are not built yet.
    * - G3
      - One pass of gain then phase can land two codes off.
      - medium
-     - Not built yet; the procedure is the model issue's.
-     - trim_procedure in signoff/pending.
+     - Fixed. The procedure steps the gain codes at phase code 8, then the phase codes,
+       then the gain codes next to its choice once more.
+     - test_procedure.py, whose case with both cross terms at their limits lands one code
+       off where a single pass lands two off, and test_procedure_model.py, ten cases of
+       known errors of both signs with and without cross terms on the model.
    * - G4
      - Block decks draw other mismatch than the whole macro.
      - high
-     - Not built yet for the model. The trim and mismatch benches already run inside the
-       whole-macro template and compare fingerprints.
-     - verilog_a_model in signoff/pending.
+     - Fixed. Every block measurement of the model is made inside the sample's
+       whole-macro deck with the extracted core, by .ac with the LO held, by runs of one
+       path alone read at net sum, and by LO-only runs read at the mixer gates. Every deck
+       of a sample prints its fingerprint, and the bench fails when two disagree.
+     - The sideband bench's fingerprint comparison over its characterisation, agreement
+       and band decks.
    * - G5
      - Follower-coupled limiter stages would put 2 Vbe across the off device.
      - none
@@ -294,8 +311,11 @@ trim procedure, which are not built yet.
    * - G7
      - The limiter's compression would be fitted from a run with no image.
      - medium
-     - Not built yet; the model fits it from the agreement runs.
-     - model_agreement in signoff/pending.
+     - Fixed. The limiter's width in the model is fitted to the three agreement runs,
+       whose image stands 15 to 30 dB down. The same three runs give model_error_db, so the
+       figure is the residual of a one-parameter fit and no independent check of the
+       compression.
+     - model_agreement, at worst 1.51 dB in the CI run of commit 0d8a6ce.
    * - G8
      - Step ratio and spread are budgeted at corners where the bench does not measure them.
      - medium

@@ -177,6 +177,13 @@ def tone_dbc(freqs, levels, freq):
 # Figures
 # ============================================================================
 
+def finish(figure, target, run, source):
+    footnote(figure, run, source)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(target)
+    plt.close(figure)
+
+
 def footnote(figure, run, source):
     figure.text(0.995, 0.01, f"{source}, run {run}", ha="right", va="bottom", fontsize=NOTE_SIZE,
                 color="dimgrey")
@@ -231,10 +238,7 @@ def draw_trim_corners(laws, marks, target, run):
         axis.grid(alpha=0.3)
     left.legend(fontsize=NOTE_SIZE, loc="upper right")
     figure.suptitle("Model fitted at the trim point per process corner, read at net sum", fontsize=LABEL_SIZE)
-    footnote(figure, run, "model lines, extracted-core markers at code 8")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(target)
-    plt.close(figure)
+    finish(figure, target, run, "model lines, extracted-core markers at code 8")
 
 
 def load_band(run_folder, corners, samples):
@@ -275,10 +279,7 @@ def draw_band(bands, floor, samples, target, run):
     axes[0][0].legend(fontsize=NOTE_SIZE - 1, loc="lower left")
     figure.suptitle(f"Rejection with the chosen code, model of sample 1, "
                     f"extracted core of samples 1 to {samples}", fontsize=LABEL_SIZE)
-    footnote(figure, run, "model lines, extracted-core crosses")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(target)
-    plt.close(figure)
+    finish(figure, target, run, "model lines, extracted-core crosses")
 
 
 def load_spectrum(run_folder):
@@ -310,10 +311,7 @@ def draw_spectrum(time, output, target, run):
     axis.legend(fontsize=NOTE_SIZE, loc="upper right")
     axis.set_title(f"Limiter output at the trim point, code 8, tt, "
                    f"{SPECTRUM_WINDOW * 1e9:.3f} ns rectangular window", fontsize=LABEL_SIZE)
-    footnote(figure, run, "extracted core")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(target)
-    plt.close(figure)
+    finish(figure, target, run, "extracted core")
 
 
 def all_figures(run_folder, doc_folder, run=None, limits_path=LIMITS):
