@@ -108,6 +108,14 @@ def stepped_pins(array, schedule, vdd, edge=50e-12):
     return lines
 
 
+def stepped_code_sets(code_sets, starts, settle, vdd):
+    """Both arrays' trim pins stepped through (gain, phase) code sets, each set reaching
+    its pins settle before its window starts; the first set holds from time 0."""
+    times = [0.0] + [start - settle for start in starts[1:]]
+    return (stepped_pins("g", [(time, codes[0]) for time, codes in zip(times, code_sets)], vdd)
+            + stepped_pins("p", [(time, codes[1]) for time, codes in zip(times, code_sets)], vdd))
+
+
 def set_code(source, code, vdd):
     return [f"alter v{source}{bit} {level * vdd:g}" for bit, level in zip((3, 2, 1, 0), bits(code))]
 
@@ -150,14 +158,18 @@ def probe_control(hbts, lvs):
     return lines, sorted(n for n in nets if n != "0")
 
 
-def spiceinit(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+def write_spiceinit(folder, osdi_files):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {kit / (name + '.osdi')}" for name in KIT_OSDI]
+    lines += [f"osdi {path}" for path in osdi_files]
     # written aside and renamed, because two decks of one bench may start together
     staged = Path(folder) / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
     staged.write_text("\n".join(lines) + "\n")
     os.replace(staged, Path(folder) / ".spiceinit")
+
+
+def spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    write_spiceinit(folder, [kit / (name + ".osdi") for name in KIT_OSDI])
 
 
 # ============================================================================

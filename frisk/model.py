@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import os
 import re
-import threading
 from pathlib import Path
 
 from . import deck, spectrum
@@ -68,10 +67,7 @@ def circuit(params, point, temp, vdd, ion=1, qon=1, gcode=deck.DEFAULT_CODE,
 def spiceinit(folder):
     if not OSDI.is_file():
         raise deck.DeckError(f"{OSDI} is missing; build it with make model")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", f"osdi {OSDI}"]
-    staged = Path(folder) / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
-    staged.write_text("\n".join(lines) + "\n")
-    os.replace(staged, Path(folder) / ".spiceinit")
+    deck.write_spiceinit(folder, [OSDI])
 
 
 def run(name, text, folder, timeout=300):
@@ -91,21 +87,13 @@ def windows(count, record):
     return [deck.WINDOW_START + index * (SETTLE + record) for index in range(count)]
 
 
-def stepped_pins(code_sets, record, vdd):
-    """Both arrays stepped through (gain, phase) code sets, one window each."""
-    starts = windows(len(code_sets), record)
-    times = [0.0] + [start - SETTLE for start in starts[1:]]
-    gain = [(time, codes[0]) for time, codes in zip(times, code_sets)]
-    phase = [(time, codes[1]) for time, codes in zip(times, code_sets)]
-    return deck.stepped_pins("g", gain, vdd) + deck.stepped_pins("p", phase, vdd)
-
-
 def stepped(params, name, folder, code_sets, point, temp=27.0, vdd=2.5, record=None, **sources):
     """One model run through the code sets; the output and the sum, with each window's start."""
     record = record if record is not None else 1 / point["fif"]
     starts = windows(len(code_sets), record)
     stop = starts[-1] + record + deck.RECORD_MARGIN
-    text = circuit(params, point, temp, vdd, pins=stepped_pins(code_sets, record, vdd), **sources)
+    pins = deck.stepped_code_sets(code_sets, starts, SETTLE, vdd)
+    text = circuit(params, point, temp, vdd, pins=pins, **sources)
     control = [".control", f"save v(outp) v(outn) v({SUM_NODE})", deck.transient(stop),
                "let vout = v(outp) - v(outn)", f"let vsum = v({SUM_NODE})",
                f"wrdata {name}.txt vout vsum", ".endc", ".end"]

@@ -45,9 +45,7 @@ def band_run(name, point, temp, vdd, codes, folder, header, netlist):
 def agreement_run(code_sets, folder, header, netlist):
     """Both paths with the known source error, stepped through the agreement codes."""
     starts = characterise.code_windows(len(code_sets))
-    times = [0.0] + [start - characterise.SETTLE for start in starts[1:]]
-    pins = (deck.stepped_pins("g", [(t, codes[0]) for t, codes in zip(times, code_sets)], 2.5)
-            + deck.stepped_pins("p", [(t, codes[1]) for t, codes in zip(times, code_sets)], 2.5))
+    pins = deck.stepped_code_sets(code_sets, starts, characterise.SETTLE, 2.5)
     stop = starts[-1] + characterise.RECORD + deck.RECORD_MARGIN
     lines = [".control"] + deck.fingerprint_control(27, 2.5)
     lines += deck.set_code("g", code_sets[0][0], 2.5) + deck.set_code("p", code_sets[0][1], 2.5)

@@ -30,12 +30,10 @@ def read_codes(path):
 
 def measure_with(params, folder, point=deck.TRIM_POINT, **sources):
     """A tester on the model: each pass is one model run through the code sets asked."""
-    runs = []
-
     def measure(codes_path, log_path):
         code_sets = read_codes(codes_path)
-        runs.append(Path(codes_path).stem)
-        results = fit.output_rejection(params, folder, f"tester_{runs[-1]}", code_sets, point, **sources)
+        name = f"tester_{Path(codes_path).stem}"
+        results = fit.output_rejection(params, folder, name, code_sets, point, **sources)
         lines = [f"{gtrim} {ptrim} {dbm(unwanted):.4f}" for (gtrim, ptrim), (_, unwanted) in zip(code_sets, results)]
         Path(log_path).write_text("\n".join(lines) + "\n")
 
