@@ -452,16 +452,18 @@ keeps 1 ps. The run at tt took 54 s against 69 s, so the step saved little time 
 
 The first characterisation took the I phasor at code 8 as the both-path phasor at net sum
 less the Q-alone one, which would have saved the I-alone run. At tt without mismatch it
-gave -0.153 dB and 0.963 degrees of I/Q error against -0.169 dB and 0.474 degrees from the
-trim bench (CI run of commit 3b35dfc). The quads and the limiter's input load the sum
+gave -0.153 dB and 0.963 degrees of I/Q error (``signoff sim`` of a characterisation bench
+at tt, this section's working tree, extracted core) against -0.169 dB and 0.474 degrees
+from the trim bench (CI run of commit 3b35dfc, extracted core). The quads and the limiter's input load the sum
 differently with one path than with two at full swing. The I path is now driven alone at
 codes 8, 0 and 15.
 
 11.3 The .ac gain law overstated the step at full drive
 --------------------------------------------------------
 
-By .ac at the amplifier output, GTRIM 0 to 15 moves the I path by 2.94 dB at tt, while the
-trim bench reads 2.55 dB at net sum with the -10 dBm drive. The amplifier compresses a
+By .ac at the amplifier output, GTRIM 0 to 15 moves the I path by 2.94 dB at tt (the run
+of section 11.2), while the trim bench reads 2.55 dB at net sum with the -10 dBm drive
+(CI run of commit 3b35dfc). Both are on the extracted core. The amplifier compresses a
 little, more at the higher gains. The model keeps the conductances that .ac gives for
 each bit, and its law in dB takes a slope and a bend fitted to the I path alone at codes
 0 and 15 (0.87 and a small bend at tt).
@@ -469,14 +471,15 @@ each bit, and its law in dB takes a slope and a bend fitted to the I path alone 
 11.4 A law additive in dB gave a 0.31 dB gain step
 --------------------------------------------------
 
-The first model added a dB weight per gain bit and a delay per phase bit. At tt without
-mismatch it gave a largest gain step of 0.305 dB (code 7 to 8), a gain step ratio of 2.0
+The first model added a dB weight per gain bit and a delay per phase bit. Fitted at tt
+without mismatch (``signoff sim`` of the model bench at tt, this section's working tree,
+model fitted to the extracted core) it gave a largest gain step of 0.305 dB (code 7 to 8), a gain step ratio of 2.0
 and a gain DNL of 0.79 LSB, and a phase step ratio of 1.62, against 0.190 dB, 1.26 and
-1.25 from the trim bench. The shunt units add conductance on the attenuator node, not dB,
+1.25 from the trim bench (CI run of commit 3b35dfc). The shunt units add conductance on the attenuator node, not dB,
 and the phase steps shrink because each unit adds to one RC product. The gain bits are
 now conductances, and the phase trim is an all-pass whose time constant at code 0 is
 fitted with the four bits from Q alone at codes 0, 1, 2, 4 and 15 (17.7 ps at tt). The
-model bench at tt then reads a largest gain step of 0.189 dB, ratio 1.22 and DNL 0.11 LSB,
+model bench at tt then reads, on the same transistor runs, a largest gain step of 0.189 dB, ratio 1.22 and DNL 0.11 LSB,
 and a largest phase step of 0.784 degrees, ratio 1.25 and DNL 0.13 LSB.
 
 11.5 Run time of the sideband bench

@@ -202,7 +202,7 @@ schematic.
        the IF paths with the LO held, and against LO frequency from LO-only runs read at
        the mixer gates at 8.5 and 11 GHz, both inside the sample's whole-macro deck at the
        trim point and at the corner's temperature and supply. The model's band sweep with
-       the chosen code gave at worst 50.6 dB in the CI run of commit 0d8a6ce. Its rejection
+       the chosen code gave at worst 50.6 dB in the CI run of commit a22243f. Its rejection
        at the band points stands beside the transistors' in the sideband bench's figures,
        and differs from it by -8.4 to +19.0 dB at those depths (44 dB or more), where
        limiter products and not the I/Q error set the unwanted tone.
@@ -268,7 +268,7 @@ trim procedure.
        thermal drift (design note 7.1). The sideband bench steps the single-path and
        agreement codes the same way, takes the frequency data from .ac and short LO-only
        runs, and runs its decks side by side. It still simulates about 66 ns a sample, and
-       the CI run of commit 0d8a6ce took 56.5 minutes and 418 CPU-minutes against the aim of
+       the CI run of commit a22243f took 67.7 minutes and 503 CPU-minutes against the aim of
        30 minutes. Three attempts to cut it are recorded in design notes 11.1 to 11.3. Not
        met.
      - The CI time and CPU-minutes in the README, ci_run_time in signoff/pending.
@@ -315,7 +315,7 @@ trim procedure.
        whose image stands 15 to 30 dB down. The same three runs give model_error_db, so the
        figure is the residual of a one-parameter fit and no independent check of the
        compression.
-     - model_agreement, at worst 1.51 dB in the CI run of commit 0d8a6ce.
+     - model_agreement, at worst 1.51 dB in the CI run of commit a22243f.
    * - G8
      - Step ratio and spread are budgeted at corners where the bench does not measure them.
      - medium

@@ -74,7 +74,7 @@ Every figure of the macro below comes from the whole macro on transistors, with 
 and both trim arrays extracted from their layouts (capacitance only) and the IF pads and
 amplifiers, LO buffers, limiter and bias on the schematic, unless it is marked as the
 model's. The routes between blocks carry wire-load estimates, and the pads an estimated
-pad capacitance. The figures come from the CI run (`make check`) of commit 0d8a6ce on a clean
+pad capacitance. The figures come from the CI run (`make check`) of commit a22243f on a clean
 clone on an 8-core machine, whose verdict for the macro was `SIGNOFF PASS`.
 
 The table below gives each locked row with the worst value over its corners, temperatures
@@ -227,13 +227,15 @@ fails CI.
 
 ## 6. Run time
 
-The CI run of commit 0d8a6ce (`.ci/run` on a clean clone with an empty HOME, 8 cores)
-took 56.5 minutes and 418 CPU-minutes, of which the macro's spec rows took 51.3 minutes,
-its two planted faults 3.8 minutes and the tests 0.9 minutes. This is over the
-specification's aim of 30 minutes, and ci_run_time stands in `signoff/pending`.
+The CI run of commit a22243f (`.ci/run` on a clean clone with an empty HOME, 8 cores)
+took 67.7 minutes and 503 CPU-minutes, of which the macro's spec rows took 62.2 minutes,
+its two planted faults 4.2 minutes and the tests 0.8 minutes. This is over the
+specification's aim of 30 minutes, and ci_run_time stands in `signoff/pending`. The CI run of
+commit 0d8a6ce, whose decks are the same text, gave every figure identically in 56.5 minutes
+and 418 CPU-minutes, so the time moves with the machine's load by about a fifth.
 
 The sideband bench dominates. Each of its 18 samples runs the decks below, the first six
-to eight side by side, and took 12 to 24 minutes of wall time in that run. Its model runs,
+to eight side by side, and took 16 to 28 minutes of wall time in that run. Its model runs,
 about fifty of 5 to 30 ns each, took about a minute of each sample.
 
 | Deck | Simulated time | Runs a sample |
