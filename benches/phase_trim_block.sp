@@ -1,20 +1,28 @@
 FRISK phase trim array on the LO follower bases
 * ----------------------------------------------------------------------------
-* phase_trim_block.sp  phase array LSB on the follower bases, every code
+* phase_trim_block.sp  phase array LSB on the follower base, every code
 * ----------------------------------------------------------------------------
 
 * supply
 VDD    vdd 0 {vdd}
 
-* LO source, 50 ohm driver, series resistor, coupling and base bias per side
+* The array's node as in the macro, written out here because signoff holds a
+* row of an analog configuration to drawn cells only: the LO buffer's input
+* network and one of its followers with its sink, each device as in
+* cells/lo_buffer.spice. The follower's emitter is left without the pair.
+
+* LO source, 50 ohm driver, series resistor, coupling and base bias
 VSRC   src 0 dc 0 ac 1
 RDRV   src x 50
 XRS    x xs 0 rppd w=4u l=0.3u
 XCI    ap xs cap_cmim w=31.6u l=31.6u
-XRB    vdd ap 0 rppd w=1u l=1.27u
+XRB    vdd ap 0 rppd w=1u l=2.05u
 
-* follower base, estimate
-CF     ap 0 10f
+* follower, its 2 mA sink and the bias cell's reference diode at 100 uA
+XQF    vdd ap fp 0 npn13G2 Nx=1
+XMF    fp nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=40
+XMD    nb nb 0 0 sg13_hv_nmos w=10u l=0.5u ng=2
+IREF   vdd nb 100u
 
 * array under test, trimmed copy with its half cell on; the N side idles at AC ground
 XDUT   ap 0 b3 b2 b1 b0 vdd vdd 0 phase_trim
