@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSED := fast_hot_low,slow_hot,fast_cold,mos_ss_passive_bcs,mos_ff_passive_wcs,ibias_90,ibias_110
 BLOCKS  := if_pad if_amp gain_trim lo_buffer phase_trim mixer limiter bias
 
-.PHONY: function test check pending mismatch corners model plots
+.PHONY: function test check pending runtime mismatch corners model plots
 
 function:
 	$(SIGNOFF) sim signoff/frisk.toml function --corner tt
@@ -30,8 +30,13 @@ check: model layout test
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
-	$(MAKE) --no-print-directory pending; \
+	$(MAKE) --no-print-directory pending runtime; \
 	exit $$status
+
+# ngspice CPU time of the macro's benches and faults, from the deck logs of the last run
+runtime:
+	@echo "# ngspice CPU time of build/signoff/frisk"
+	@$(PYTHON) -m frisk.runtime build/signoff/frisk
 
 pending:
 	@echo "# signoff/pending"

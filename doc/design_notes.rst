@@ -505,3 +505,31 @@ now a multiple of 50 MHz and each point is read in a coherent 20 ns record. The 
 sweep then falls smoothly from 59.5 dB at 11 GHz and 0.95 GHz to 51.7 dB at 8.5 GHz and
 1.45 GHz, and the grid of the bench, LO in 0.5 GHz steps by IF at 0.95, 1.2 and 1.45 GHz,
 finds the same worst to 0.01 dB.
+
+11.7 One transient for the trim-point runs moved the single-path figures
+--------------------------------------------------------------------------
+
+The both-path, I-alone and Q-alone runs of a sample were put into one transient, so that
+their 4 ns start would be paid once. Both paths ran at the default code for two records,
+then the Q source ramped off over 1 ns and the I code stepped through 8, 0 and 15, then the
+I source ramped off, the Q source back on, and the Q code stepped through 8, 0, 1, 2, 4 and
+15. Against the separate decks of the same sample (tt sample 1, same netlist and seed,
+baseline run of commit 1df1b04 beside a one-off script on this section's working tree,
+extracted core), with 2 ns after Q went off and 3 ns after it came back, the I phase at
+code 0 against code 8 moved by 0.144 degree and at code 15 by 0.085 degree, the I gain at
+code 15 by 0.039 dB, and the Q phase by up to 0.071 degree. With 1 ns and 2 ns the I phase
+moved by 1.0 to 1.1 degrees. The tolerances are 0.02 dB and 0.05 degree. When one path
+stops, its amplifier's dissipation and its couplings' charge change, and the other path's
+phase at the sum follows for several nanoseconds, so the settling that the switch needs is
+as long as the start it was meant to save. The trim-point runs stay three decks. The
+saving would have been 3 to 5 ns of the sample's 61 to 65 ns.
+
+11.8 A looser relative tolerance saved nothing
+-----------------------------------------------
+
+The function bench at tt with reltol 1e-3 in place of 1e-4, both on KLU
+(``signoff sim`` on this section's working tree, extracted core), took 92.6 s of ngspice CPU
+time against 96.1 s, and its figures moved by 0.011 dB at the output and 0.003 dB at the
+sum. The time step stays near the 1 ps cap and the breakpoints of the LO sources' corners
+whatever the tolerance, so the tolerance stays at 1e-4, which the SG13G2 MOS models need
+to avoid stopping on a too-small step.

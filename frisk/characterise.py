@@ -78,6 +78,7 @@ def ac_deck(header, netlist, temp, vdd):
     default code, and the I path's transfer at the IF over every gain code.
     """
     lines = [".control"] + deck.fingerprint_control(*TRIM_CONDITION)
+    lines += ["save " + " ".join(f"v({net})" for pair in IF_NETS.values() for net in pair)]
     for condition in conditions(temp, vdd):
         name = label(condition)
         lines += [f"option temp={condition[0]:g}", f"alter vdd {condition[1]:g}", f"alter vdet {condition[1]:g}"]

@@ -1,11 +1,14 @@
 # ----------------------------------------------------------------------------
 # deck.py  Whole-macro decks built from one template
 # ----------------------------------------------------------------------------
+import fcntl
 import os
 import re
 import subprocess
 import sys
 import threading
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 from . import netlist
@@ -120,9 +123,17 @@ def set_code(source, code, vdd):
     return [f"alter v{source}{bit} {level * vdd:g}" for bit, level in zip((3, 2, 1, 0), bits(code))]
 
 
+def fingerprint_saves():
+    return "save " + " ".join(f"v({net})" for pair in FINGERPRINT_NETS.values() for net in pair)
+
+
 def fingerprint_control(temp, vdd, suffix=""):
-    """Operating point at 27 C, 2.5 V and code 8, then back to the deck's own conditions."""
-    lines = ["save all", "option temp=27", "alter vdd 2.5", "alter vdet 2.5"]
+    """Operating point at 27 C, 2.5 V and code 8, then back to the deck's own conditions.
+
+    Only the fingerprint nets are saved here. A save list stays in force for every later
+    analysis, so a 'save all' would make each transient keep every vector of the macro.
+    """
+    lines = [fingerprint_saves(), "option temp=27", "alter vdd 2.5", "alter vdet 2.5"]
     lines += set_code("g", DEFAULT_CODE, 2.5) + set_code("p", DEFAULT_CODE, 2.5)
     lines += ["op"]
     for name, (plus, minus) in FINGERPRINT_NETS.items():
@@ -176,23 +187,73 @@ def spiceinit(folder):
 # Running
 # ============================================================================
 
+SLOT_FOLDER = Path(os.environ.get("FRISK_SLOTS", "/tmp/frisk-ngspice-slots"))
+SLOT_POLL = 0.2
+CPU_LABEL = "ngspice CPU time:"
+
+
+def core_count():
+    return len(os.sched_getaffinity(0))
+
+
+@contextmanager
+def core_slot(count=None):
+    """Hold one of count machine-wide slots while a simulation runs.
+
+    signoff starts several samples at once and each bench runs its decks side by side, so
+    without a shared limit the ngspice processes outnumber the cores several times over.
+    A slot is an exclusive lock on one file, which the kernel drops when its holder dies.
+    """
+    count = count or core_count()
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(SLOT_FOLDER / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
+
+
 def run(name, text, folder, timeout=3600, init=spiceinit):
-    """Run one deck in folder and return every 'name = number' line it printed."""
+    """Run one deck in folder and return every 'name = number' line it printed.
+
+    The log ends with the run's own CPU time, from which the run-time tables are summed.
+    """
     folder = Path(folder)
     init(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise DeckError(f"{name}: ngspice ran past {timeout} s") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise DeckError(f"{name}: ngspice exit {done.returncode}, see {log}")
+    with core_slot(), open(log, "w") as sink:
+        began = time.monotonic()
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=sink,
+                                   stderr=subprocess.STDOUT)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - began > timeout:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise DeckError(f"{name}: ngspice ran past {timeout} s")
+            time.sleep(SLOT_POLL)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    printed = log.read_text(errors="replace")
+    with open(log, "a") as sink:
+        sink.write(f"{CPU_LABEL} {usage.ru_utime + usage.ru_stime:.2f} s\n")
+    if process.returncode != 0:
+        raise DeckError(f"{name}: ngspice exit {process.returncode}, see {log}")
     values = {}
-    for line in (done.stdout + done.stderr).splitlines():
+    for line in printed.splitlines():
         if FAILURE.search(line):
             raise DeckError(f"{name}: {line.strip()} (see {log})")
         match = FIGURE.match(line)

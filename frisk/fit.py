@@ -385,6 +385,15 @@ def output_rejection(params, folder, name, code_sets, point=POINT, temp=27.0, vd
     return window_rejections(time, output, starts, record, point)
 
 
+def rejections(params, folder, name, code_sets, point=POINT, temp=27.0, vdd=2.5, record=None, **sources):
+    """Rejection at the model's output and at its sum, per code set, in coherent windows."""
+    time, output, summed, starts, record = model.stepped(params, name, folder, code_sets, point, temp, vdd,
+                                                         record=record, **sources)
+    at_output = window_rejections(time, output, starts, record, point)
+    at_sum = window_rejections(time, summed, starts, record, point)
+    return [(out, total) for (out, _), (total, _) in zip(at_output, at_sum)]
+
+
 def body():
     header, netlist, folder = deck.environment()
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])

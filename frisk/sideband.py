@@ -29,33 +29,49 @@ VLIM_RANGE = (1e-4, 0.3)
 # ============================================================================
 
 def band_run(name, point, temp, vdd, codes, folder, header, netlist):
-    """One band point at the chosen code, read at the output in a Blackman-Harris window."""
+    """One band point at the chosen code, read at the output and the sum in a Blackman-Harris window."""
     stop = deck.WINDOW_START + BAND_WINDOW + deck.RECORD_MARGIN
     lines = [".control"] + deck.fingerprint_control(temp, vdd)
     lines += deck.set_code("g", codes[0], vdd) + deck.set_code("p", codes[1], vdd)
-    lines += ["save v(outp) v(outn)", deck.transient(stop), "let vout = v(outp) - v(outn)",
-              f"wrdata {name}.txt vout", ".endc", ".end"]
+    lines += ["save v(outp) v(outn) v(xdut.sump) v(xdut.sumn)", deck.transient(stop),
+              "let vout = v(outp) - v(outn)", "let vsum = v(xdut.sump) - v(xdut.sumn)",
+              f"wrdata {name}.txt vout vsum", ".endc", ".end"]
     text = deck.circuit(header, netlist, point, temp, vdd, gcode=codes[0], pcode=codes[1])
     values = deck.run(name, text + "\n".join(lines) + "\n", folder)
-    time, (output,) = spectrum.read_wave(folder / f"{name}.txt")
+    time, (output, summed) = spectrum.read_wave(folder / f"{name}.txt", 2)
     figures = spectrum.sideband(time, output, point["flo"], point["fif"], deck.WINDOW_START, BAND_WINDOW, False)
+    figures["sum_rejection_db"] = sum_rejection(time, summed, point, deck.WINDOW_START, BAND_WINDOW, "bh")
     return figures, deck.fingerprint(values, name)
 
 
+def sum_rejection(time, summed, point, start, length, window):
+    """Wanted over unwanted tone at net sum, with the mixing products near the LO fitted too."""
+    family = spectrum.near_tones(point["flo"], point["fif"])
+    fitted = dict(zip((round(f, -3) for f in family), spectrum.tones(time, summed, start, length, family, window)))
+    wanted, unwanted = (abs(fitted[round(f, -3)]) for f in (point["flo"] - point["fif"], point["flo"] + point["fif"]))
+    if wanted <= 0 or unwanted <= 0:
+        raise spectrum.MeasurementError("no wanted or unwanted tone at the sum")
+    return spectrum.db(wanted / unwanted)
+
+
 def agreement_run(code_sets, folder, header, netlist):
-    """Both paths with the known source error, stepped through the agreement codes."""
+    """Both paths with the known source error, stepped through the agreement codes, read at
+    the output and the sum."""
     starts = characterise.code_windows(len(code_sets))
     pins = deck.stepped_code_sets(code_sets, starts, characterise.SETTLE, 2.5)
     stop = starts[-1] + characterise.RECORD + deck.RECORD_MARGIN
     lines = [".control"] + deck.fingerprint_control(27, 2.5)
     lines += deck.set_code("g", code_sets[0][0], 2.5) + deck.set_code("p", code_sets[0][1], 2.5)
-    lines += ["save v(outp) v(outn)", deck.transient(stop), "let vout = v(outp) - v(outn)",
-              "wrdata agreement.txt vout", ".endc", ".end"]
+    lines += ["save v(outp) v(outn) v(xdut.sump) v(xdut.sumn)", deck.transient(stop),
+              "let vout = v(outp) - v(outn)", "let vsum = v(xdut.sump) - v(xdut.sumn)",
+              "wrdata agreement.txt vout vsum", ".endc", ".end"]
     text = deck.circuit(header, netlist, POINT, 27, 2.5, pins=pins, **SOURCE_ERROR)
     values = deck.run("agreement", text + "\n".join(lines) + "\n", folder)
-    time, (output,) = spectrum.read_wave(folder / "agreement.txt")
-    rejections = [rejection for rejection, _ in fit.window_rejections(time, output, starts, characterise.RECORD, POINT)]
-    return rejections, deck.fingerprint(values, "agreement")
+    time, (output, summed) = spectrum.read_wave(folder / "agreement.txt", 2)
+    at_output, at_sum = ([rejection for rejection, _ in
+                          fit.window_rejections(time, wave, starts, characterise.RECORD, POINT)]
+                         for wave in (output, summed))
+    return at_output, at_sum, deck.fingerprint(values, "agreement")
 
 
 # ============================================================================
@@ -90,41 +106,57 @@ def check_agreement(transistor):
             f"({', '.join(f'{value:.1f}' for value in transistor)} dB)")
 
 
-def fit_compression(params, folder, code_sets, measured):
-    """The limiter width that brings the model's rejections closest to the transistors'."""
-    def error(log_width):
-        trial = dict(params, vlim=math.exp(log_width))
-        found = fit.output_rejection(trial, folder, "compression", code_sets, **SOURCE_ERROR)
-        return max(abs(model - transistor) for (model, _), transistor in zip(found, measured))
+def judge_agreement(run_model, transistor_output, transistor_sum, width_range=VLIM_RANGE):
+    """The model's output rejection against the transistors' at the agreement codes.
 
-    grid = np.linspace(math.log(VLIM_RANGE[0]), math.log(VLIM_RANGE[1]), 12)
-    errors = [error(point) for point in grid]
-    best = int(np.argmin(errors))
+    run_model(width) gives the model's (output, sum) rejection per code with that limiter
+    width, or with its default width for None. The width is fitted to the transistors'
+    compression from net sum to the output, and nothing is fitted to the output rejections
+    that are then compared.
+    """
+    compression = [out - total for out, total in zip(transistor_output, transistor_sum)]
+
+    def miss(log_width):
+        found = run_model(math.exp(log_width))
+        return max(abs((out - total) - target) for (out, total), target in zip(found, compression))
+
+    grid = np.linspace(math.log(width_range[0]), math.log(width_range[1]), 12)
+    misses = [miss(point) for point in grid]
+    best = int(np.argmin(misses))
     lower, upper = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
-    found = minimize_scalar(error, bounds=(lower, upper), method="bounded", options={"maxiter": 12})
-    width = found.x if found.fun <= errors[best] else grid[best]
-    return math.exp(width), min(found.fun, errors[best])
+    found = minimize_scalar(miss, bounds=(lower, upper), method="bounded", options={"maxiter": 12})
+    log_width = found.x if found.fun <= misses[best] else grid[best]
+    width = math.exp(log_width)
+
+    unfitted = run_model(None)
+    modelled = run_model(width)
+    return {
+        "vlim": width,
+        "compression_miss_db": min(found.fun, misses[best]),
+        "error_db": max(abs(out - target) for (out, _), target in zip(modelled, transistor_output)),
+        "unfitted_error_db": max(abs(out - target) for (out, _), target in zip(unfitted, transistor_output)),
+        "model": modelled,
+    }
 
 
 def model_band(params, folder, codes, temp, vdd):
-    """The model's rejection with the chosen code over the band grid, in coherent records.
+    """The model's rejection at the output and at the sum with the chosen code over the band
+    grid, in coherent records.
 
     Limiter products such as 2 f_LO - 5 f_IF pass within 50 MHz of the unwanted tone at
     some grid points, too close for a 6 ns window. Every grid frequency is a multiple of
     50 MHz, so a 20 ns record holds each product in a bin of its own.
     """
-    results = {}
+    at_output, at_sum = {}, {}
     for flo in BAND_LO:
         for fif in BAND_IF:
             point = {"flo": flo, "fif": fif}
             if not spectrum.is_coherent(BAND_RECORD, [flo, fif]):
                 raise spectrum.MeasurementError(f"LO {flo:g} Hz and IF {fif:g} Hz are not coherent in the record")
             name = f"band_{flo / 1e9:g}_{fif / 1e9:g}"
-            time, output, _, starts, record = model.stepped(params, name, folder, [codes], point, temp, vdd,
-                                                            record=BAND_RECORD)
-            (rejection, _), = fit.window_rejections(time, output, starts, record, point)
-            results[(flo, fif)] = rejection
-    return results
+            (out, total), = fit.rejections(params, folder, name, [codes], point, temp, vdd, record=BAND_RECORD)
+            at_output[(flo, fif)], at_sum[(flo, fif)] = out, total
+    return at_output, at_sum
 
 
 # ============================================================================
@@ -140,13 +172,18 @@ def body():
     measured = characterise.measure(folder, header, netlist, temp, vdd)
     params, checks = fit.fit(measured, folder)
 
-    # agreement with the known source error, which also sets the limiter's compression
+    # agreement with the known source error; the limiter's compression from sum to output
+    # is fitted to the same runs, and the output rejections are compared with no fit
     code_sets = agreement_codes(params, folder)
-    transistor, agreement_print = agreement_run(code_sets, **common)
+    transistor, transistor_sum, agreement_print = agreement_run(code_sets, **common)
     check_agreement(transistor)
-    params["vlim"], model_error = fit_compression(params, folder, code_sets, transistor)
-    modelled = [rejection for rejection, _ in
-                fit.output_rejection(params, folder, "agreement_model", code_sets, **SOURCE_ERROR)]
+
+    def run_model(width):
+        trial = params if width is None else dict(params, vlim=width)
+        return fit.rejections(trial, folder, "agreement_model", code_sets, **SOURCE_ERROR)
+
+    agreement = judge_agreement(run_model, transistor, transistor_sum)
+    params["vlim"] = agreement["vlim"]
 
     # production trim on the model, as a tester would run it
     trim_folder = folder / "procedure"
@@ -164,7 +201,7 @@ def body():
     corner_params = fit.at_corner(params, measured, temp, vdd)
     for name, values in (("model_trim_point.json", params), ("model_corner.json", corner_params)):
         (folder / name).write_text(json.dumps({key: float(value) for key, value in values.items()}, indent=1) + "\n")
-    band = model_band(corner_params, folder, codes, temp, vdd)
+    band, band_sum = model_band(corner_params, folder, codes, temp, vdd)
     worst = spectrum.worst([low_band, high_band])
     rows = [f"{flo:g},{fif:g},{value:.4f},model" for (flo, fif), value in band.items()]
     rows += [f"{point['flo']:g},{point['fif']:g},{figures['rejection_db']:.4f},transistors"
@@ -175,7 +212,9 @@ def body():
         "rejection_db": worst["rejection_db"],
         "lo_leakage_dbc": worst["lo_dbc"],
         "model_band_db": min(band.values()),
-        "model_error_db": model_error,
+        "model_error_db": agreement["error_db"],
+        "model_error_unfitted_db": agreement["unfitted_error_db"],
+        "compression_miss_db": agreement["compression_miss_db"],
         "untrimmed_db": measured["untrimmed"]["rejection_db"],
         "untrimmed_lo_dbc": measured["untrimmed"]["lo_dbc"],
         "gtrim": codes[0],
@@ -184,6 +223,10 @@ def body():
         "high_rejection_db": high_band["rejection_db"],
         "model_low_rejection_db": band[(deck.LOW_BAND["flo"], deck.LOW_BAND["fif"])],
         "model_high_rejection_db": band[(deck.HIGH_BAND["flo"], deck.HIGH_BAND["fif"])],
+        "low_sum_rejection_db": low_band["sum_rejection_db"],
+        "high_sum_rejection_db": high_band["sum_rejection_db"],
+        "model_low_sum_rejection_db": band_sum[(deck.LOW_BAND["flo"], deck.LOW_BAND["fif"])],
+        "model_high_sum_rejection_db": band_sum[(deck.HIGH_BAND["flo"], deck.HIGH_BAND["fif"])],
         "low_lo_dbc": low_band["lo_dbc"],
         "high_lo_dbc": high_band["lo_dbc"],
         "low_settle_db": low_band["settle_db"],
@@ -191,9 +234,11 @@ def body():
         "vlim_mv": 1e3 * params["vlim"],
         "fingerprint_amp_i_uv": measured["fingerprints"]["both"]["fp_amp_i"],
     }
-    for index, (codes_set, value, model_value) in enumerate(zip(code_sets, transistor, modelled), 1):
+    for index, (codes_set, value, total, (model_value, model_total)) in enumerate(
+            zip(code_sets, transistor, transistor_sum, agreement["model"]), 1):
         figures.update({f"agreement{index}_gtrim": codes_set[0], f"agreement{index}_ptrim": codes_set[1],
-                        f"agreement{index}_transistor_db": value, f"agreement{index}_model_db": model_value})
+                        f"agreement{index}_transistor_db": value, f"agreement{index}_model_db": model_value,
+                        f"agreement{index}_sum_transistor_db": total, f"agreement{index}_sum_model_db": model_total})
     figures.update(checks)
     return figures
 

@@ -18,7 +18,8 @@ def body():
     text = deck.circuit(header_path, netlist_path, deck.HIGH_BAND, temp, vdd)
     values = deck.run("vce", text + "\n".join(control) + "\n", folder)
     figures = deck.extremes(values, len(hbts), len(lvs))
-    return {"vce_max_v": figures["hbt_vce_max_v"], "vbc_forward_max_v": figures["hbt_vbc_forward_max_v"]}
+    return {"vce_max_v": figures["hbt_vce_max_v"], "vbc_forward_max_v": figures["hbt_vbc_forward_max_v"],
+            "lv_terminal_max_v": figures["lv_terminal_max_v"]}
 
 
 if __name__ == "__main__":

@@ -165,3 +165,29 @@ def test_sessions_share_one_timeline():
         values = line.split("PWL(")[1].rstrip(")").split()[1::2]
         assert {float(value) for value in values} == {level}
     assert len(reference) == 8
+
+
+def test_core_slots_admit_no_more_runs_than_slots(tmp_path, monkeypatch):
+    import threading
+    import time
+
+    monkeypatch.setattr(deck, "SLOT_FOLDER", tmp_path)
+    monkeypatch.setattr(deck, "SLOT_POLL", 0.01)
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def work():
+        with deck.core_slot(2):
+            with lock:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+            time.sleep(0.05)
+            with lock:
+                running[0] -= 1
+
+    threads = [threading.Thread(target=work) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert most[0] == 2

@@ -147,3 +147,56 @@ def test_agreement_needs_three_runs_in_the_window():
         sideband.check_agreement([14.0, 22.0, 29.5])
     with pytest.raises(spectrum.MeasurementError):
         sideband.check_agreement([16.0, 22.0, 31.0])
+
+
+# ============================================================================
+# Agreement of the model's output with the transistors'
+# ============================================================================
+
+TRANSISTOR_SUM = [17.0, 21.0, 25.0]
+TRUE_WIDTH = 0.02
+DEFAULT_WIDTH = 0.01
+
+
+def compression_db(width, rejection):
+    """A limiter's gain in rejection from sum to output, nearly 6 dB when hard."""
+    return (6.0 - 0.01 * rejection) / (1 + (width / 0.03) ** 2)
+
+
+def transistors():
+    return [total + compression_db(TRUE_WIDTH, total) for total in TRANSISTOR_SUM], TRANSISTOR_SUM
+
+
+def model_with(image_db):
+    """A model whose image at the sum stands image_db (per code) larger than the transistors'."""
+    def run(width):
+        width = DEFAULT_WIDTH if width is None else width
+        return [(total - error + compression_db(width, total - error), total - error)
+                for total, error in zip(TRANSISTOR_SUM, image_db)]
+    return run
+
+
+def test_a_true_model_agrees_after_the_compression_fit():
+    found = sideband.judge_agreement(model_with([0, 0, 0]), *transistors())
+    assert found["vlim"] == pytest.approx(TRUE_WIDTH, rel=0.02)
+    assert found["error_db"] < 0.01
+    assert found["unfitted_error_db"] > 0.5
+
+
+def test_an_image_too_large_at_every_code_is_not_fitted_away():
+    # a width fitted to the output rejections would add this error's worth of compression
+    # and read near zero
+    found = sideband.judge_agreement(model_with([1.6, 1.6, 1.6]), *transistors())
+    assert found["error_db"] == pytest.approx(1.6, abs=0.02)
+    assert found["vlim"] == pytest.approx(TRUE_WIDTH, rel=0.05)
+
+
+def test_an_image_beyond_the_row_fails_it():
+    found = sideband.judge_agreement(model_with([2.5, 2.5, 2.5]), *transistors())
+    assert found["error_db"] > 2.0
+
+
+@pytest.mark.parametrize("errors", [[0.3, -1.2, 0.1], [0.1, -1.2, 0.3], [-1.2, 0.3, 0.1]])
+def test_agreement_takes_the_worst_code_in_any_order(errors):
+    found = sideband.judge_agreement(model_with(errors), *transistors())
+    assert found["error_db"] == pytest.approx(1.2, abs=0.05)
