@@ -22,9 +22,9 @@ VB1    b1 0 0
 VB0    b0 0 0
 
 * mixer input, estimate
-* Each follower output is AC-coupled by 2 pF into 450 ohm returned to a 0.4 V channel bias.
-XCMP   outp mp cap_cmim w=36u l=36u
-XCMN   outn mn cap_cmim w=36u l=36u
+* Each follower output is AC-coupled by 1.7 pF into 450 ohm returned to a 0.4 V channel bias.
+XCMP   outp mp cap_cmim w=33.65u l=33.65u
+XCMN   outn mn cap_cmim w=33.65u l=33.65u
 XRMP   mp vch 0 rppd w=2u l=3.2u
 XRMN   mn vch 0 rppd w=2u l=3.2u
 VCH    vch 0 0.4

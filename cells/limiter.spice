@@ -61,11 +61,11 @@ XMS3  O1N  NB   VSS  VSS sg13_hv_nmos w=100u l=0.5u ng=20
 * Stage 2
 * ============================================================================
 
-* coupling, 3 k x 0.3 pF = 0.9 ns
+* coupling, (2.7 k + 47 ohm follower) x 0.3 pF, 1 ns at wcs
 XCC1  O1P  B2P  cap_cmim w=14.1u l=14.1u     ; 0.3 pF
 XCC2  O1N  B2N  cap_cmim w=14.1u l=14.1u
-XRB3  VB2  B2P  VSS rppd w=1u l=11.3u        ; 3 k
-XRB4  VB2  B2N  VSS rppd w=1u l=11.3u
+XRB3  VB2  B2P  VSS rppd w=1u l=10.25u       ; 2.7 k, the cap kept for drive into the base
+XRB4  VB2  B2N  VSS rppd w=1u l=10.25u
 
 * pair, 2 mA, 0.38 V per side
 XQ5   C2N  B2P  E2   VSS npn13G2 Nx=4
@@ -88,11 +88,11 @@ XMS6  O2N  NB   VSS  VSS sg13_hv_nmos w=100u l=0.5u ng=20
 * Stage 3
 * ============================================================================
 
-* coupling, 2.4 k x 0.4 pF = 0.96 ns
+* coupling, (2.02 k + 47 ohm follower) x 0.4 pF, 1 ns at wcs
 XCC3  O2P  B3P  cap_cmim w=16.3u l=16.3u     ; 0.4 pF
 XCC4  O2N  B3N  cap_cmim w=16.3u l=16.3u
-XRB5  VB3  B3P  VSS rppd w=1u l=8.96u        ; 2.4 k
-XRB6  VB3  B3N  VSS rppd w=1u l=8.96u
+XRB5  VB3  B3P  VSS rppd w=1u l=7.6u         ; 2.02 k, the cap kept for drive into the base
+XRB6  VB3  B3N  VSS rppd w=1u l=7.6u
 
 * pair, 5 mA, 0.35 V per side, R x C 3.6 ps
 XQ9   C3N  B3P  E3   VSS npn13G2 Nx=8        ; low re for small-signal gain

@@ -37,8 +37,8 @@ XMFN  FN    NB    VSS   VSS sg13_hv_nmos w=200u l=0.5u ng=40
 XRB   VDD   VB    VSS   rppd w=1u l=11.5u            ; 100 uA and the base current set VB 0.36 V below VDD
 XMB   VB    NB    VSS   VSS sg13_hv_nmos w=10u l=0.5u ng=2
 XCB   VB    VDD   cap_cmim w=20u l=20u
-XCPP  BP    FP    cap_cmim w=36.5u l=36.5u           ; 2 pF, 0.9 ns with the base bias
-XCPN  BN    FN    cap_cmim w=36.5u l=36.5u
+XCPP  BP    FP    cap_cmim w=32.895u l=32.895u       ; 1.63 pF, 1 ns at wcs with the base bias and the follower
+XCPN  BN    FN    cap_cmim w=32.895u l=32.895u
 XRPP  VB    BP    VSS   rppd w=1u l=1.5u             ; 460 ohm
 XRPN  VB    BN    VSS   rppd w=1u l=1.5u
 

@@ -4,14 +4,14 @@
 .subckt mixer IP IN QP QN LIP LIN LQP LQN SUMP SUMN VCH VSS
 
 * I input coupling and channel bias
-XCIP  IP    XIP   cap_cmim w=36u l=36u           ; 2 pF with 450 ohm keeps the time constant under 1 ns
-XCIN  IN    XIN   cap_cmim w=36u l=36u
+XCIP  IP    XIP   cap_cmim w=33.65u l=33.65u     ; 1.7 pF, 1 ns at wcs with 450 ohm and the follower
+XCIN  IN    XIN   cap_cmim w=33.65u l=33.65u
 XRIP  XIP   VCH   VSS   rppd w=2u l=3.2u             ; 450 ohm, high against the 50 ohm follower
 XRIN  XIN   VCH   VSS   rppd w=2u l=3.2u
 
 * Q input coupling and channel bias
-XCQP  QP    XQP   cap_cmim w=36u l=36u
-XCQN  QN    XQN   cap_cmim w=36u l=36u
+XCQP  QP    XQP   cap_cmim w=33.65u l=33.65u
+XCQN  QN    XQN   cap_cmim w=33.65u l=33.65u
 XRQP  XQP   VCH   VSS   rppd w=2u l=3.2u
 XRQN  XQN   VCH   VSS   rppd w=2u l=3.2u
 

@@ -807,7 +807,7 @@ blocks have not been drawn. The drawn cells and their areas are listed below.
      - Two quads, each switch split into two halves in the row A B C D D C B A so that
        each switch's centroid is the quad's centre. The Q half mirrors the I half, and the
        four summing resistors meet at a compact node in the middle. The four large squares
-       are the 2 pF IF coupling capacitors.
+       are the 1.7 pF IF coupling capacitors.
    * - gain_trim
      - 1942 um2
      - One row of units, each a switch with its rppd beside it and its cap above, bits 1

@@ -192,6 +192,24 @@ impedance is about 380 ohm differential, so the followers lose about 15 percent 
 and the switches carry about 200 ohm each. The limiter needs about 40 mV at 125 C to limit
 hard, so the output is unaffected, but the margin is smaller than planned.
 
+4.7 Coupling time constants at wcs
+----------------------------------
+
+With rppd and cap_cmim at wcs and the source resistance counted, four couplings were
+slower than the plan's 1 ns (design review B4): the mixer inputs at 1.14 ns, the LO pair's
+bases at 1.23 ns, and limiter stages 2 and 3 at 1.09 and 1.17 ns. Each source is the real
+part of its node's impedance at 1 MHz in the whole macro at slow_cold: 43 ohm at the IF
+followers, 64 ohm at the LO followers, whose bases see the 650 ohm input bias, 47 ohm at
+the limiter followers, and 377 ohm at net sum with one LO phase held. The mixer and LO
+pair caps went to 1.7 and 1.63 pF. In the limiter the caps set the drive into the bases
+at the LO, so the base resistors of stages 2 and 3 went to 2.7 and 2.02 k instead. Each
+of the four is now at most 1.00 ns. The LO input, 1.22 ns with the 50 ohm driver, carries
+the phase trim and is left for its rework.
+
+The function bench at slow_cold then read 46.2 dB of rejection and -40.5 dBc of LO tone
+with the windows at 4 ns, against 47.1 dB and -40.2 dBc before the change, and 46.3 dB and
+-40.9 dBc with the windows at 6 ns (working tree of this note, extracted mixer).
+
 5. Benches
 ==========
 

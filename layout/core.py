@@ -174,7 +174,7 @@ def mixer_half(layout, quad_cell):
     pen = Pen(layout, cell)
     pen.place(quad_cell, QUAD_X, QUAD_Y)
     for x in CAP_X:
-        pen.device("cmim", x, CAP_Y, w="36u", l="36u")
+        pen.device("cmim", x, CAP_Y, w="33.65u", l="33.65u")
 
     # P side to the left of the quad, N side mirrored to the right
     quad_end = QUAD_X + QUAD_WIDTH
