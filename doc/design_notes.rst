@@ -551,3 +551,61 @@ time against 96.1 s, and its figures moved by 0.011 dB at the output and 0.003 d
 sum. The time step stays near the 1 ps cap and the breakpoints of the LO sources' corners
 whatever the tolerance, so the tolerance stays at 1e-4, which the SG13G2 MOS models need
 to avoid stopping on a too-small step.
+
+11.9 One switch node a bit in the phase array missed the phase rows
+-------------------------------------------------------------------
+
+Every MOS finger of an extracted array is a device of the whole-macro transient, and the
+two phase arrays hold 140 of the macro's 244 MOS, 72 of them keepers. On a 1.5 ns cut of
+one extracted sideband deck on KLU, removing the arrays' keepers saved 19 percent of the CPU
+time and removing every MOS of the arrays 29 percent (one-off decks beside each other on
+a loaded machine, working tree of note 11.7). A trial array gave the units of bits 1 to 3
+one switch node a bit and side, with one single-finger switch and one keeper (w=0.35u
+l=1u). Bit 0 and the half cell kept their own units and the dummies only their caps, so
+the extracted array went from 70 MOS to 22. Per side the merged nodes carried 4.73, 9.01 and
+15.11 fF of wiring (bits 1, 2 and 3) against 3.12, 6.23 and 12.46 fF for the separate units.
+Each keeper's gate capacitance weighs on its node (note 6.8), so with one keeper for eight
+units bit 3 came out strong, and its switch was widened to 40 um to bring it back.
+
+The trim bench on this array (``signoff sim signoff/frisk.toml trim``, extracted core, trial
+working tree) read a largest phase step of 0.825 degree at tt, over the 0.8 limit, and a
+phase reach of 3.98 degrees at fast_hot, under the 4 degree limit. The array at code 0
+holds less capacitance than before, so bit 0's own step grew, and bit 1's node still
+carries the most wiring a unit. The macro keeps the array of note 9.2, and the device
+count is left to the rework of the LO path, whose phase trim needs margin first.
+
+11.10 The model's image at the sum is too large under the source error
+-----------------------------------------------------------------------
+
+With the limiter width fitted to the transistors' compression from net sum to the output,
+and nothing fitted to the output rejections, the model missed the transistors by 2.20 and
+2.56 dB at tt samples 1 and 2 and by 2.80 dB at fast_hot samples 1 and 2 (``signoff sim
+signoff/frisk.toml sideband`` with two samples at each corner, extracted core, working
+tree of note 11.7). The error before any fit, with the model's default width of 10 mV, was
+0.88 to 1.62 dB. At every agreement code the model's rejection at the sum was lower than
+the transistors', by 0.7 to 2.6 dB, most where the image is smallest. Three attempts were
+made, each judged on the same samples by refitting the model to their saved block
+measurements and comparing it at their agreement codes.
+
+1. The IF paths compress a change of drive. With Q alone, 2 dB less drive moved the Q
+   tone at net sum by 1.80 dB and 0.48 degree (tt sample 1), where the model took the full
+   2 dB. The gain law already measures that slope, 0.88 at tt, from the I path's code
+   steps, so the model now passes each IF input through a cubic whose fundamental grows
+   with that slope at the rated drive, and has unit gain there. The error fell to 1.41
+   and 1.92 dB at tt and to 2.58 and 2.44 dB at fast_hot. This change is kept.
+2. A compressing sum node would explain an image that shrinks when both paths run. The
+   wanted tone with both paths equalled the sum of the single-path tones within 0.03 dB at
+   all four samples, so the sum node does not compress, and no such term was added.
+3. With the limiter replaced by a linear load of its input coupling, its bias resistor
+   and 30 fF, both paths with the source error at code 8 read 19.36 dB at the sum against
+   19.25 dB from the sum of the single-path tones. With the limiter in place they read
+   19.34 dB against 22.0 dB (tt sample 1, one-off decks on its netlist). The limiter's
+   input loads the sum differently when one path drives it, with wanted and image tones
+   of nearly equal size, than when both do, with one dominant tone. The single-path
+   phasors that the model is fitted to are read in the first regime, the agreement and the
+   product in the second, and the model's sum carries no load from its limiter.
+
+model_agreement therefore stays unmet and stands in signoff/pending with the figure of the
+CI run. The next step is a limiter input in the model that loads its sum as the first
+stage's pair does, fitted from the single-path and both-path runs that the sideband bench
+already makes.

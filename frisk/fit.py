@@ -123,6 +123,20 @@ def gain_law(params, gain, i_alone):
     params.update({f"xg{bit}": delays[bit] for bit in range(4)})
 
 
+def drive_compression(slope, amplitude):
+    """Cubic coefficient whose fundamental grows as amplitude^slope at the rated drive.
+
+    The IF path compresses a change of its drive as it compresses a gain code's change of
+    the attenuator node, so the slope is the gain law's. For y = x (1 - k x^2) the
+    fundamental is A (1 - 0.75 k A^2), whose log slope is 1 - 1.5 u / (1 - 0.75 u) with
+    u = k A^2.
+    """
+    if not 0 < slope <= 1:
+        raise FitError(f"a drive slope of {slope:.3f} is no compression")
+    short = 1 - slope
+    return short / (1.5 + 0.75 * short) / amplitude ** 2
+
+
 def trim_phase(params, code, freq=POINT["flo"]):
     """Phase of the model's phase-trim all-pass at a code, in degrees."""
     tau = params["tau_t"] + sum(params[f"wp{bit}"] * level for bit, level in enumerate(bits(code)))
@@ -280,6 +294,7 @@ def fit(measured, folder):
     params = dict(defaults)
     trim_data = measured["conditions"][TRIM_CONDITION]
     gain_law(params, trim_data["gain"], measured["i"])
+    params["kdrive"] = drive_compression(params["gexp"], params["adrive"])
     phase_law(params, measured["q"])
     if_shape(params, trim_data["if"])
     lo_shape(params, trim_data["gates"])

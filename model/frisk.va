@@ -49,6 +49,8 @@ parameter real tau_a_i = 20e-12;                 // I all-pass (s)
 parameter real tau_a_q = 20e-12;                 // Q all-pass (s)
 parameter real gain_i  = 1;                      // I gain (V/V)
 parameter real gain_q  = 1;                      // Q gain (V/V)
+parameter real kdrive  = 0;                      // IF drive compression, cubic (1/V^2)
+parameter real adrive  = 0.1      from (0:inf);  // IF pin amplitude at -10 dBm (V)
 
 // gain trim on I, shunt conductance of each bit over the rest of the node's
 parameter real wg0     = 0.0205;                 // gain bit 0 (1)
@@ -107,7 +109,7 @@ real supply;
 real bg3, bg2, bg1, bg0, bp3, bp2, bp1, bp0, dg3, dg2, dg1, dg0, dp3, dp2, dp1, dp0;
 real u_i, u_q, high_i, high_q, tau_i, tau_q, loss_i, if_i, if_q;
 real w_i, w_q, tau_trim_i, tau_trim_q, trim_i, trim_q, lo_i, lo_q, lo_q_raw, theta;
-real mix;
+real mix, drive_norm, drive_i, drive_q;
 
 analog begin
     supply = V(VDD, VSS);
@@ -148,11 +150,15 @@ analog begin
     dp1 = bp1;
     dp0 = bp0;
 
+    // IF drive compression, unity gain at the rated drive
+    drive_norm = 1 - 0.75*kdrive*adrive*adrive;
+
     // IF I path
     u_i = V(IFI, VSS);
     `LOWPASS(dc_i, u_i, tau_h)
     high_i = u_i - V(dc_i);
-    `LOWPASS(band_i, high_i, tau_p_i)
+    drive_i = high_i*(1 - kdrive*high_i*high_i)/drive_norm;
+    `LOWPASS(band_i, drive_i, tau_p_i)
     tau_i = tau_a_i + xg3*dg3 + xg2*dg2 + xg1*dg1 + xg0*dg0;
     `LOWPASS(delay_i, V(band_i), tau_i)
     // The shunt units set a small-signal loss, which the amplifier compresses at full drive.
@@ -164,7 +170,8 @@ analog begin
     u_q = V(IFQ, VSS);
     `LOWPASS(dc_q, u_q, tau_h)
     high_q = u_q - V(dc_q);
-    `LOWPASS(band_q, high_q, tau_p_q)
+    drive_q = high_q*(1 - kdrive*high_q*high_q)/drive_norm;
+    `LOWPASS(band_q, drive_q, tau_p_q)
     tau_q = tau_a_q;
     `LOWPASS(delay_q, V(band_q), tau_q)
     if_q = gain_q*pow(10, (xp3*dp3 + xp2*dp2 + xp1*dp1 + xp0*dp0)/20)

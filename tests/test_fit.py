@@ -200,3 +200,23 @@ def test_an_image_beyond_the_row_fails_it():
 def test_agreement_takes_the_worst_code_in_any_order(errors):
     found = sideband.judge_agreement(model_with(errors), *transistors())
     assert found["error_db"] == pytest.approx(1.2, abs=0.05)
+
+
+@pytest.mark.parametrize("slope", [0.88, 0.95])
+def test_drive_compression_gives_the_slope_at_the_rated_drive(slope):
+    amplitude = 0.1
+    k = fit.drive_compression(slope, amplitude)
+    phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+
+    def fundamental(level):
+        x = level * np.sin(phase)
+        return 2 * np.mean(x * (1 - k * x * x) * np.sin(phase))
+
+    step = 1.001
+    found = math.log(fundamental(amplitude * step) / fundamental(amplitude)) / math.log(step)
+    assert found == pytest.approx(slope, abs=2e-3)
+
+
+def test_drive_compression_needs_a_compressing_slope():
+    with pytest.raises(fit.FitError):
+        fit.drive_compression(1.2, 0.1)
