@@ -131,7 +131,7 @@ moves with the supply and with Vbe. The detector is expected to hold its collect
 below VDD, as the benches' detector does with a diode-connected npn13G2 above each pair's
 loads. The table below gives the levels that the function bench read at the trim point and
 the default code, as the 95th and 5th percentiles of OUTP and OUTN over its window, in the
-CI run of commit a22243f on the extracted core.
+CI run of commit 9593827 on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -141,9 +141,9 @@ CI run of commit a22243f on the extracted core.
      - Low level
      - Difference
    * - tt, 2.5 V, 27 C
-     - 1.627 V
+     - 1.626 V
      - 1.256 V
-     - 0.371 V
+     - 0.370 V
    * - slow_cold, 2.375 V, -40 C
      - 1.440 V
      - 1.045 V
@@ -269,90 +269,90 @@ specification.
      - Unwanted-sideband rejection at the output, no mismatch
      - trim point at tt, default code
      - at least 30 dB
-     - 47.8 dB
+     - 47.5 dB
      - extracted
-     - CI a22243f
+     - CI 9593827
    * - function_corners
      - Unwanted-sideband rejection at the output, no mismatch
      - trim point frequencies at each corner's temperature and supply, default code
      - at least 30 dB
-     - 46.7 dB
+     - 46.2 dB
      - extracted
-     - CI a22243f
+     - CI 9593827
    * - rejection_trimmed
      - Unwanted-sideband rejection at the output after trim
      - code chosen on the sample's model, worst of both band points at each corner's
        temperature and supply, 6 mismatch samples a corner
      - at least 30 dB
-     - 44.5 dB
+     - 43.8 dB
      - extracted
-     - CI a22243f
+     - CI 9593827
    * - lo_leakage
      - LO tone against the wanted tone at the output after trim
      - as rejection_trimmed
      - at most -30 dBc
-     - -39.4 dBc
+     - -39.8 dBc
      - extracted
-     - CI a22243f
+     - CI 9593827
    * - rejection_untrimmed
      - Unwanted-sideband rejection at the output before trim
      - default code, trim point, 6 mismatch samples a corner
      - printed only
-     - 37.5 dB
+     - 36.7 dB
      - extracted
-     - CI a22243f
+     - CI 9593827
    * - model_agreement
      - Largest rejection difference between model and transistors
      - Q IF 2 dB low and 10 degrees late, three codes where the transistors give 15 to
        30 dB, trim point, 6 mismatch samples a corner
      - at most 2 dB
-     - 1.51 dB
+     - 2.21 dB, missed at 2 of 18 samples
      - model against extracted
-     - CI a22243f
+     - CI 9593827
    * - model_band
      - Worst rejection of the model over the band
      - chosen code, LO 8.5 to 11 GHz in 0.5 GHz steps, IF 0.95, 1.2 and 1.45 GHz, each
        point in a coherent 20 ns record, each corner's temperature and supply, 6 mismatch
        samples a corner
      - at least 30 dB
-     - 50.6 dB
+     - 49.0 dB
      - model
-     - CI a22243f
+     - CI 9593827
    * - gain_trim_range
      - Gain trim reach on each side of I/Q balance
      - shortest over PTRIM 0, 8 and 15, read at net sum with one path driven, each corner
      - at least 1 dB
-     - 1.150 dB
+     - 1.157 dB
      - extracted
-     - CI a22243f
+     - CI 9593827
    * - phase_trim_range
      - Phase trim reach on each side of quadrature
      - shortest over GTRIM 0, 8 and 15, read at net sum with one path driven, each corner
      - at least 4 deg
-     - 4.05 deg
+     - 4.07 deg
      - extracted
-     - CI a22243f
+     - CI 9593827
    * - gain_trim_step
      - Largest gain change between adjacent codes
      - PTRIM 8, read at net sum, tt
      - at most 0.2 dB
-     - 0.190 dB
+     - 0.191 dB
      - extracted
-     - CI a22243f
+     - CI 9593827
    * - phase_trim_step
      - Largest phase change between adjacent codes
      - GTRIM 8, read at net sum, tt
      - at most 0.8 deg
-     - 0.784 deg
+     - 0.783 deg
      - extracted
-     - CI a22243f
+     - CI 9593827
    * - if_s11
      - IF input reflection
      - worst over GTRIM 0 to 15 from 0.5 to 1.5 GHz, each corner
      - at most -10 dB
      - -14.8 dB
      - schematic pad and amplifier, extracted gain array
-     - CI a22243f
+     - CI 9593827
    * - limiter_rise
      - Differential 20 to 80 percent rise time at the output
      - 10.05 GHz drive through 500 ohm a side, detector load, each corner at -40, 27 and
@@ -360,21 +360,21 @@ specification.
      - at most 20 ps
      - 14.7 ps
      - schematic with wire loads
-     - CI a22243f
+     - CI 9593827
    * - hbt_vce
      - Largest npn13G2 collector-emitter voltage
      - high band point, each corner at 2.625 V and -40, 27 and 125 C
      - at most 1.5 V
-     - 1.302 V
+     - 1.301 V
      - extracted
-     - CI a22243f
+     - CI 9593827
    * - power
      - Supply power
      - LO and IF running, trim point, tt
      - at most 150 mW
      - 132.3 mW
      - extracted
-     - CI a22243f
+     - CI 9593827
 
 The project adds rows for the budgets of its design under the limits above and for the
 model fitted without mismatch. They are listed below.
@@ -396,73 +396,80 @@ model fitted without mismatch. They are listed below.
      - at most 1.5 V
      - 1.323 V
      - extracted
-     - CI a22243f
+     - CI 9593827
+   * - lv_terminal_high_supply
+     - Largest voltage between two terminals of any sg13_lv device
+     - vce bench, high band point, each corner at 2.625 V and -40, 27 and 125 C
+     - at most 1.5 V
+     - 1.384 V
+     - extracted
+     - CI 9593827
    * - hbt_forward_vbc
      - Largest npn13G2 forward base-collector bias
      - function bench at slow_cold
      - at most 0.3 V
      - 0.265 V
      - extracted
-     - CI a22243f
+     - CI 9593827
    * - hbt_vce_budget
      - Largest npn13G2 collector-emitter voltage
      - high band point at 2.625 V and -40 C, each corner
      - at most 1.35 V
-     - 1.302 V
+     - 1.301 V
      - extracted
-     - CI a22243f
+     - CI 9593827
    * - gain_cross
      - I phase moved by one gain code
      - larger slope over GTRIM 0 to 8 and 8 to 15, read at net sum, each corner
      - at most 0.04 deg
-     - 0.032 deg
+     - 0.033 deg
      - extracted
-     - CI a22243f
+     - CI 9593827
    * - phase_cross
      - Q gain moved by one phase code
      - larger slope over PTRIM 0 to 8 and 8 to 15, read at net sum, each corner
      - at most 0.02 dB
      - 0.014 dB
      - extracted
-     - CI a22243f
+     - CI 9593827
    * - model_gain_dnl
      - Largest departure of a gain step from the mean step
      - model fitted at the trim point, each process corner
      - at most 0.5 LSB
      - 0.110 LSB
      - model
-     - CI a22243f
+     - CI 9593827
    * - model_phase_dnl
      - Largest departure of a phase step from the mean step
      - model fitted at the trim point, each process corner
      - at most 0.5 LSB
-     - 0.164 LSB
+     - 0.154 LSB
      - model
-     - CI a22243f
+     - CI 9593827
    * - model_gain_reach
      - Gain trim reach on each side of balance over the code square
      - model fitted at the trim point, each process corner
      - at least 1 dB
      - 1.093 dB
      - model
-     - CI a22243f
+     - CI 9593827
    * - model_phase_reach
      - Phase trim reach on each side of quadrature over the code square
      - model fitted at the trim point, each process corner
      - at least 4 deg
-     - 4.38 deg
+     - 4.40 deg
      - model
-     - CI a22243f
+     - CI 9593827
    * - model_rejection
      - Unwanted-sideband rejection at the output
      - model fitted at the trim point, default code, each process corner
      - at least 30 dB
-     - 46.9 dB
+     - 47.1 dB
      - model
-     - CI a22243f
+     - CI 9593827
 
 The figure below gives the output spectrum at the trim point and the default code at tt. It
-was drawn by ``make plots`` from the function bench of the CI run of commit a22243f on the extracted
+was drawn by ``make plots`` from the function bench of the CI run of commit 9593827 on the extracted
 core.
 
 .. image:: spectrum_tt.png
@@ -470,19 +477,66 @@ core.
 
 The rejection of the model over the band with each sample's chosen code is shown below,
 with the transistor results at both band points. It was drawn by ``make plots`` from the
-sideband bench of the CI run of commit a22243f. The lines come from the model and the crosses from the
+sideband bench of the CI run of commit 9593827. The lines come from the model and the crosses from the
 extracted core.
 
 .. image:: band_model.png
    :alt: Model rejection over the band per corner, with the extracted band points
 
-After trim, the model and the extracted core both stand 44 dB or more down at every band
-point, but they differ there by -8.4 to +19.0 dB over the 36 band points of the run. At
-that depth the unwanted tone is no longer set by the I/Q error alone, and limiter
-products and the LO tone's intermodulation, which the model carries only roughly, decide
-it. The model is held to the transistors where the I/Q error dominates, at 15 to 30 dB
-(model_agreement), and its band figure bounds the band with the chosen code rather than
-predicting the transistors' figure beyond about 45 dB.
+After trim, the extracted core stands 43.8 dB or more down at every band point, and the
+model and the extracted core differ there by -4.8 to +25.4 dB over the 36 band points of
+the run. The band runs also read net sum. There the transistors' image stands 38.1 to 59.7
+dB down and the model's, which holds only the I/Q part, 43.6 to 62.9 dB down, more than 3
+dB under the transistors' image at 29 of the points. After trim the unwanted tone is
+therefore set mostly by the limiter's load on the sum and by limiter and LO products,
+which the model does not carry. The model is held to the transistors where the I/Q error
+dominates, at 15 to 30 dB (model_agreement), and its band figure bounds the I/Q part over
+the band with the chosen code rather than predicting the transistors' figure beyond about
+45 dB.
+
+The output rejection at the trim point carries a time-step error of up to about 0.8 dB.
+With a 0.5 ps step in place of 1 ps the function bench read 47.05 dB at tt against 47.84
+dB, 47.26 against 47.10 dB at slow_cold and 46.72 against 46.67 dB at fast_hot, while the
+rejection at net sum moved by at most 0.004 dB (circuit of commit 1df1b04, benches of
+commit 714e1d1). The trimmed band points are converged to 0.03 dB at 1 ps.
+
+Mismatch
+--------
+
+The I/Q error at the default code spreads from sample to sample. ``make mismatch`` ran 20
+fixed-seed samples at each corner and 20 more at tt for each block's mismatch alone, on
+the schematic with an earlier circuit (doc/mismatch.rst, cells digest e236c83b9ab3). The
+table below gives the spread at the default code, read at net sum with each path driven
+alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Gain mean, sigma
+     - Phase mean, sigma
+     - lo_buffer alone, phase sigma
+   * - tt
+     - -0.214 dB, 0.164 dB
+     - +0.39 deg, 1.17 deg
+     - 1.18 deg
+   * - slow_cold
+     - -0.208 dB, 0.180 dB
+     - +0.43 deg, 1.42 deg
+     - not run
+   * - fast_hot
+     - -0.219 dB, 0.155 dB
+     - +0.35 deg, 0.94 deg
+     - not run
+
+Almost all of the phase spread comes from lo_buffer's npn13G2 pair and followers. The kit's
+npn13G2 mismatch model draws a 10 percent emitter-area sigma (qarea = agauss(1, 0.1)) for
+every instance whatever its size, where its MOS, MIM and resistor models scale with area.
+The LO pair's share of the phase spread is therefore an upper bound. The trim reach is
+dimensioned for it, so at the mean plus 4 sigma what the reach over the code square leaves
+uncorrected still gives at least 40 dB at net sum, and no device is split into parallel
+instances only to lower the modelled spread.
 
 6. Trim codes and production procedure
 ======================================
@@ -492,12 +546,12 @@ pin is at VDD. Raising GTRIM shunts more of the I attenuator node and lowers the
 Raising PTRIM adds capacitance on the Q follower bases and delays the Q LO. The fixed
 codes and half-LSB cells of section 2 place I/Q gain balance at GTRIM 7, where both sides
 reach equally in dB, and I/Q phase balance between PTRIM 7 and 8. The default code is 8 on
-both arrays. At tt the mean step is 0.170 dB a gain code and 0.698 degree a
-phase code, read at net sum on the extracted core in the CI run of commit a22243f.
+both arrays. At tt the mean step is 0.170 dB a gain code and 0.697 degree a
+phase code, read at net sum on the extracted core in the CI run of commit 9593827.
 
 The figure below gives the trim curves at tt, one path driven at a time and read at net sum
 on the extracted core. It was drawn by ``python3 -m frisk.plots trim`` from the trim bench
-of the CI run of commit a22243f.
+of the CI run of commit 9593827.
 
 .. image:: trim_tt.png
    :alt: Gain and phase trim curves at tt, extracted core
@@ -560,7 +614,10 @@ IBIAS with rbias and each trim pin with rtrim, and it draws a fixed idd from VDD
 pin is read as a soft logic level around half the supply, with a width of vsoft.
 
 Each IF path removes its DC with a first-order high-pass of time constant tau_h and then
-passes a first-order low-pass and a first-order all-pass. The I path's gain is gain_i times
+passes a cubic, a first-order low-pass and a first-order all-pass. The cubic compresses a
+change of the IF drive as the amplifier does, with kdrive chosen so that the fundamental
+grows as the drive to the power gexp at the rated pin amplitude adrive, where its gain is
+one. The I path's gain is gain_i times
 a shunt law of the gain bits. Its small-signal gain change in dB is 20 log10 of (1 + wg3)
 over (1 + the conductances wg0 to wg3 of the bits that are set), which is zero at code 8.
 At full drive the change is gexp times that figure plus gcurve times its square. Each gain
@@ -641,6 +698,11 @@ values of the fit and describe no particular sample.
      - V/V
      - Q IF gain
      - held at 1
+   * - kdrive, adrive
+     - 0, 0.1
+     - 1/V^2, V
+     - IF drive compression, a cubic with unit gain at the rated pin amplitude
+     - gexp
    * - wg0 to wg3
      - 0.0205, 0.041, 0.082, 0.164
      - 1
@@ -710,12 +772,12 @@ values of the fit and describe no particular sample.
      - 10e-12
      - s
      - summing node pole
-     - fixed
+     - tilt between the sidebands of each path alone at code 8
    * - vlim
      - 10e-3
      - V
      - limiter width
-     - agreement runs, sideband bench only
+     - compression from net sum to the output in the agreement runs, sideband bench only
    * - tau_o
      - 6e-12
      - s
@@ -749,17 +811,24 @@ are fitted to Q alone, and xp0 to xp3 by a straight fit of its gain. The IF shap
 Q pole and all-pass from the ``.ac`` ratio of the paths over the band, and the LO shape
 sets tau_l_q from the change of the gates' quadrature between 8.5 and 11 GHz. gain_i and
 theta_q then give the I/Q error measured at code 8, and gmix and leak_i the wanted and LO
-tones at net sum. The model is then run through the same single-path code steps and checked
+tones at net sum. tau_s comes from the ratio of the wanted tone to the image of each path
+alone at code 8, which is the tilt between the quads and the sum, because one path gives
+both sidebands equally at the quads. The model is then run through the same single-path
+code steps and checked
 up to three times, with a correction of the two offsets after each miss. The fit fails
 unless the model lands within 0.01 dB and 0.05 degree of the I/Q error at code 8 and within
 3 percent of each trim law figure (0.03 dB or 0.1 degree where that is larger). The
-sideband bench then fits vlim to the three agreement runs, whose image stands 15 to 30 dB
-down, and moves the model to the corner's temperature and supply from the ``.ac`` and gate
-measurements before it sweeps the band.
+sideband bench then runs the three agreement codes on transistors, whose image stands 15
+to 30 dB down, and reads them at the output and at net sum. vlim is fitted so that the
+model's gain in rejection from its sum to its output matches the transistors' at those
+codes, and the output rejections that model_agreement compares are fitted to nothing. The
+bench also prints the comparison with the default vlim, before any fit. It then moves the
+model to the corner's temperature and supply from the ``.ac`` and gate measurements before
+it sweeps the band.
 
 The model's trim curves at each process corner are shown below, with the trim bench's I/Q
 error at code 8 on the extracted core as markers. The figure was drawn by ``make plots``
-from the model and trim benches of the CI run of commit a22243f.
+from the model and trim benches of the CI run of commit 9593827.
 
 .. image:: trim_corners.png
    :alt: Model trim curves per process corner, with extracted markers at code 8
@@ -803,7 +872,7 @@ blocks have not been drawn. The drawn cells and their areas are listed below.
      - Area
      - Drawing
    * - mixer
-     - 8057 um2
+     - 7693 um2
      - Two quads, each switch split into two halves in the row A B C D D C B A so that
        each switch's centroid is the quad's centre. The Q half mirrors the I half, and the
        four summing resistors meet at a compact node in the middle. The four large squares
@@ -819,9 +888,10 @@ blocks have not been drawn. The drawn cells and their areas are listed below.
        flipped so that no two switch nodes face each other, and a VSS Metal3 lid covers
        the select lines.
 
-The areas come from the CI run of commit a22243f. The pictures below show the mixer, the gain array and
+The areas come from the CI run of commit 9593827. The pictures below show the mixer, the gain array and
 the phase array in that order. They were drawn by ``make layout-png`` from the layouts of
-commit e6d5b53, the last commit that changed the layout script.
+commit 9593827, whose mixer has the 1.7 pF input capacitors. The gain and phase arrays
+are unchanged since commit e6d5b53.
 
 .. image:: layout_mixer.png
    :alt: Mixer layout
@@ -848,23 +918,24 @@ listed below.
    * - mixer
      - I/Q conversion-gain imbalance of the quads, each driven alone, read at net sum
      - at most 0.05 dB
-     - 0.005 dB
-     - CI a22243f
+     - 0.0014 dB
+     - CI 9593827
    * - mixer
      - I/Q phase imbalance of the quads, each driven alone, read at net sum
      - at most 0.3 deg
-     - 0.034 deg
-     - CI a22243f
+     - 0.013 deg
+     - CI 9593827
    * - gain_trim
      - Mean attenuation step on its attenuator node at 1.2 GHz, codes 0 to 15
      - 0.17 to 0.22 dB
      - 0.188 to 0.196 dB
-     - CI a22243f
+     - CI 9593827
    * - phase_trim
-     - Mean delay step on a follower base at 9.6 GHz, codes 0 to 15
+     - Mean delay step on a follower base at 9.6 GHz, codes 0 to 15, driven through
+       lo_buffer's input network and loaded by an npn13G2 follower
      - 0.5 to 0.95 deg
-     - 0.550 to 0.788 deg
-     - CI a22243f
+     - 0.587 to 0.837 deg
+     - CI 9593827
 
 9. Verification summary
 =======================
@@ -903,7 +974,7 @@ cell. The macro's benches are listed below.
    * - vce
      - whole macro at the high band point, extracted core
      - each corner at 2.625 V and -40, 27 and 125 C
-     - hbt_vce, hbt_vce_budget
+     - hbt_vce, hbt_vce_budget, lv_terminal_high_supply
    * - s11
      - pad, amplifier and extracted gain array, GTRIM 0 to 15
      - 3 corners
@@ -951,8 +1022,8 @@ They are listed below.
      - macro
      - model_gain_dnl
 
-In the CI run of commit a22243f the first fault moved function_tt to -43.3 dB, the second
-failed LVS of gain_trim, and the third moved model_gain_dnl to 2.16 to 2.17 LSB at the
+In the CI run of commit 9593827 the first fault moved function_tt to -43.1 dB, the second
+failed LVS of gain_trim, and the third moved model_gain_dnl to 2.16 to 2.18 LSB at the
 three corners.
 
 The project's tests cover the tone measurement with known answers, the deck template and
@@ -960,9 +1031,12 @@ its fingerprints, the model fit with known laws and shapes, the trim procedure a
 gain and phase errors of both signs, an unreadable power log, the model's sideband and
 supply behaviour, and the plot script that draws the figures of this datasheet.
 
-The CI run of commit a22243f took 67.7 minutes on 8 cores and 503 CPU-minutes, against the
-aim of 30 minutes, and its verdict for the macro was SIGNOFF PASS. Every configuration of
-a drawn cell ended SIGNOFF PASS in the same run.
+The CI run of commit 9593827 took 64.7 minutes on 8 cores and 476 CPU-minutes, against the
+aim of 30 minutes and the budget of 200 CPU-minutes. Its verdict for the macro was SIGNOFF
+OPEN, because model_agreement, now judged with nothing fitted to it, is missed at 2 of its
+18 samples (2.21 dB at slow_cold sample 2 and 2.19 dB at fast_hot sample 1) and stands in
+the project's pending list. Every other row was met, and every configuration of a drawn
+cell ended SIGNOFF PASS in the same run.
 
 The upper-sideband mode and the additive noise floor have not been simulated, and the
 limiter, LO buffers, IF pads and amplifiers have not been drawn.

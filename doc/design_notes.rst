@@ -208,7 +208,11 @@ the phase trim and is left for its rework.
 
 The function bench at slow_cold then read 46.2 dB of rejection and -40.5 dBc of LO tone
 with the windows at 4 ns, against 47.1 dB and -40.2 dBc before the change, and 46.3 dB and
--40.9 dBc with the windows at 6 ns (working tree of this note, extracted mixer).
+-40.9 dBc with the windows at 6 ns (working tree of this note, extracted mixer). The CI
+run of commit 9593827 gave the same 46.22 dB and -40.54 dBc, against 47.10 dB and -40.23
+dBc in the CI run of commit a22243f. The rejection at net sum fell from 42.51 to 42.22 dB,
+more than a bench change may move a figure at the sum. The couplings' phase at the IF and
+LO moved with them, and the output stays within 1 dB of the earlier run.
 
 5. Benches
 ==========
@@ -240,6 +244,33 @@ With the check of note 5.2 applied again to the records of that run, the LO tone
 high band point at slow_cold still moves by up to 4.6 dB between the halves of the window, at -50 to -59 dBc. That is below the -40 dBc
 floor under which the check does not judge, so it passes, but it points at a slow node on
 the LO side, such as the 3 ns gate bias of the mixer switches. It is not traced yet.
+
+5.4 The phase array's block bench modelled an old node
+------------------------------------------------------
+
+The block bench of phase_trim biased the trim node with an rppd of l=1.27u (about 400 ohm)
+and stood an ideal 10 fF in for the follower's base, while lo_buffer has used 600 ohm
+(l=2.05u) since its input network changed. Its mean step read 0.674, 0.788 and 0.550 degree
+at tt, slow_cold and fast_hot, about 6 percent under what the drawn array sees. The bench
+now drives the array through lo_buffer's input network, written out device for device
+because a row of an analog configuration may hold drawn cells only, and loads it with an
+npn13G2 follower and its 2 mA sink. It reads 0.718, 0.837 and 0.587 degree
+(``signoff run signoff/phase_trim.toml``, commit eb33707 with the array of note 9.2),
+beside a mean phase step of about 0.70 degree that the trim bench reads at tt.
+
+5.5 The output rejection at the trim point depends on the time step
+-------------------------------------------------------------------
+
+The function bench with a largest step of 0.5 ps in place of 1 ps read 47.05 dB of output
+rejection at tt against 47.84 dB, 47.26 dB at slow_cold against 47.10 dB, and 46.72 dB at
+fast_hot against 46.67 dB, while the rejection at net sum moved by at most 0.004 dB
+(``signoff sim signoff/frisk.toml function`` on the benches of commit 714e1d1 and the
+circuit of commit 1df1b04, KLU). A tone 47 dB down at the limiter's fast edges carries
+up to about 0.8 dB of time-step error at 1 ps, so a bench change that moves an output
+figure by less than 1 dB is within that error, and a larger move is rerun at 0.5 ps before
+it is trusted. The design review's own runs found the trimmed band points converged
+(44.62 against 44.65 dB at the high band point of tt sample 3, and 44.48 against 44.49 dB
+for fast_hot sample 6), so every bench keeps its 1 ps step.
 
 6. Orthogonal trims
 ===================
@@ -382,8 +413,11 @@ of 0.16 to 0.18 dB, shared by lo_buffer, if_amp and mixer. The npn13G2 mismatch 
 a 10 percent area sigma whatever the device size, so the LO pair's offset moves its
 crossings. At the mean plus 4 sigma the phase error exceeds the reach at slow_cold and
 fast_hot by up to 0.6 degree, and what is left still gives at least 40 dB at net sum, so
-the rule of the plan holds and no matching change was made. Splitting the pair into
-parallel instances, each its own draw, is the first step if the spread must shrink.
+the rule of the plan holds and no matching change was made. The kit's npn13G2 mismatch
+model draws qarea = agauss(1, 0.1) for every instance whatever its emitter area, where the
+MOS, MIM and resistor models scale with area, so the LO pair's share is an upper bound.
+No device is split into parallel instances only to lower that figure, because the split
+would lower the model's spread and not the silicon's.
 
 8.2 The Q gain follows the phase code at slow_hot
 -------------------------------------------------
@@ -574,7 +608,7 @@ holds less capacitance than before, so bit 0's own step grew, and bit 1's node s
 carries the most wiring a unit. The macro keeps the array of note 9.2, and the device
 count is left to the rework of the LO path, whose phase trim needs margin first.
 
-11.10 The model's image at the sum is too large under the source error
+11.10 The model's image at the sum was too large under the source error
 -----------------------------------------------------------------------
 
 With the limiter width fitted to the transistors' compression from net sum to the output,
@@ -583,29 +617,57 @@ and nothing fitted to the output rejections, the model missed the transistors by
 signoff/frisk.toml sideband`` with two samples at each corner, extracted core, working
 tree of note 11.7). The error before any fit, with the model's default width of 10 mV, was
 0.88 to 1.62 dB. At every agreement code the model's rejection at the sum was lower than
-the transistors', by 0.7 to 2.6 dB, most where the image is smallest. Three attempts were
-made, each judged on the same samples by refitting the model to their saved block
-measurements and comparing it at their agreement codes.
+the transistors', by 0.7 to 2.6 dB, most where the image is smallest. Four attempts were
+made, each judged by refitting the model to the saved block measurements of those samples
+and comparing it at their agreement codes.
 
 1. The IF paths compress a change of drive. With Q alone, 2 dB less drive moved the Q
    tone at net sum by 1.80 dB and 0.48 degree (tt sample 1), where the model took the full
    2 dB. The gain law already measures that slope, 0.88 at tt, from the I path's code
    steps, so the model now passes each IF input through a cubic whose fundamental grows
    with that slope at the rated drive, and has unit gain there. The error fell to 1.41
-   and 1.92 dB at tt and to 2.58 and 2.44 dB at fast_hot. This change is kept.
+   and 1.92 dB at tt and to 2.58 and 2.44 dB at fast_hot. This change is kept, and the CI
+   run of commit 9593827 read 0.52 to 2.21 dB over its 18 samples with it.
 2. A compressing sum node would explain an image that shrinks when both paths run. The
    wanted tone with both paths equalled the sum of the single-path tones within 0.03 dB at
    all four samples, so the sum node does not compress, and no such term was added.
 3. With the limiter replaced by a linear load of its input coupling, its bias resistor
    and 30 fF, both paths with the source error at code 8 read 19.36 dB at the sum against
-   19.25 dB from the sum of the single-path tones. With the limiter in place they read
-   19.34 dB against 22.0 dB (tt sample 1, one-off decks on its netlist). The limiter's
-   input loads the sum differently when one path drives it, with wanted and image tones
-   of nearly equal size, than when both do, with one dominant tone. The single-path
-   phasors that the model is fitted to are read in the first regime, the agreement and the
-   product in the second, and the model's sum carries no load from its limiter.
+   19.34 dB with the limiter in place (tt sample 1, one-off decks on its netlist). The
+   limiter moves the single-path tones a little but not the both-path figure, so it is not
+   the main cause.
+4. One path alone gives both sidebands equally at the quads, so the ratio of its wanted
+   tone to its image at the sum is the tilt of everything between the quads and the sum.
+   The transistors read 1.2 dB there with the limiter or the linear load alike, while the
+   model's fixed 10 ps sum pole gave 0.58 dB. Its image with both paths was therefore
+   about 0.6 dB too large at any code. The fit now sets the sum pole from the tilt read in
+   the single-path runs at code 8, 18 to 24 ps over the samples. Refitted to the saved
+   measurements of the 18 samples of the CI run of commit 9593827 and compared at their
+   agreement codes, the model then missed by 0.50 to 1.21 dB. This change is kept.
 
-model_agreement therefore stays unmet and stands in signoff/pending with the figure of the
-CI run. The next step is a limiter input in the model that loads its sum as the first
-stage's pair does, fitted from the single-path and both-path runs that the sideband bench
-already makes.
+11.11 What sets the output after trim, and what moved against the CI run of a22243f
+------------------------------------------------------------------------------------
+
+The band runs now read net sum too, and the sideband bench prints the model's rejection
+there beside the transistors'. In the CI run of commit 9593827 the transistors' image at
+the sum after trim stands 38.1 to 59.7 dB down at the 36 band points, while the model's,
+which holds only the I/Q part, stands 43.6 to 62.9 dB down. At 29 of the points the
+model's I/Q part lies more than 3 dB under the transistors' image, at 4 within 3 dB, and at
+3 more than 3 dB above it. After trim the output figure is therefore set mostly by what the
+model does not carry, namely the limiter's load on the sum (note 11.10) and the products
+of the limiter and the LO. The limiter then gains 1.4 to 6.9 dB from sum to output. The
+model's band figure bounds the I/Q part over the band and does not predict the
+transistors' figure beyond about 45 dB.
+
+The same run moved some figures against the CI run of commit a22243f by more than a bench
+change may (architecture section 5), each for a change of circuit or model. model_agreement
+rose from 1.51 to 2.21 dB because nothing is fitted to it any more (note 11.10). model_band
+fell from 50.6 to 48.96 dB (fast_hot sample 2), and the chosen codes now span GTRIM 5 to
+9 and PTRIM 6 to 10 over the samples against 6 to 9 and 6 to 10, because the model gained its
+drive compression and its limiter width is now fitted to the sum-to-output compression,
+28.6 to 44.9 mV over the samples. With the couplings of note 4.7 the function bench fell
+by 0.37, 0.88 and 0.21 dB at the output and by 0.29 to 0.31 dB at the sum at tt, slow_cold
+and fast_hot, against the same bench on the earlier circuit. Every other figure stayed
+within the tolerances at net sum and within 1 dB at the output. The per-sample figures of
+the a22243f run were not kept, so the comparison is of each row's worst value at each
+corner.

@@ -365,3 +365,144 @@ are.
 
 The step rows are read at tt alone, so the sweep prints them as not measured at every
 crossing.
+
+6. Review of the built design
+=============================
+
+The built design was read as netlists, decks, logs and waveforms, and its CI was repeated
+on a clean clone with an empty HOME. The table below holds findings B1 to B8 and what
+became of them. Figures come from the CI run of commit 9593827 on the extracted mixer and
+trim arrays unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Cover
+   * - B1
+     - model_agreement was the residual of a limiter width fitted to the three output
+       rejections it judged, so a model whose image is 1.6 dB too large read near zero.
+     - high
+     - The agreement run also reads net sum, the width is fitted to the transistors'
+       compression from sum to output, and the output rejections are compared with nothing
+       fitted to them. The error with the default width is printed too. The honest figure
+       missed 2 dB, and the model now compresses a change of IF drive (design note 11.10,
+       the first of three recorded attempts). It still misses at 2 of 18 samples (2.21 dB
+       at slow_cold sample 2, 2.19 dB at fast_hot sample 1), and the row stands in
+       signoff/pending.
+     - model_agreement. The tests ``test_an_image_too_large_at_every_code_is_not_fitted_away``
+       (a 1.6 dB larger image reads 1.6 dB) and ``test_an_image_beyond_the_row_fails_it``
+       (2.5 dB fails the 2 dB row).
+   * - B2
+     - The CI run took 67.7 minutes and 503 CPU-minutes on 8 cores, with up to 48 ngspice
+       runs at once, every sideband deck on Sparse and saving every vector.
+     - high
+     - Partly fixed. Every transient runs on KLU, each deck saves only what it reads, and
+       every ngspice run waits for one of as many slots as there are cores. The run took
+       64.7 minutes and 476 CPU-minutes. Three attempts to cut it further are recorded
+       (design notes 11.7 to 11.9), and ci_run_time stands in signoff/pending.
+     - README section 6, with the CPU time of each bench and fault from ``make runtime``.
+   * - B3
+     - The output rejection at tt carries about 0.8 dB of time-step error at 1 ps.
+     - medium
+     - No change of step. The output tolerance of a bench change is 1 dB, and the README,
+       the datasheet and design note 5.5 give the error with the runs at 0.5 ps (47.05 dB
+       at tt against 47.84 dB, net sum within 0.004 dB).
+     - Function bench at 0.5 ps at tt, slow_cold and fast_hot, circuit of commit 1df1b04
+       and benches of commit 714e1d1.
+   * - B4
+     - With both passives at wcs and the source counted, the LO input, the LO pair's
+       bases, the mixer inputs and limiter stages 2 and 3 reached 1.09 to 1.23 ns.
+     - medium
+     - Partly fixed. The LO pair's and mixer's coupling caps went to 1.63 and 1.7 pF and
+       limiter stages 2 and 3 to 2.7 and 2.02 k of base bias, each now at most 1.00 ns
+       (design note 4.7). The LO input stays at 1.22 ns, because it sets the phase trim
+       node, and stands in signoff/pending as lo_input_coupling.
+     - Function bench at slow_cold with the window at 4 ns and 6 ns: 46.22 against 46.35
+       dB and -40.54 against -40.91 dBc (working tree of design note 4.7).
+   * - B5
+     - lv_terminal read the function bench, which runs at 2.625 V only when hot, so the
+       largest sg13_lv stress at 2.625 V and -40 C was seen by no row.
+     - medium
+     - The vce bench returns lv_terminal_max_v, and the own row lv_terminal_high_supply
+       holds it at 2.625 V and -40, 27 and 125 C. It reads 1.384 V at slow_cold and -40 C.
+     - lv_terminal_high_supply (1.5 V).
+   * - B6
+     - The phase array's block bench biased the node with 400 ohm and an ideal 10 fF,
+       where lo_buffer has 600 ohm and a real follower.
+     - low
+     - The bench drives the array through lo_buffer's input network, written out device
+       for device, and loads it with an npn13G2 follower and its sink (design note 5.4).
+       phase_array_lsb reads 0.718 degree at tt against about 0.70 from the trim bench.
+     - phase_array_lsb in the phase_trim configuration.
+   * - B7
+     - The kit's npn13G2 mismatch model draws a 10 percent area sigma whatever the size,
+       so the LO pair's share of the phase spread is overstated.
+     - low
+     - The datasheet's mismatch section states the model and its effect. The reach stays
+       dimensioned for it, and no device is split only to lower the figure (design note
+       8.1).
+     - Datasheet section 5, Mismatch.
+   * - B8
+     - After trim the model and the extracted core differed by -8 to +19 dB at the band
+       points, and whether the I/Q part or limiter and LO products set the figure was not
+       shown.
+     - medium
+     - The band runs read net sum too, and the bench prints the model's rejection there
+       beside the transistors'. At 29 of 36 points the model's I/Q part lies more than 3
+       dB under the transistors' image at the sum, so after trim the output is set mostly
+       by the limiter's load on the sum and by limiter and LO products (design note 11.11).
+     - The sideband bench's low_sum_rejection_db, high_sum_rejection_db and their model_
+       counterparts.
+
+The plan beyond the specification was reviewed in the same way. The table below holds
+findings P1 to P5. P2 to P5 concern the LO path, the upper-sideband mode, the noise floor
+and the background trim, and stand as planned, none of them built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Cover
+   * - P1
+     - 200 CPU-minutes cannot hold the sideband bench at 21 to 28 s of CPU per simulated
+       ns, nor drawn LO buffers and limiter with sinks of 40 to 100 fingers.
+     - high
+     - Partly fixed with B2. One transient for the trim-point runs was tried and rejected
+       (design note 11.7), and a phase array with one switch node a bit, 96 fewer MOS,
+       missed the phase rows (design note 11.9). The upper-sideband band points are
+       planned as a make target, and each drawn block is to be timed on one sample.
+     - README section 6 and ci_run_time in signoff/pending.
+   * - P2
+     - A reach of 4.4 degrees with a largest step of 0.76 degree cannot be met together.
+     - high
+     - As planned: at least 4.2 degrees of reach, at most 0.77 degree of step and 0.017 dB
+       of cross term, and no LO termination. Not built yet.
+     - The trim bench on the extracted LO path, when drawn.
+   * - P3
+     - Lower-sideband runs cannot show an error in the model's split between LO and IF
+       phase, which moves the upper-sideband code.
+     - high
+     - As planned: three upper-sideband agreement codes in the agreement transient, with
+       an own row. Not built yet.
+     - That row, when built.
+   * - P4
+     - The LO cannot be held for .noise, because every gate is AC-coupled.
+     - medium
+     - As planned: an estimate from block .noise densities with the commutation and
+       folding factors, checked by a seeded-noise transient. Not built yet.
+     - The noise row and its measurement tests, when built.
+   * - P5
+     - Each background-trim trial moves the 155 GHz carrier by 5.6 degrees.
+     - medium
+     - As planned: trials only in a discarded chirp, codes moved only between frames.
+       Not built yet.
+     - A row on the carrier phase step per code, when built.

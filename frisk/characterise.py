@@ -145,6 +145,24 @@ def read_single(folder, path):
             for code, start in zip(CODES[path], code_windows(len(CODES[path])))}
 
 
+def read_tilt(folder):
+    """Wanted over image tone at the sum, in dB, of each path alone at the default code,
+    averaged over both paths.
+
+    One path alone gives both sidebands equally at the quads, so their ratio at the sum is
+    the tilt of everything between the quads and the sum.
+    """
+    tilts = []
+    for path in ("i", "q"):
+        time, (summed,) = spectrum.read_wave(folder / f"single_{path}.txt")
+        start = code_windows(len(CODES[path]))[CODES[path].index(deck.DEFAULT_CODE)]
+        wanted, image = spectrum.tones(time, summed, start, RECORD, [WANTED, POINT["flo"] + POINT["fif"]])
+        if abs(wanted) == 0 or abs(image) == 0:
+            raise spectrum.MeasurementError(f"single_{path}: no wanted or image tone at the sum")
+        tilts.append(spectrum.db(abs(wanted) / abs(image)))
+    return sum(tilts) / len(tilts)
+
+
 def read_gates(folder, name, flo):
     """Q gate fundamental over the I one, and the fundamental of each in volts."""
     time, (gate_i, gate_q) = spectrum.read_wave(folder / f"{name}.txt", 2)
@@ -182,6 +200,7 @@ def measure(folder, header, netlist, temp, vdd):
         "sum_lo": sum_lo,
         "i": read_single(folder, "i"),
         "q": read_single(folder, "q"),
+        "tilt_db": read_tilt(folder),
         "fingerprints": prints,
         "conditions": {},
     }

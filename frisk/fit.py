@@ -123,6 +123,16 @@ def gain_law(params, gain, i_alone):
     params.update({f"xg{bit}": delays[bit] for bit in range(4)})
 
 
+def sum_pole(tilt_db, point=POINT):
+    """Time constant of a pole that passes the wanted sideband tilt_db above the image."""
+    ratio = 10 ** (-tilt_db / 20)
+    wanted, image = (2 * math.pi * (point["flo"] + sign * point["fif"]) for sign in (-1, 1))
+    spread = ratio ** 2 * image ** 2 - wanted ** 2
+    if not 0 < ratio < 1 or spread <= 0:
+        raise FitError(f"a sideband tilt of {tilt_db:.3f} dB fits no pole at the sum")
+    return math.sqrt((1 - ratio ** 2) / spread)
+
+
 def drive_compression(slope, amplitude):
     """Cubic coefficient whose fundamental grows as amplitude^slope at the rated drive.
 
@@ -305,7 +315,8 @@ def fit(measured, folder):
     params["gain_i"] = 10 ** (gain_db / 20) * abs(if_ratio(params, POINT["fif"]))
     params["theta_q"] = angle(if_ratio(params, POINT["fif"])) - phase_deg - lo_advance(params, POINT["flo"])
 
-    # conversion gain and LO leak at the sum
+    # sum pole from the tilt between the sidebands, then conversion gain and LO leak
+    params["tau_s"] = sum_pole(measured["tilt_db"])
     params["leak_i"] = LEAK_TEST
     wanted, lo = model_both(params, folder, "scale")
     params["gmix"] *= abs(measured["sum_wanted"]) / abs(wanted)

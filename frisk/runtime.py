@@ -11,8 +11,17 @@ from . import deck
 CPU_LINE = re.compile(rf"^{re.escape(deck.CPU_LABEL)}\s+([0-9.]+)\s+s\s*$", re.MULTILINE)
 
 
+def group_of(parts):
+    """The bench folder that a log lies under (spec/BENCH, also inside a fault's copy), else
+    the path down to the log's run folder."""
+    if "spec" in parts[:-1]:
+        index = len(parts) - 1 - parts[:-1][::-1].index("spec") - 1
+        return "/".join(parts[:index + 2])
+    return "/".join(parts[:-2]) or "."
+
+
 def collect(folder):
-    """CPU seconds and deck count per group, a group being the path down to a run's folder."""
+    """CPU seconds and deck count per bench folder."""
     folder = Path(folder)
     if not folder.is_dir():
         raise FileNotFoundError(f"{folder}: no run folder")
@@ -23,7 +32,7 @@ def collect(folder):
             continue
         if len(found) > 1:
             raise ValueError(f"{log}: {len(found)} CPU lines")
-        group = "/".join(log.relative_to(folder).parts[:-2]) or "."
+        group = group_of(log.relative_to(folder).parts)
         totals[group][0] += float(found[0])
         totals[group][1] += 1
     if not totals:

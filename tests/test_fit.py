@@ -220,3 +220,38 @@ def test_drive_compression_gives_the_slope_at_the_rated_drive(slope):
 def test_drive_compression_needs_a_compressing_slope():
     with pytest.raises(fit.FitError):
         fit.drive_compression(1.2, 0.1)
+
+
+@pytest.mark.parametrize("tau", [10e-12, 20e-12])
+def test_sum_pole_reads_back_the_tilt_of_a_known_pole(tau):
+    point = deck.TRIM_POINT
+    wanted, image = (2 * math.pi * (point["flo"] + sign * point["fif"]) for sign in (-1, 1))
+    tilt = 10 * math.log10((1 + (image * tau) ** 2) / (1 + (wanted * tau) ** 2))
+    assert fit.sum_pole(tilt) == pytest.approx(tau, rel=1e-9)
+
+
+@pytest.mark.parametrize("tilt", [0.0, -0.5])
+def test_a_tilt_towards_the_image_fits_no_pole(tilt):
+    with pytest.raises(fit.FitError):
+        fit.sum_pole(tilt)
+
+
+def write_single(folder, path, image_db):
+    point = deck.TRIM_POINT
+    stop = characterise.code_windows(len(characterise.CODES[path]))[-1] + characterise.RECORD + 1e-11
+    time = np.arange(0, stop, 1e-12)
+    wave = (np.sin(2 * np.pi * (point["flo"] - point["fif"]) * time)
+            + 10 ** (-image_db / 20) * np.sin(2 * np.pi * (point["flo"] + point["fif"]) * time + 0.7))
+    np.savetxt(folder / f"single_{path}.txt", np.column_stack([time, wave]))
+
+
+def test_tilt_reads_the_wanted_over_the_image(tmp_path):
+    write_single(tmp_path, "i", 1.0)
+    write_single(tmp_path, "q", 1.4)
+    assert characterise.read_tilt(tmp_path) == pytest.approx(1.2, abs=0.01)
+
+
+def test_tilt_without_a_path_fails(tmp_path):
+    write_single(tmp_path, "i", 1.0)
+    with pytest.raises(spectrum.MeasurementError):
+        characterise.read_tilt(tmp_path)

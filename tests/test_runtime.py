@@ -16,9 +16,11 @@ def test_sums_per_bench_folder(tmp_path):
     write(tmp_path / "spec/sideband/tt_sample_2/b.log", f"{deck.CPU_LABEL} 30.00 s\n")
     write(tmp_path / "spec/trim/tt/trim_i.log", f"{deck.CPU_LABEL} 12.00 s\n")
     write(tmp_path / "spec/trim/tt/notes.log", "no CPU line here\n")
+    write(tmp_path / "spec/sideband/tt_sample_1/procedure/pass1.log", f"{deck.CPU_LABEL} 6.00 s\n")
+    write(tmp_path / "faults/swap/run/spec/model/tt/fit.log", f"{deck.CPU_LABEL} 6.00 s\n")
     totals = runtime.collect(tmp_path)
-    assert totals == {"spec/sideband": [90.0, 2], "spec/trim": [12.0, 1]}
-    assert runtime.table(totals).splitlines()[-1].split()[-1] == "1.7"
+    assert totals == {"spec/sideband": [96.0, 3], "spec/trim": [12.0, 1], "faults/swap/run/spec/model": [6.0, 1]}
+    assert runtime.table(totals).splitlines()[-1].split()[-1] == "1.9"
 
 
 def test_a_folder_without_logs_fails(tmp_path):
