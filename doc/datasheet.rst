@@ -131,7 +131,7 @@ moves with the supply and with Vbe. The detector is expected to hold its collect
 below VDD, as the benches' detector does with a diode-connected npn13G2 above each pair's
 loads. The table below gives the levels that the function bench read at the trim point and
 the default code, as the 95th and 5th percentiles of OUTP and OUTN over its window, in the
-CI run of commit 9593827 on the extracted core.
+CI run of commit ae8314c on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -271,14 +271,14 @@ specification.
      - at least 30 dB
      - 47.5 dB
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - function_corners
      - Unwanted-sideband rejection at the output, no mismatch
      - trim point frequencies at each corner's temperature and supply, default code
      - at least 30 dB
      - 46.2 dB
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - rejection_trimmed
      - Unwanted-sideband rejection at the output after trim
      - code chosen on the sample's model, worst of both band points at each corner's
@@ -286,73 +286,73 @@ specification.
      - at least 30 dB
      - 43.8 dB
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - lo_leakage
      - LO tone against the wanted tone at the output after trim
      - as rejection_trimmed
      - at most -30 dBc
      - -39.8 dBc
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - rejection_untrimmed
      - Unwanted-sideband rejection at the output before trim
      - default code, trim point, 6 mismatch samples a corner
      - printed only
      - 36.7 dB
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - model_agreement
      - Largest rejection difference between model and transistors
      - Q IF 2 dB low and 10 degrees late, three codes where the transistors give 15 to
        30 dB, trim point, 6 mismatch samples a corner
      - at most 2 dB
-     - 2.21 dB, missed at 2 of 18 samples
+     - 1.32 dB
      - model against extracted
-     - CI 9593827
+     - CI ae8314c
    * - model_band
      - Worst rejection of the model over the band
      - chosen code, LO 8.5 to 11 GHz in 0.5 GHz steps, IF 0.95, 1.2 and 1.45 GHz, each
        point in a coherent 20 ns record, each corner's temperature and supply, 6 mismatch
        samples a corner
      - at least 30 dB
-     - 49.0 dB
+     - 48.9 dB
      - model
-     - CI 9593827
+     - CI ae8314c
    * - gain_trim_range
      - Gain trim reach on each side of I/Q balance
      - shortest over PTRIM 0, 8 and 15, read at net sum with one path driven, each corner
      - at least 1 dB
      - 1.157 dB
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - phase_trim_range
      - Phase trim reach on each side of quadrature
      - shortest over GTRIM 0, 8 and 15, read at net sum with one path driven, each corner
      - at least 4 deg
      - 4.07 deg
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - gain_trim_step
      - Largest gain change between adjacent codes
      - PTRIM 8, read at net sum, tt
      - at most 0.2 dB
      - 0.191 dB
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - phase_trim_step
      - Largest phase change between adjacent codes
      - GTRIM 8, read at net sum, tt
      - at most 0.8 deg
      - 0.783 deg
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - if_s11
      - IF input reflection
      - worst over GTRIM 0 to 15 from 0.5 to 1.5 GHz, each corner
      - at most -10 dB
      - -14.8 dB
      - schematic pad and amplifier, extracted gain array
-     - CI 9593827
+     - CI ae8314c
    * - limiter_rise
      - Differential 20 to 80 percent rise time at the output
      - 10.05 GHz drive through 500 ohm a side, detector load, each corner at -40, 27 and
@@ -360,21 +360,21 @@ specification.
      - at most 20 ps
      - 14.7 ps
      - schematic with wire loads
-     - CI 9593827
+     - CI ae8314c
    * - hbt_vce
      - Largest npn13G2 collector-emitter voltage
      - high band point, each corner at 2.625 V and -40, 27 and 125 C
      - at most 1.5 V
      - 1.301 V
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - power
      - Supply power
      - LO and IF running, trim point, tt
      - at most 150 mW
      - 132.3 mW
      - extracted
-     - CI 9593827
+     - CI ae8314c
 
 The project adds rows for the budgets of its design under the limits above and for the
 model fitted without mismatch. They are listed below.
@@ -396,80 +396,80 @@ model fitted without mismatch. They are listed below.
      - at most 1.5 V
      - 1.323 V
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - lv_terminal_high_supply
      - Largest voltage between two terminals of any sg13_lv device
      - vce bench, high band point, each corner at 2.625 V and -40, 27 and 125 C
      - at most 1.5 V
      - 1.384 V
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - hbt_forward_vbc
      - Largest npn13G2 forward base-collector bias
      - function bench at slow_cold
      - at most 0.3 V
      - 0.265 V
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - hbt_vce_budget
      - Largest npn13G2 collector-emitter voltage
      - high band point at 2.625 V and -40 C, each corner
      - at most 1.35 V
      - 1.301 V
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - gain_cross
      - I phase moved by one gain code
      - larger slope over GTRIM 0 to 8 and 8 to 15, read at net sum, each corner
      - at most 0.04 deg
      - 0.033 deg
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - phase_cross
      - Q gain moved by one phase code
      - larger slope over PTRIM 0 to 8 and 8 to 15, read at net sum, each corner
      - at most 0.02 dB
      - 0.014 dB
      - extracted
-     - CI 9593827
+     - CI ae8314c
    * - model_gain_dnl
      - Largest departure of a gain step from the mean step
      - model fitted at the trim point, each process corner
      - at most 0.5 LSB
      - 0.110 LSB
      - model
-     - CI 9593827
+     - CI ae8314c
    * - model_phase_dnl
      - Largest departure of a phase step from the mean step
      - model fitted at the trim point, each process corner
      - at most 0.5 LSB
-     - 0.154 LSB
+     - 0.155 LSB
      - model
-     - CI 9593827
+     - CI ae8314c
    * - model_gain_reach
      - Gain trim reach on each side of balance over the code square
      - model fitted at the trim point, each process corner
      - at least 1 dB
      - 1.093 dB
      - model
-     - CI 9593827
+     - CI ae8314c
    * - model_phase_reach
      - Phase trim reach on each side of quadrature over the code square
      - model fitted at the trim point, each process corner
      - at least 4 deg
      - 4.40 deg
      - model
-     - CI 9593827
+     - CI ae8314c
    * - model_rejection
      - Unwanted-sideband rejection at the output
      - model fitted at the trim point, default code, each process corner
      - at least 30 dB
-     - 47.1 dB
+     - 46.4 dB
      - model
-     - CI 9593827
+     - CI ae8314c
 
 The figure below gives the output spectrum at the trim point and the default code at tt. It
-was drawn by ``make plots`` from the function bench of the CI run of commit 9593827 on the extracted
+was drawn by ``make plots`` from the function bench of the CI run of commit ae8314c on the extracted
 core.
 
 .. image:: spectrum_tt.png
@@ -477,17 +477,17 @@ core.
 
 The rejection of the model over the band with each sample's chosen code is shown below,
 with the transistor results at both band points. It was drawn by ``make plots`` from the
-sideband bench of the CI run of commit 9593827. The lines come from the model and the crosses from the
+sideband bench of the CI run of commit ae8314c. The lines come from the model and the crosses from the
 extracted core.
 
 .. image:: band_model.png
    :alt: Model rejection over the band per corner, with the extracted band points
 
 After trim, the extracted core stands 43.8 dB or more down at every band point, and the
-model and the extracted core differ there by -4.8 to +25.4 dB over the 36 band points of
+model and the extracted core differ there by -4.8 to +25.0 dB over the 36 band points of
 the run. The band runs also read net sum. There the transistors' image stands 38.1 to 59.7
-dB down and the model's, which holds only the I/Q part, 43.6 to 62.9 dB down, more than 3
-dB under the transistors' image at 29 of the points. After trim the unwanted tone is
+dB down and the model's, which holds only the I/Q part, 44.2 to 64.0 dB down, more than 3
+dB under the transistors' image at 30 of the points. After trim the unwanted tone is
 therefore set mostly by the limiter's load on the sum and by limiter and LO products,
 which the model does not carry. The model is held to the transistors where the I/Q error
 dominates, at 15 to 30 dB (model_agreement), and its band figure bounds the I/Q part over
@@ -547,11 +547,11 @@ Raising PTRIM adds capacitance on the Q follower bases and delays the Q LO. The 
 codes and half-LSB cells of section 2 place I/Q gain balance at GTRIM 7, where both sides
 reach equally in dB, and I/Q phase balance between PTRIM 7 and 8. The default code is 8 on
 both arrays. At tt the mean step is 0.170 dB a gain code and 0.697 degree a
-phase code, read at net sum on the extracted core in the CI run of commit 9593827.
+phase code, read at net sum on the extracted core in the CI run of commit ae8314c.
 
 The figure below gives the trim curves at tt, one path driven at a time and read at net sum
 on the extracted core. It was drawn by ``python3 -m frisk.plots trim`` from the trim bench
-of the CI run of commit 9593827.
+of the CI run of commit ae8314c.
 
 .. image:: trim_tt.png
    :alt: Gain and phase trim curves at tt, extracted core
@@ -828,7 +828,7 @@ it sweeps the band.
 
 The model's trim curves at each process corner are shown below, with the trim bench's I/Q
 error at code 8 on the extracted core as markers. The figure was drawn by ``make plots``
-from the model and trim benches of the CI run of commit 9593827.
+from the model and trim benches of the CI run of commit ae8314c.
 
 .. image:: trim_corners.png
    :alt: Model trim curves per process corner, with extracted markers at code 8
@@ -888,7 +888,7 @@ blocks have not been drawn. The drawn cells and their areas are listed below.
        flipped so that no two switch nodes face each other, and a VSS Metal3 lid covers
        the select lines.
 
-The areas come from the CI run of commit 9593827. The pictures below show the mixer, the gain array and
+The areas come from the CI run of commit ae8314c. The pictures below show the mixer, the gain array and
 the phase array in that order. They were drawn by ``make layout-png`` from the layouts of
 commit 9593827, whose mixer has the 1.7 pF input capacitors. The gain and phase arrays
 are unchanged since commit e6d5b53.
@@ -919,23 +919,23 @@ listed below.
      - I/Q conversion-gain imbalance of the quads, each driven alone, read at net sum
      - at most 0.05 dB
      - 0.0014 dB
-     - CI 9593827
+     - CI ae8314c
    * - mixer
      - I/Q phase imbalance of the quads, each driven alone, read at net sum
      - at most 0.3 deg
      - 0.013 deg
-     - CI 9593827
+     - CI ae8314c
    * - gain_trim
      - Mean attenuation step on its attenuator node at 1.2 GHz, codes 0 to 15
      - 0.17 to 0.22 dB
      - 0.188 to 0.196 dB
-     - CI 9593827
+     - CI ae8314c
    * - phase_trim
      - Mean delay step on a follower base at 9.6 GHz, codes 0 to 15, driven through
        lo_buffer's input network and loaded by an npn13G2 follower
      - 0.5 to 0.95 deg
      - 0.587 to 0.837 deg
-     - CI 9593827
+     - CI ae8314c
 
 9. Verification summary
 =======================
@@ -1022,7 +1022,7 @@ They are listed below.
      - macro
      - model_gain_dnl
 
-In the CI run of commit 9593827 the first fault moved function_tt to -43.1 dB, the second
+In the CI run of commit ae8314c the first fault moved function_tt to -43.1 dB, the second
 failed LVS of gain_trim, and the third moved model_gain_dnl to 2.16 to 2.18 LSB at the
 three corners.
 
@@ -1031,12 +1031,9 @@ its fingerprints, the model fit with known laws and shapes, the trim procedure a
 gain and phase errors of both signs, an unreadable power log, the model's sideband and
 supply behaviour, and the plot script that draws the figures of this datasheet.
 
-The CI run of commit 9593827 took 64.7 minutes on 8 cores and 476 CPU-minutes, against the
-aim of 30 minutes and the budget of 200 CPU-minutes. Its verdict for the macro was SIGNOFF
-OPEN, because model_agreement, now judged with nothing fitted to it, is missed at 2 of its
-18 samples (2.21 dB at slow_cold sample 2 and 2.19 dB at fast_hot sample 1) and stands in
-the project's pending list. Every other row was met, and every configuration of a drawn
-cell ended SIGNOFF PASS in the same run.
+The CI run of commit ae8314c took 67.7 minutes on 8 cores and 494 CPU-minutes, against the
+aim of 30 minutes and the budget of 200 CPU-minutes, and its verdict for the macro was
+SIGNOFF PASS. Every configuration of a drawn cell ended SIGNOFF PASS in the same run.
 
 The upper-sideband mode and the additive noise floor have not been simulated, and the
 limiter, LO buffers, IF pads and amplifiers have not been drawn.

@@ -645,27 +645,31 @@ and comparing it at their agreement codes.
    measurements of the 18 samples of the CI run of commit 9593827 and compared at their
    agreement codes, the model then missed by 0.50 to 1.21 dB. This change is kept.
 
+The CI run of commit ae8314c, with both changes, read model_agreement at 0.50 to 1.32 dB
+over the 18 samples, worst at fast_hot sample 2, with the model's own choice of agreement
+codes. Before any fit of the limiter width the model read 0.67 to 1.82 dB.
+
 11.11 What sets the output after trim, and what moved against the CI run of a22243f
 ------------------------------------------------------------------------------------
 
 The band runs now read net sum too, and the sideband bench prints the model's rejection
-there beside the transistors'. In the CI run of commit 9593827 the transistors' image at
+there beside the transistors'. In the CI run of commit ae8314c the transistors' image at
 the sum after trim stands 38.1 to 59.7 dB down at the 36 band points, while the model's,
-which holds only the I/Q part, stands 43.6 to 62.9 dB down. At 29 of the points the
+which holds only the I/Q part, stands 44.2 to 64.0 dB down. At 30 of the points the
 model's I/Q part lies more than 3 dB under the transistors' image, at 4 within 3 dB, and at
-3 more than 3 dB above it. After trim the output figure is therefore set mostly by what the
+2 more than 3 dB above it. After trim the output figure is therefore set mostly by what the
 model does not carry, namely the limiter's load on the sum (note 11.10) and the products
 of the limiter and the LO. The limiter then gains 1.4 to 6.9 dB from sum to output. The
 model's band figure bounds the I/Q part over the band and does not predict the
 transistors' figure beyond about 45 dB.
 
 The same run moved some figures against the CI run of commit a22243f by more than a bench
-change may (architecture section 5), each for a change of circuit or model. model_agreement
-rose from 1.51 to 2.21 dB because nothing is fitted to it any more (note 11.10). model_band
-fell from 50.6 to 48.96 dB (fast_hot sample 2), and the chosen codes now span GTRIM 5 to
-9 and PTRIM 6 to 10 over the samples against 6 to 9 and 6 to 10, because the model gained its
-drive compression and its limiter width is now fitted to the sum-to-output compression,
-28.6 to 44.9 mV over the samples. With the couplings of note 4.7 the function bench fell
+change may (architecture section 5), each for a change of circuit or model.
+model_agreement, now with nothing fitted to it, read 1.32 dB against 1.51 dB (note 11.10).
+model_band fell from 50.6 to 48.91 dB (fast_hot sample 2), model_rejection from 46.9 to
+46.4 dB, and the largest chosen GTRIM at tt rose from 8 to 9, because the model gained its
+drive compression and its fitted sum pole, and its limiter width is now fitted to the
+sum-to-output compression, 16.9 to 37.3 mV over the samples. With the couplings of note 4.7 the function bench fell
 by 0.37, 0.88 and 0.21 dB at the output and by 0.29 to 0.31 dB at the sum at tt, slow_cold
 and fast_hot, against the same bench on the earlier circuit. Every other figure stayed
 within the tolerances at net sum and within 1 dB at the output. The per-sample figures of

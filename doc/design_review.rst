@@ -371,7 +371,7 @@ crossing.
 
 The built design was read as netlists, decks, logs and waveforms, and its CI was repeated
 on a clean clone with an empty HOME. The table below holds findings B1 to B8 and what
-became of them. Figures come from the CI run of commit 9593827 on the extracted mixer and
+became of them. Figures come from the CI run of commit ae8314c on the extracted mixer and
 trim arrays unless a line names another run.
 
 .. list-table::
@@ -390,10 +390,10 @@ trim arrays unless a line names another run.
      - The agreement run also reads net sum, the width is fitted to the transistors'
        compression from sum to output, and the output rejections are compared with nothing
        fitted to them. The error with the default width is printed too. The honest figure
-       missed 2 dB, and the model now compresses a change of IF drive (design note 11.10,
-       the first of three recorded attempts). It still misses at 2 of 18 samples (2.21 dB
-       at slow_cold sample 2, 2.19 dB at fast_hot sample 1), and the row stands in
-       signoff/pending.
+       first missed 2 dB (2.21 dB in the CI run of commit 9593827). The model now
+       compresses a change of IF drive and fits its sum pole to the tilt between the
+       sidebands of each path alone, two of four recorded attempts (design note 11.10),
+       and the row reads 0.50 to 1.32 dB.
      - model_agreement. The tests ``test_an_image_too_large_at_every_code_is_not_fitted_away``
        (a 1.6 dB larger image reads 1.6 dB) and ``test_an_image_beyond_the_row_fails_it``
        (2.5 dB fails the 2 dB row).
@@ -402,9 +402,10 @@ trim arrays unless a line names another run.
        runs at once, every sideband deck on Sparse and saving every vector.
      - high
      - Partly fixed. Every transient runs on KLU, each deck saves only what it reads, and
-       every ngspice run waits for one of as many slots as there are cores. The run took
-       64.7 minutes and 476 CPU-minutes. Three attempts to cut it further are recorded
-       (design notes 11.7 to 11.9), and ci_run_time stands in signoff/pending.
+       every ngspice run waits for one of as many slots as there are cores. One sample
+       took 14.7 CPU-minutes on an idle core against 23.7 before, but the run took 67.7
+       minutes and 494 CPU-minutes. Three attempts to cut it further are recorded (design
+       notes 11.7 to 11.9), and ci_run_time stands in signoff/pending.
      - README section 6, with the CPU time of each bench and fault from ``make runtime``.
    * - B3
      - The output rejection at tt carries about 0.8 dB of time-step error at 1 ps.
@@ -453,7 +454,7 @@ trim arrays unless a line names another run.
        shown.
      - medium
      - The band runs read net sum too, and the bench prints the model's rejection there
-       beside the transistors'. At 29 of 36 points the model's I/Q part lies more than 3
+       beside the transistors'. At 30 of 36 points the model's I/Q part lies more than 3
        dB under the transistors' image at the sum, so after trim the output is set mostly
        by the limiter's load on the sum and by limiter and LO products (design note 11.11).
      - The sideband bench's low_sum_rejection_db, high_sum_rejection_db and their model_

@@ -57,7 +57,7 @@ The outputs are follower levels, one Vbe below the last stage's collector supply
 The benches' detector holds its collectors one Vbe below VDD with a diode-connected
 npn13G2 above each pair's loads and takes about 100 uA of tail reference. The table below
 gives the levels that the function bench read at the trim point, as the 95th and 5th
-percentiles of OUTP and OUTN over its window (the CI run of commit 9593827, extracted core).
+percentiles of OUTP and OUTN over its window (the CI run of commit ae8314c, extracted core).
 
 | Corner | High level | Low level | Difference |
 |---|---|---|---|
@@ -75,9 +75,8 @@ and both trim arrays extracted from their layouts (capacitance only) and the IF 
 amplifiers, LO buffers, limiter and bias on the schematic, unless it is marked as the
 model's. The routes between blocks carry wire-load estimates, and the pads an estimated
 pad capacitance. The figures come from the CI run (`.ci/run`, which runs `make check`) of
-commit 9593827 on a clean clone with an empty HOME on an 8-core machine. Its verdict for
-the macro was `SIGNOFF OPEN`: model_agreement is missed at 2 of its 18 samples and stands
-in `signoff/pending`, and every other row is met.
+commit ae8314c on a clean clone with an empty HOME on an 8-core machine, whose verdict
+for the macro was `SIGNOFF PASS`.
 
 The table below gives each locked row with the worst value over its corners, temperatures
 and samples.
@@ -96,8 +95,8 @@ and samples.
 | hbt_vce | at most 1.5 V | 1.301 V | slow_cold, 2.625 V, -40 C | met |
 | rejection_trimmed | at least 30 dB | 43.8 dB | slow_cold, sample 3 | met |
 | lo_leakage | at most -30 dBc | -39.8 dBc | slow_cold, sample 3 | met |
-| model_agreement | at most 2 dB | 2.21 dB | slow_cold, sample 2 | missed at 2 of 18 samples, pending |
-| model_band | at least 30 dB (model) | 49.0 dB | fast_hot, sample 2 | met |
+| model_agreement | at most 2 dB | 1.32 dB | fast_hot, sample 2 | met |
+| model_band | at least 30 dB (model) | 48.9 dB | fast_hot, sample 2 | met |
 | rejection_untrimmed | printed only | 36.7 dB | fast_hot, sample 2 | stretch |
 
 The output rejection at the trim point carries a time-step error of up to about 0.8 dB.
@@ -127,21 +126,22 @@ sample at each corner.
 | Rejection at the trim point, default code (untrimmed_db) | 37.1 dB | 37.6 dB | 36.7 dB |
 | Rejection after trim, worst of both band points | 44.1 dB | 43.8 dB | 44.0 dB |
 | LO tone after trim, worst of both band points | -41.4 dBc | -39.8 dBc | -42.0 dBc |
-| Model against transistors at the agreement codes, width fitted to the compression | 1.95 dB | 2.21 dB | 2.19 dB |
-| The same with the model's default width, before any fit | 1.30 dB | 1.06 dB | 1.86 dB |
-| Model over the band after trim (model) | 50.5 dB | 51.4 dB | 49.0 dB |
-| Chosen GTRIM, PTRIM over the samples | 6 to 9, 6 to 10 | 6 to 9, 6 to 10 | 5 to 8, 7 to 10 |
+| Model against transistors at the agreement codes, width fitted to the compression | 0.99 dB | 1.00 dB | 1.32 dB |
+| The same with the model's default width, before any fit | 1.43 dB | 0.92 dB | 1.82 dB |
+| Model over the band after trim (model) | 52.1 dB | 52.8 dB | 48.9 dB |
+| Chosen GTRIM, PTRIM over the samples | 6 to 9, 6 to 10 | 6 to 9, 6 to 10 | 6 to 8, 6 to 10 |
 
 model_agreement compares the model's output rejection with the transistors' with nothing
-of the model fitted to it. The model's image at net sum is too large under the source
-error at most samples, because the limiter's input loads the sum differently when one path
-drives it, as in the runs that the model is fitted to, than when both do. Three attempts
-are recorded in design note 11.10, and the one that models the IF paths' drive compression
-was kept. The row stands in `signoff/pending` with its figure.
+of the model fitted to it. Judged that way, the earlier model's image at net sum was too
+large under the source error, and the CI run of commit 9593827 missed the row at 2 of 18
+samples (2.21 dB). The model now compresses a change of IF drive with the slope of its
+gain law, and its sum pole is fitted to the tilt between the two sidebands of each path
+alone, which the transistors read as 1.2 dB against the fixed pole's 0.58 dB (design note
+11.10).
 
 The band runs also read net sum. After trim the transistors' image there stands 38.1 to
-59.7 dB down at the 36 band points, and the model's I/Q part 43.6 to 62.9 dB down, more than
-3 dB under the transistors' image at 29 points. The output figure after trim is therefore
+59.7 dB down at the 36 band points, and the model's I/Q part 44.2 to 64.0 dB down, more than
+3 dB under the transistors' image at 30 points. The output figure after trim is therefore
 set mostly by the limiter's load on the sum and by limiter and LO products, which the model
 does not carry (design note 11.11). The model bounds the I/Q part over the band, and it
 is held to the transistors where the I/Q error dominates, at 15 to 30 dB (model_agreement).
@@ -158,10 +158,10 @@ without mismatch at each process corner, which the same run met.
 | gain_cross | at most 0.04 degree of I phase per gain code | 0.033 deg | slow_cold |
 | phase_cross | at most 0.02 dB of Q gain per phase code | 0.014 dB | slow_cold |
 | model_gain_dnl | at most 0.5 LSB (model) | 0.110 LSB | fast_hot |
-| model_phase_dnl | at most 0.5 LSB (model) | 0.154 LSB | slow_cold |
+| model_phase_dnl | at most 0.5 LSB (model) | 0.155 LSB | slow_cold |
 | model_gain_reach | at least 1 dB (model) | 1.093 dB | slow_cold |
 | model_phase_reach | at least 4 deg (model) | 4.40 deg | fast_hot |
-| model_rejection | at least 30 dB at the trim point, default code (model) | 47.1 dB | fast_hot |
+| model_rejection | at least 30 dB at the trim point, default code (model) | 46.4 dB | fast_hot |
 
 Two planted circuit faults ran in the same run. The Q LO pins swapped in the top cell moved
 function_tt to -43.1 dB. One gain unit strapped to the wrong bit in the drawn gain array
@@ -185,7 +185,7 @@ Two sweeps outside CI add to these figures: `make mismatch` (doc/mismatch.rst) a
 `make corners` at the crossed corners (doc/corners.rst). Both records come from earlier
 circuits and were not rerun here. Three crossed-corner misses stand in `signoff/pending`.
 
-The trim curves below come from the trim bench at tt of the CI run of commit 9593827, read
+The trim curves below come from the trim bench at tt of the CI run of commit ae8314c, read
 at net sum with one path driven. `make plots` draws them and the datasheet's figures from
 that run's folder.
 
@@ -251,38 +251,41 @@ fails CI.
 
 ## 6. Run time
 
-The CI run of commit 9593827 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took
-64.7 minutes and 476 CPU-minutes, against 67.7 minutes and 503 CPU-minutes for commit
-a22243f. Both are over the specification's aim of 30 minutes and the plan's budget of 200
-CPU-minutes, and ci_run_time stands in `signoff/pending`. The table below gives the ngspice
-CPU time of each bench and fault of the macro, as `make runtime` summed it from the run's
-deck logs. The rest, about 15 CPU-minutes, went to the tests, the drawn cells'
-configurations and signoff's own decks.
+The CI run of commit ae8314c (`.ci/run` on a clean clone with an empty HOME, 8 cores) took
+67.7 minutes and 494 CPU-minutes. The CI run of commit a22243f took 67.7 minutes and 503
+CPU-minutes, and that of commit 9593827, whose decks are those of ae8314c with an earlier
+model, 64.7 minutes and 476 CPU-minutes, so a run moves by about 4 percent from one to the
+next. All are over the specification's aim of 30 minutes and the plan's budget of 200
+CPU-minutes, and ci_run_time stands in `signoff/pending`. The table below gives the
+ngspice CPU time of each bench and fault of the macro in the run of ae8314c, as
+`make runtime` summed it from the run's deck logs. The rest, about 17 CPU-minutes, went to
+the tests, the drawn cells' configurations and signoff's own decks.
 
 | Bench or fault | Decks | CPU-minutes |
 |---|---|---|
-| sideband, 18 samples | 654 | 356.9 |
-| trim, 3 corners | 9 | 39.8 |
-| fault gain_bit_swap (model bench at 3 corners) | 36 | 22.9 |
-| model, 3 corners | 36 | 21.2 |
-| vce, 9 conditions | 9 | 14.4 |
-| function, 3 corners | 3 | 4.0 |
-| fault lo_q_polarity (function at tt) | 1 | 1.5 |
-| all ngspice runs | 748 | 460.9 |
+| sideband, 18 samples | 654 | 353.7 |
+| trim, 3 corners | 9 | 46.3 |
+| model, 3 corners | 36 | 27.3 |
+| fault gain_bit_swap (model bench at 3 corners) | 36 | 24.1 |
+| vce, 9 conditions | 9 | 18.2 |
+| function, 3 corners | 3 | 5.5 |
+| fault lo_q_polarity (function at tt) | 1 | 1.4 |
+| all ngspice runs | 748 | 476.5 |
 
 Every transient runs on KLU, each deck saves only the nets it reads, and no more ngspice
-runs are started at once than the machine has cores. One sideband sample at tt took
-SAMPLE_AFTER of ngspice CPU time on an idle core, against SAMPLE_BEFORE for commit 1df1b04 on
-the same core type beside it (same sample, tt sample 1). In the CI run, with eight
-simulations on eight cores, the sample's decks took 18.6 CPU-minutes, and the sideband
-bench still simulates about 61 to 65 ns of the whole macro a sample. Three further attempts
-to cut it are recorded in design notes 11.7 to 11.9: one transient for the trim-point runs
-moved the single-path figures by up to 0.14 degree, a looser relative tolerance saved 4
-percent, and one switch node a bit in the phase arrays, which removes 96 of the macro's
-244 MOS devices, missed the phase step and reach rows. Together with notes 11.1 to 11.3
-no lever found so far brings the run inside its budget without moving a figure beyond
-its tolerance, so the budget waits for a phase array with fewer devices, which the rework
-of the LO path must design for.
+runs are started at once than the machine has cores. One sideband sample (tt sample 1)
+took 14.7 CPU-minutes on one idle core with the benches and circuit of commit 9593827,
+against 23.7 CPU-minutes with those of commit 1df1b04 on another idle core of the same
+machine at the same time. With eight simulations on eight cores the same sample's decks took 18.8
+CPU-minutes in the CI run, so the shared memory and caches of a full machine take back
+part of the gain, and the sideband bench still simulates about 61 to 65 ns of the whole
+macro a sample. Three further attempts to cut it are recorded in design notes 11.7 to 11.9:
+one transient for the trim-point runs moved the single-path figures by up to 0.14 degree,
+a looser relative tolerance saved 4 percent, and one switch node a bit in the phase
+arrays, which removes 96 of the macro's 244 MOS devices, missed the phase step and reach
+rows. With notes 11.1 to 11.3, no lever found so far brings the run inside its budget
+without moving a figure beyond its tolerance, so the budget waits for a phase array with
+fewer devices, which the rework of the LO path must design for.
 
 ## 7. Files
 
