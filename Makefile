@@ -36,7 +36,7 @@ check: model layout test
 # ngspice CPU time of the macro's benches and faults, from the deck logs of the last run
 runtime:
 	@echo "# ngspice CPU time of build/signoff/frisk"
-	@$(PYTHON) -m frisk.runtime build/signoff/frisk
+	@$(PYTHON) -m frisk.runtime build/signoff/frisk $(if $(filter undefined,$(origin CI_TIMES)),,--times "$(CI_TIMES)")
 
 pending:
 	@echo "# signoff/pending"

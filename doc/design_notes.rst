@@ -675,3 +675,424 @@ and fast_hot, against the same bench on the earlier circuit. Every other figure 
 within the tolerances at net sum and within 1 dB at the output. The per-sample figures of
 the a22243f run were not kept, so the comparison is of each row's worst value at each
 corner.
+
+12. Trim fitted at full drive
+=============================
+
+The sideband bench now takes each sample's trim laws from .ac at the array nodes and
+their full-drive scale, the cross terms and the I/Q error at code 8 from one transient
+with both paths running. The notes below record what that change found.
+
+12.1 The model's image at the default code did not follow from its own fit
+---------------------------------------------------------------------------
+
+The earlier fit made the model reproduce the I/Q error of the two wanted tones, each
+path driven alone, and the procedure then trimmed the model's image with both paths
+running. For fast_hot sample 3 the procedure's log put the model's unwanted tone at code
+8/8 13.9 dB above its level at 8/10, while the wanted-tone error was only -0.01 dB and
+-0.33 degree. The earlier bench was rerun on fast_hot samples 1 to 3 (``signoff sim
+signoff/frisk.toml sideband --corner fast_hot --samples 3`` on commit 205ed75) and the
+fitted models were read with one-off scripts.
+
+One path's wanted tone carries its LO phase less its IF phase, while its image carries
+the sum of both. The fit matched only the shape of the IF ratio across the band, taken
+relative to 1.2 GHz, and its two first-order sections have no phase offset of their own,
+so the model's IF phase difference at 1.2 GHz sat 0.27 to 0.51 degree away from the .ac
+reading. The Q LO advance then took up that difference so that the wanted tones still
+matched, which moved the image null by twice the model's IF phase difference. For sample
+3 the model's IF ratio stood at +0.364 degree, so its image saw -0.331 - 2 x 0.364 =
+-1.059 degree at code 8/8, which the runs confirmed to 0.002 degree, and code 8/10 left
++0.17 degree. That predicts 15.2 dB between the two codes at the sum, 15.0 dB was read
+there and 13.9 dB at the output. The transistors' own image error at 8/8 was +0.03
+degree, so the code chosen on the model cost them 24 dB at the trim point. In samples 1
+and 2 the same relation held, with model image errors of +0.60 and -0.28 degree against
+the transistors' +0.23 and -0.99 degree. The .ac reading itself was not the transistors'
+effective IF split either, which stood 0.16 to 0.31 degree under it, so matching the
+.ac centre value would not have cured it.
+
+The fix is to fit the error that the image sees. The stepped transient reads the image
+over the wanted tone at net sum with both paths running, and dividing it by the image
+over the wanted tone of I alone leaves the I/Q ratio that the image cancels (note 12.2).
+The model's offsets at code 8 are corrected until its own image, split the same way,
+matches. The sideband bench prints the model's output rejection at code 8/8 beside the
+transistors' untrimmed figure (model_untrimmed_db), and reads the transistors at the trim
+point with the chosen code (trim_point_db), which the own row trim_point_rejection holds
+at 45 dB or more.
+
+12.2 The I path's image over wanted tone depends on what else runs
+------------------------------------------------------------------
+
+The split divides by I's image over wanted tone from the I-alone window. The same ratio
+can also be read inside the both-path run from the change that the gain steps make at
+the sum, because a gain code moves only the I path. Without mismatch the two readings
+differ by 3.7 degrees at tt and 6.6 degrees at slow_cold, and the ratio of Q read from the
+phase steps differs again, by 6 degrees between codes 0 and 15 (model bench decks,
+``signoff sim signoff/frisk.toml model`` at each corner on this section's working tree).
+Run alone with its code stepped, I's image also turns by 1.16 and -0.86 degrees at gain
+codes 0 and 15 while its wanted tone turns by -0.09 and +0.16 degree, so the ratio
+follows the drive level, which the limiter's input loads nonlinearly (note 11.10).
+
+Such a rotation turns the error vector of every code by the same angle, so the image's
+null, where the split reads exactly 1, does not move with it, and the code-8 error moved
+by 0.17 degree and 0.01 dB between the two readings at tt sample 2. The cross terms
+read at codes 0 and 15 do move with it, by about 0.016 degree of I phase per gain code for
+each degree of rotation. The bench keeps the I-alone window that the plan gives for the
+rotation, and the model's cross terms are the ones that the image sees with that window.
+
+12.3 The trims are less orthogonal with both paths running
+----------------------------------------------------------
+
+With both paths running, the phase code moves the Q gain that the image sees by 0.033 dB
+a code at slow_cold, 0.026 at tt and 0.017 at fast_hot, against 0.014 dB or less read with
+Q alone by the trim bench. A one-off run at slow_cold without mismatch stepped each path
+alone through the codes at the trim point (decks built by ``characterise.stepped_deck``
+on the model bench's netlist, this section's working tree). With I alone, the Q phase
+code moved I's wanted tone at the sum by +0.49 and -0.48 degree at codes 0 and 15 and its
+image by -0.10 and +0.06 dB. With Q alone, codes 0 and 15 moved Q's image by 0.4 degree
+and up to 0.07 dB more than its wanted tone. Both quads drive the same sum node, and a
+passive quad couples its two sidebands through the impedances that it translates, so the
+Q LO's timing reaches the I path and each sideband differently. The single-path trim rows
+cannot see it, because they step the phase code with Q alone and the gain code with I
+alone.
+
+The same netlist stepped through the corners of the code square with both paths
+(8/8, 0/0, 15/0, 0/15 and 15/15) read I/Q gain errors of +1.021 and -1.492 dB at phase
+code 0 and +1.487 and -0.938 dB at phase code 15, so the gain reach over the square with
+both paths is 0.938 dB at slow_cold against 1.228 dB at phase code 8. In the frame that
+makes the cross terms smallest it reads 0.957 dB. Re-centring the gain code cannot help,
+because the two short sides add up to 1.96 dB. The model now carries these cross terms,
+and model_gain_reach reads 0.972 dB at slow_cold (model bench on this section's working
+tree), under its 1 dB. The row stands in signoff/pending. The locked gain_trim_range,
+read with one path driven, is met. The cure belongs to the rework of the phase trim,
+whose cross term must be budgeted with both paths running.
+
+12.4 An all-pass does not follow the trim node across the band
+---------------------------------------------------------------
+
+The phase law comes from .ac at the Q follower bases over every code at 8.5, 9.6 and 11
+GHz, scaled to the full-drive steps at codes 0 and 15. The trim node is an RC node whose
+phase step is omega R dC / (1 + x^2), while the model's trim is an all-pass, whose steps
+shrink differently with frequency. Fitted to 9.6 GHz alone, the all-pass missed the
+band's ends by up to 0.53 degree at codes 0 and 15 (tt sample 2 of the first runs on this
+section's working tree). Fitted to all three frequencies at once it misses by at most
+0.19 degree over every code and frequency and by 0.07 degree over codes 5 to 11, which
+the bench prints as fit_phase_law_miss_deg. The fit uses all three.
+
+12.5 The single-path gain runs did not bring the agreement back
+---------------------------------------------------------------
+
+Judged with nothing fitted to it, model_agreement read worse with the full-drive laws than
+with the earlier fit at 11 of the 18 CI samples, although its worst figure fell from 1.32 to
+1.29 dB. The plan's answer was to bring the single-path gain runs back at codes 0 and 15.
+That was tried offline. The earlier bench was rerun on all 18 samples (``signoff sim
+signoff/frisk.toml sideband --corner tt,slow_cold,fast_hot`` on commit 205ed75, the same
+draws), and each sample's model was refitted from this section's measurements with the
+gain law's scale, bend and I phase per bit taken from the earlier run's I alone at codes
+0 and 15 instead, then judged at the sample's own agreement codes with its transistor
+results (one-off script over the saved records of ``signoff sim`` at each corner on this
+section's working tree). The refit reproduced the bench's own figure to 0.001 dB where
+nothing was changed. The table below gives model_agreement in dB for the earlier fit, for
+the full-drive laws, and for the full-drive laws with the single-path gain runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 22 22 24
+
+   * - Corner
+     - Sample
+     - Earlier fit
+     - Full-drive laws
+     - Single-path gain runs
+   * - tt
+     - 1
+     - 0.90
+     - 0.83
+     - 1.12
+   * - tt
+     - 2
+     - 0.99
+     - 0.70
+     - 0.54
+   * - tt
+     - 3
+     - 0.78
+     - 0.80
+     - 1.06
+   * - tt
+     - 4
+     - 0.69
+     - 0.88
+     - 1.06
+   * - tt
+     - 5
+     - 0.76
+     - 0.86
+     - 1.15
+   * - tt
+     - 6
+     - 0.63
+     - 0.93
+     - 1.16
+   * - slow_cold
+     - 1
+     - 0.90
+     - 0.61
+     - 0.90
+   * - slow_cold
+     - 2
+     - 1.00
+     - 0.41
+     - 0.60
+   * - slow_cold
+     - 3
+     - 0.67
+     - 0.69
+     - 0.96
+   * - slow_cold
+     - 4
+     - 0.50
+     - 0.75
+     - 0.95
+   * - slow_cold
+     - 5
+     - 0.65
+     - 0.76
+     - 1.06
+   * - slow_cold
+     - 6
+     - 0.75
+     - 0.28
+     - 0.12
+   * - fast_hot
+     - 1
+     - 0.78
+     - 1.01
+     - 1.17
+   * - fast_hot
+     - 2
+     - 1.32
+     - 1.25
+     - 1.50
+   * - fast_hot
+     - 3
+     - 1.08
+     - 1.04
+     - 1.17
+   * - fast_hot
+     - 4
+     - 0.78
+     - 1.17
+     - 1.33
+   * - fast_hot
+     - 5
+     - 1.01
+     - 1.09
+     - 1.25
+   * - fast_hot
+     - 6
+     - 0.74
+     - 1.29
+     - 1.42
+
+The single-path gain runs made the agreement worse at 16 of the 18 samples and its worst
+figure 1.50 dB, so they were not brought back. Taking the Q gain per phase code from Q
+alone instead raised model_gain_reach at slow_cold to 1.072 dB and worsened the agreement
+at every fast_hot sample, to 1.32 to 1.58 dB, and the earlier fit's better figures at some
+samples come in part from its phase law, which Q alone fitted at code 4, where agreement
+codes are judged.
+
+12.6 Chosen codes before and after
+----------------------------------
+
+The table below gives each CI sample's chosen code with the earlier fit and with the
+full-drive fit, the transistors' output rejection at the trim point (27 C, 2.5 V, LO 9.6
+GHz, IF 1.2 GHz, both paths) with each code, and the worst band point after trim. The
+earlier codes and their band points come from the earlier bench rerun on commit 205ed75
+(note 12.5), and their trim-point figures from one transistor deck a sample on that run's
+netlists, whose fingerprints matched the sample's to 0.001 uV. The later ones come from
+``signoff sim signoff/frisk.toml sideband`` at each corner on this section's working tree.
+All figures are from the extracted core, in dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 10 10 12 10 12 13 13
+
+   * - Corner
+     - Sample
+     - At 8/8
+     - Earlier code
+     - Trim point
+     - New code
+     - Trim point
+     - Earlier band
+     - New band
+   * - tt
+     - 1
+     - 59.9
+     - 8/7
+     - 47.7
+     - 8/8
+     - 59.9
+     - 47.5
+     - 53.0
+   * - tt
+     - 2
+     - 37.1
+     - 6/9
+     - 46.8
+     - 6/9
+     - 46.8
+     - 48.8
+     - 48.8
+   * - tt
+     - 3
+     - 53.1
+     - 9/10
+     - 45.5
+     - 8/8
+     - 53.1
+     - 44.1
+     - 52.5
+   * - tt
+     - 4
+     - 40.8
+     - 7/6
+     - 54.1
+     - 7/6
+     - 54.1
+     - 50.9
+     - 50.9
+   * - tt
+     - 5
+     - 49.9
+     - 8/7
+     - 54.4
+     - 8/7
+     - 54.4
+     - 54.2
+     - 54.2
+   * - tt
+     - 6
+     - 45.6
+     - 7/8
+     - 49.5
+     - 7/6
+     - 50.0
+     - 49.1
+     - 48.6
+   * - slow_cold
+     - 1
+     - 56.0
+     - 8/7
+     - 46.5
+     - 8/8
+     - 56.0
+     - 46.0
+     - 53.5
+   * - slow_cold
+     - 2
+     - 37.6
+     - 6/9
+     - 48.2
+     - 6/9
+     - 48.2
+     - 47.0
+     - 47.0
+   * - slow_cold
+     - 3
+     - 50.1
+     - 9/10
+     - 47.0
+     - 9/9
+     - 56.3
+     - 43.8
+     - 51.3
+   * - slow_cold
+     - 4
+     - 40.5
+     - 7/6
+     - 50.9
+     - 8/6
+     - 46.1
+     - 50.7
+     - 45.6
+   * - slow_cold
+     - 5
+     - 49.2
+     - 8/7
+     - 52.2
+     - 8/7
+     - 52.2
+     - 57.4
+     - 57.4
+   * - slow_cold
+     - 6
+     - 45.8
+     - 7/8
+     - 50.9
+     - 7/7
+     - 61.4
+     - 49.8
+     - 62.2
+   * - fast_hot
+     - 1
+     - 50.1
+     - 7/8
+     - 52.7
+     - 8/8
+     - 50.1
+     - 53.7
+     - 50.6
+   * - fast_hot
+     - 2
+     - 36.7
+     - 6/9
+     - 47.9
+     - 5/9
+     - 51.0
+     - 49.1
+     - 52.5
+   * - fast_hot
+     - 3
+     - 66.3
+     - 8/10
+     - 43.6
+     - 8/8
+     - 66.4
+     - 44.3
+     - 57.8
+   * - fast_hot
+     - 4
+     - 39.8
+     - 7/6
+     - 51.0
+     - 6/5
+     - 51.1
+     - 48.8
+     - 55.4
+   * - fast_hot
+     - 5
+     - 48.4
+     - 8/7
+     - 51.0
+     - 8/7
+     - 51.0
+     - 51.1
+     - 51.1
+   * - fast_hot
+     - 6
+     - 43.4
+     - 7/9
+     - 43.6
+     - 7/6
+     - 48.9
+     - 44.0
+     - 49.9
+
+The earlier fit cost five balanced samples 3 to 23 dB at the trim point, and the new one
+keeps four of them at 8/8 and slow_cold sample 3 at 9/9. The worst trim-point figure
+rises from 43.6 to 46.1 dB and the worst band point after trim from 43.8 to 45.6 dB.
+slow_cold sample 4 moved from 7/6 to 8/6 and lost 4.8 dB at the trim point and 5.2 dB at
+the band points, fast_hot sample 1 moved from 7/8 to 8/8 and lost 2.5 and 3.1 dB, and
+tt sample 6 lost 0.6 dB at the band points. Every one of them still meets the own row of
+45 dB at the trim point.

@@ -507,3 +507,87 @@ and the background trim, and stand as planned, none of them built yet.
      - As planned: trials only in a discarded chirp, codes moved only between frames.
        Not built yet.
      - A row on the carrier phase step per code, when built.
+
+7. Review of the sign-off cost plan and of the first cost build
+================================================================
+
+The plan's cut of the sideband bench was read against the code and the per-deck CPU
+times of a clean-clone repeat of the CI run of commit ae8314c, and the build after the
+first cost issue was tried on mismatch draws that the project's seeds never gave. The
+table below holds findings C1 to C5, H1 and H2 and what became of them. Figures come
+from the CI run named in the README's section 6 unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Cover
+   * - C1
+     - The budget was in the CI run's machine rate and the estimate in the repeat's,
+       1.73 times faster, and the estimate left out .ac, the model's decks and fallbacks.
+     - medium
+     - Every CPU figure is a ratio to F, the ngspice CPU time of the function bench's tt
+       deck in the same run. ``make runtime`` prints each bench and fault in CPU-minutes
+       and in F, and .ci/run adds the whole run's CPU time from bash's ``times``.
+     - README section 6. ``tests/test_runtime.py`` (F found, none or two function logs
+       fail, a fault's copy is not F, a garbled ``times`` line fails).
+   * - C2
+     - A fault bench of the stepped run and .ac costs minutes at every corner, and the
+       model bench lost its LO shape with the LO-only runs.
+     - medium
+     - The planted gain fault now targets the gain_law bench, which runs only the .ac
+       gain law and a gain-stepped transient with both paths (about 1.6 F a corner) and
+       takes I's rotation from the gain steps. The model bench keeps its two LO-only runs.
+     - model_gain_dnl on the gain_law bench, 0.129 LSB at tt and 2.20 LSB with the fault
+       (``signoff sim`` at tt on this working tree and on a patched copy).
+   * - C3
+     - Splitting the both-path image without each path's own rotation puts the
+       model's 70 to 100 degree error in R into the gain and phase split.
+     - high
+     - Each sample keeps one I-alone window at the default code, whose image over wanted
+       tone divides the stepped run's image before the split. That window and the I
+       path's ratio inside the both-path run differ by 3.7 to 6.6 degrees, which moves
+       the cross terms but not the image's null (design note 12.2).
+     - ``test_the_split_reads_back_gain_and_phase_steps`` (rotations of both signs) and
+       ``test_a_rotation_wrong_by_five_degrees_breaks_the_cross_term_budget``.
+   * - C4
+     - Agreement candidates shared code sets with the stepped run, where the model would
+       be judged on what it was fitted to.
+     - medium
+     - Agreement codes are drawn from gain and phase codes 0, 4, 12 and 15 only.
+     - ``test_no_agreement_candidate_is_a_code_set_of_the_stepped_run``.
+   * - C5
+     - The LO gates were to be read in the band points, after the fit that needs them.
+     - medium
+     - The fit starts from the default LO shape. The band-point runs also read the
+       mixer gates, and the LO shape and the quadrature at 9.6 GHz are refitted from them
+       before the model's band sweep, against the gates read in the stepped run at the
+       trim point. The bench prints the band figure with both shapes.
+     - model_band_db and model_band_default_shape_db, lo_shape_ps and lo_shift_deg of
+       the sideband bench, and ``test_lo_at_corner_moves_the_quadrature_by_the_gates``.
+   * - H1
+     - The first slow_cold draw of seed 104729 stopped the fit on a law point 1.05 times
+       its allowance, so none of its rows got a figure.
+     - high
+     - The laws come from .ac on the sample's own netlist, and a law point outside its
+       allowance is printed as fit_law_miss instead of stopping the sample.
+     - ``signoff sim signoff/frisk.toml sideband --corner slow_cold --samples 2 --seed
+       104729`` on this working tree ran both draws with every row measured (rejection
+       after trim 47.9 and 54.8 dB, model_agreement 0.56 and 0.68 dB, fit_law_miss 2.24
+       and 2.35).
+   * - H2
+     - The first tt draw of seed 104729 read 48.9 dB at the default code, yet the
+       procedure on its model chose 8/5 and the band points fell to 42.1 and 41.6 dB.
+     - high
+     - The old model fitted the wanted tones' error and carried twice its IF phase
+       difference into the image (design note 12.1). The I/Q error at code 8 is now read
+       from the both-path image with I's rotation, the model's own rejection at 8/8 is
+       printed beside the transistors', and the transistors are read at the trim point
+       with the chosen code under the own row trim_point_rejection (45 dB).
+     - The same draw now chooses 8/7 and reads 49.5 dB at the trim point and 49.4 and
+       53.8 dB at the band points (``signoff sim ... --corner tt --samples 2 --seed
+       104729``). trim_point_rejection in CI.

@@ -9,20 +9,28 @@ from . import deck, spectrum
 
 POINT = deck.TRIM_POINT
 WANTED = POINT["flo"] - POINT["fif"]
+IMAGE = POINT["flo"] + POINT["fif"]
 RECORD = 1 / POINT["fif"]
-# The amplifier compresses a little at full drive, so the gain law read by .ac is scaled
-# to the I path alone at codes 0 and 15. The phase law is read bit by bit, with code 15
-# for the bend of its steps.
-CODES = {"i": [deck.DEFAULT_CODE, 0, 15], "q": [deck.DEFAULT_CODE, 0, 1, 2, 4, 15]}
 SETTLE = 1e-9
+DEFAULT = (deck.DEFAULT_CODE, deck.DEFAULT_CODE)
+# Both paths run throughout. The default code holds two records, for the untrimmed figure
+# and its settling check, and each stepped code one record after SETTLE.
+STEPS = [DEFAULT, (0, 8), (15, 8), (8, 0), (8, 15)]
+GAIN_STEPS = STEPS[:3]
+FIRST = 2 * RECORD
 AC_FREQS = [0.95e9, 1.05e9, 1.15e9, 1.25e9, 1.35e9, 1.45e9]
 LO_FREQS = [8.5e9, 11e9]
+# phase law by one linear sweep, 0.1 GHz a point, read at 8.5, 9.6 and 11 GHz
+PHASE_SWEEP = (8.5e9, 11e9, 26)
+PHASE_FREQS = {8.5e9: 0, 9.6e9: 11, 11e9: 25}
 LO_START = 1.5e-9
 LO_PERIODS = 5
 # EMF of 1 V behind the 50 ohm source, injected as its Norton current
 AC_CURRENT = 0.02
 IF_NETS = {"i": ("xdut.fip", "xdut.fin"), "q": ("xdut.fqp", "xdut.fqn")}
 GATE_NETS = {"i": ("xdut.mip", "xdut.min"), "q": ("xdut.mqp", "xdut.mqn")}
+ATTENUATOR_NET = "xdut.ti"
+TRIM_NODE_NETS = ("xdut.aqp", "xdut.aqn")
 TRIM_CONDITION = (27.0, 2.5)
 
 
@@ -40,51 +48,68 @@ def code_windows(count):
     return [deck.WINDOW_START + index * (SETTLE + RECORD) for index in range(count)]
 
 
+def step_windows(count):
+    """Start and length of each window of the stepped run."""
+    starts = [deck.WINDOW_START] + [deck.WINDOW_START + FIRST + SETTLE + index * (SETTLE + RECORD)
+                                    for index in range(count - 1)]
+    return list(zip(starts, [FIRST] + [RECORD] * (count - 1)))
+
+
+def gate_lines():
+    return [f"let gate_{path} = v({plus}) - v({minus})" for path, (plus, minus) in GATE_NETS.items()]
+
+
+def gate_saves():
+    return " ".join(f"v({net})" for pair in GATE_NETS.values() for net in pair)
+
+
 # ============================================================================
 # Decks
 # ============================================================================
 
-def both_deck(header, netlist):
-    """Both paths at the default code: the untrimmed figure, the sum phasor and the LO leak."""
-    stop = deck.WINDOW_START + 2 * RECORD + deck.RECORD_MARGIN
+def stepped_deck(header, netlist, steps=STEPS, gates=True, name="stepped"):
+    """Both paths at the trim point, from the first code set through the others."""
+    windows = step_windows(len(steps))
+    pins = deck.stepped_code_sets(steps, [start for start, _ in windows], SETTLE, TRIM_CONDITION[1])
+    stop = windows[-1][0] + windows[-1][1] + deck.RECORD_MARGIN
+    saves = "save v(outp) v(outn) v(xdut.sump) v(xdut.sumn)" + (" " + gate_saves() if gates else "")
     lines = [".control"] + deck.fingerprint_control(*TRIM_CONDITION)
-    lines += ["save v(outp) v(outn) v(xdut.sump) v(xdut.sumn)", deck.transient(stop),
-              "let vout = v(outp) - v(outn)", "let vsum = v(xdut.sump) - v(xdut.sumn)",
-              "wrdata both_out.txt vout", "wrdata both_sum.txt vsum", ".endc", ".end"]
-    return deck.circuit(header, netlist, POINT, *TRIM_CONDITION) + "\n".join(lines) + "\n"
-
-
-def single_deck(header, netlist, path, vdd=2.5):
-    """One path alone with its own code stepped through CODES[path], read at the sum."""
-    codes = CODES[path]
-    array, held = ("g", "p") if path == "i" else ("p", "g")
-    starts = code_windows(len(codes))
-    schedule = [(0.0, codes[0])] + [(start - SETTLE, code) for start, code in zip(starts[1:], codes[1:])]
-    pins = deck.stepped_pins(array, schedule, vdd) + deck.static_pins(held, deck.DEFAULT_CODE, vdd)
-    stop = starts[-1] + RECORD + deck.RECORD_MARGIN
-    lines = [".control"] + deck.fingerprint_control(*TRIM_CONDITION)
-    lines += deck.set_code(array, codes[0], vdd)
-    lines += ["save v(xdut.sump) v(xdut.sumn)", deck.transient(stop),
-              "let vsum = v(xdut.sump) - v(xdut.sumn)", f"wrdata single_{path}.txt vsum", ".endc", ".end"]
-    text = deck.circuit(header, netlist, POINT, *TRIM_CONDITION, ion=int(path == "i"), qon=int(path == "q"),
-                        pins=pins)
+    lines += deck.set_code("g", steps[0][0], TRIM_CONDITION[1]) + deck.set_code("p", steps[0][1], TRIM_CONDITION[1])
+    lines += [saves, deck.transient(stop),
+              "let vout = v(outp) - v(outn)", "let vsum = v(xdut.sump) - v(xdut.sumn)"]
+    lines += gate_lines() if gates else []
+    lines += [f"wrdata {name}.txt vout vsum" + (" gate_i gate_q" if gates else ""), ".endc", ".end"]
+    text = deck.circuit(header, netlist, POINT, *TRIM_CONDITION, pins=pins)
     return text + "\n".join(lines) + "\n"
 
 
-def ac_deck(header, netlist, temp, vdd):
-    """IF paths by .ac with the LO held at its mid level, at each condition.
-
-    Each path's transfer from the source EMF to its amplifier output over the IF band at the
-    default code, and the I path's transfer at the IF over every gain code.
-    """
+def alone_deck(header, netlist):
+    """I alone at the default code, read at the sum, for each path's rotation."""
+    stop = deck.WINDOW_START + RECORD + deck.RECORD_MARGIN
     lines = [".control"] + deck.fingerprint_control(*TRIM_CONDITION)
-    lines += ["save " + " ".join(f"v({net})" for pair in IF_NETS.values() for net in pair)]
-    for condition in conditions(temp, vdd):
+    lines += ["save v(xdut.sump) v(xdut.sumn)", deck.transient(stop),
+              "let vsum = v(xdut.sump) - v(xdut.sumn)", "wrdata alone_i.txt vsum", ".endc", ".end"]
+    return deck.circuit(header, netlist, POINT, *TRIM_CONDITION, ion=1, qon=0) + "\n".join(lines) + "\n"
+
+
+def ac_deck(header, netlist, temp, vdd, paths=True, phase=True):
+    """Small-signal laws with the LO held at its mid level, at each condition.
+
+    The gain law at the attenuator node over every gain code at the IF, and with paths
+    each IF path from the source EMF to its amplifier output over the IF band. With phase,
+    the phase law at the Q follower bases over every phase code across the LO band, at the
+    trim point's condition.
+    """
+    nets = [ATTENUATOR_NET] + ([net for pair in IF_NETS.values() for net in pair] if paths else [])
+    nets += list(TRIM_NODE_NETS) if phase else []
+    lines = [".control"] + deck.fingerprint_control(*TRIM_CONDITION)
+    lines += ["save " + " ".join(f"v({net})" for net in nets)]
+    for condition in conditions(temp, vdd) if paths else [TRIM_CONDITION]:
         name = label(condition)
         lines += [f"option temp={condition[0]:g}", f"alter vdd {condition[1]:g}", f"alter vdet {condition[1]:g}"]
-        for path in ("i", "q"):
+        lines += deck.set_code("g", deck.DEFAULT_CODE, condition[1]) + deck.set_code("p", deck.DEFAULT_CODE, condition[1])
+        for path in ("i", "q") if paths else ():
             plus, minus = IF_NETS[path]
-            lines += deck.set_code("g", deck.DEFAULT_CODE, condition[1]) + deck.set_code("p", deck.DEFAULT_CODE, condition[1])
             lines += [f"alter @iaci[acmag] = {AC_CURRENT if path == 'i' else 0:g}",
                       f"alter @iacq[acmag] = {AC_CURRENT if path == 'q' else 0:g}",
                       f"ac lin {len(AC_FREQS)} {AC_FREQS[0]:g} {AC_FREQS[-1]:g}",
@@ -92,13 +117,24 @@ def ac_deck(header, netlist, temp, vdd):
             for index in range(len(AC_FREQS)):
                 lines += phasor_lines(f"ac_{name}_{path}_{index}", f"h[{index}]")
         lines += [f"alter @iaci[acmag] = {AC_CURRENT:g}", "alter @iacq[acmag] = 0"]
-        plus, minus = IF_NETS["i"]
         for code in range(16):
             lines += deck.set_code("g", code, condition[1])
-            lines += [f"ac lin 1 {POINT['fif']:g} {POINT['fif']:g}", f"let h = v({plus}) - v({minus})"]
+            lines += [f"ac lin 1 {POINT['fif']:g} {POINT['fif']:g}", f"let h = v({ATTENUATOR_NET})"]
             lines += phasor_lines(f"gain_{name}_{code}", "h")
+        lines += deck.set_code("g", deck.DEFAULT_CODE, condition[1])
+        if phase and condition == TRIM_CONDITION:
+            plus, minus = TRIM_NODE_NETS
+            first, last, count = PHASE_SWEEP
+            lines += ["alter @iaci[acmag] = 0", f"alter @iaclq[acmag] = {AC_CURRENT:g}"]
+            for code in range(16):
+                lines += deck.set_code("p", code, condition[1])
+                lines += [f"ac lin {count} {first:g} {last:g}", f"let h = v({plus}) - v({minus})"]
+                for freq, index in PHASE_FREQS.items():
+                    lines += phasor_lines(f"phase_{code}_{freq / 1e9:g}".replace(".", "p"), f"h[{index}]")
+            lines += ["alter @iaclq[acmag] = 0"] + deck.set_code("p", deck.DEFAULT_CODE, condition[1])
     lines += [".endc", ".end"]
-    sources = ["IACI 0 IFI DC 0 AC 0", "IACQ 0 IFQ DC 0 AC 0"]
+    # IACLQ drives the Q LO pins differentially, into LOQP and out of LOQN
+    sources = ["IACI 0 IFI DC 0 AC 0", "IACQ 0 IFQ DC 0 AC 0", "IACLQ LOQN LOQP DC 0 AC 0"]
     return deck.circuit(header, netlist, POINT, *TRIM_CONDITION) + "\n".join(sources + lines) + "\n"
 
 
@@ -110,10 +146,8 @@ def phasor_lines(name, expression):
 def lo_deck(header, netlist, flo, temp, vdd, name):
     """The LO alone, read at the mixer gates, for the LO paths against frequency."""
     stop = LO_START + LO_PERIODS / flo + deck.RECORD_MARGIN
-    gates = " ".join(f"v({net})" for pair in GATE_NETS.values() for net in pair)
     lines = [".control"] + deck.fingerprint_control(temp, vdd)
-    lines += [f"save {gates}", deck.transient(stop)]
-    lines += [f"let gate_{path} = v({plus}) - v({minus})" for path, (plus, minus) in GATE_NETS.items()]
+    lines += [f"save {gate_saves()}", deck.transient(stop)] + gate_lines()
     lines += [f"wrdata {name}.txt gate_i gate_q", ".endc", ".end"]
     point = {"flo": flo, "fif": POINT["fif"]}
     return deck.circuit(header, netlist, point, temp, vdd, ion=0, qon=0) + "\n".join(lines) + "\n"
@@ -128,95 +162,158 @@ def phasor(values, name, deck_name):
     return complex(real, imaginary)
 
 
-def read_both(folder):
-    time, (output,) = spectrum.read_wave(folder / "both_out.txt")
-    figures = spectrum.sideband(time, output, POINT["flo"], POINT["fif"], deck.WINDOW_START, 2 * RECORD,
-                                coherent=True)
-    time, (summed,) = spectrum.read_wave(folder / "both_sum.txt")
-    family = spectrum.near_tones(POINT["flo"], POINT["fif"])
-    fitted = dict(zip((round(f, -3) for f in family),
-                      spectrum.tones(time, summed, deck.WINDOW_START, 2 * RECORD, family)))
-    return figures, fitted[round(WANTED, -3)], fitted[round(POINT["flo"], -3)]
+def sum_tones(time, summed, start, length, point=POINT):
+    """Wanted, image and LO phasors at the sum, with the mixing products near the LO fitted too."""
+    family = spectrum.near_tones(point["flo"], point["fif"])
+    fitted = dict(zip((round(f, -3) for f in family), spectrum.tones(time, summed, start, length, family)))
+    wanted, image, lo = (fitted[round(f, -3)] for f in (point["flo"] - point["fif"], point["flo"] + point["fif"],
+                                                           point["flo"]))
+    if abs(wanted) == 0 or abs(image) == 0:
+        raise spectrum.MeasurementError(f"no wanted or image tone at the sum at {start:.4g} s")
+    return wanted, image, lo
 
 
-def read_single(folder, path):
-    time, (summed,) = spectrum.read_wave(folder / f"single_{path}.txt")
-    return {code: spectrum.tones(time, summed, start, RECORD, [WANTED])[0]
-            for code, start in zip(CODES[path], code_windows(len(CODES[path])))}
+def gate_ratio(time, gate_i, gate_q, flo, start, length, name):
+    """Q gate fundamental over the I one, and the I fundamental in volts."""
+    freqs = [flo, 2 * flo, 3 * flo]
+    first = spectrum.tones(time, gate_i, start, length, freqs)[0]
+    second = spectrum.tones(time, gate_q, start, length, freqs)[0]
+    if abs(first) == 0 or abs(second) == 0:
+        raise spectrum.MeasurementError(f"{name}: no LO at the gates")
+    return second / first, abs(first)
 
 
-def read_tilt(folder):
-    """Wanted over image tone at the sum, in dB, of each path alone at the default code,
-    averaged over both paths.
+def read_stepped(folder, steps=STEPS, gates=True, name="stepped"):
+    """The output figures of the first code set, each window's sum phasors, and the gates in
+    the first window."""
+    time, waves = spectrum.read_wave(folder / f"{name}.txt", 4 if gates else 2)
+    windows = step_windows(len(steps))
+    untrimmed = spectrum.sideband(time, waves[0], POINT["flo"], POINT["fif"], *windows[0], coherent=True)
+    sums = {codes: sum_tones(time, waves[1], start, length) for codes, (start, length) in zip(steps, windows)}
+    result = {"untrimmed": untrimmed, "sums": sums}
+    if gates:
+        result["gates"] = gate_ratio(time, waves[2], waves[3], POINT["flo"], *windows[0], name)[0]
+    return result
 
-    One path alone gives both sidebands equally at the quads, so their ratio at the sum is
-    the tilt of everything between the quads and the sum.
-    """
-    tilts = []
-    for path in ("i", "q"):
-        time, (summed,) = spectrum.read_wave(folder / f"single_{path}.txt")
-        start = code_windows(len(CODES[path]))[CODES[path].index(deck.DEFAULT_CODE)]
-        wanted, image = spectrum.tones(time, summed, start, RECORD, [WANTED, POINT["flo"] + POINT["fif"]])
-        if abs(wanted) == 0 or abs(image) == 0:
-            raise spectrum.MeasurementError(f"single_{path}: no wanted or image tone at the sum")
-        tilts.append(spectrum.db(abs(wanted) / abs(image)))
-    return sum(tilts) / len(tilts)
+
+def read_alone(folder):
+    """Wanted and image phasors of I alone at the sum."""
+    time, (summed,) = spectrum.read_wave(folder / "alone_i.txt")
+    wanted, image, _ = sum_tones(time, summed, deck.WINDOW_START, RECORD)
+    return wanted, image
 
 
 def read_gates(folder, name, flo):
-    """Q gate fundamental over the I one, and the fundamental of each in volts."""
     time, (gate_i, gate_q) = spectrum.read_wave(folder / f"{name}.txt", 2)
-    freqs = [flo, 2 * flo, 3 * flo]
-    length = LO_PERIODS / flo
-    first = spectrum.tones(time, gate_i, LO_START, length, freqs)[0]
-    second = spectrum.tones(time, gate_q, LO_START, length, freqs)[0]
-    if abs(first) == 0:
-        raise spectrum.MeasurementError(f"{name}: no LO at the I gates")
-    return second / first, abs(first)
+    return gate_ratio(time, gate_i, gate_q, flo, LO_START, LO_PERIODS / flo, name)
+
+
+def read_ac(values, temp, vdd, paths=True, phase=True):
+    """The .ac laws of every condition, and the phase law at the trim point's condition."""
+    laws = {}
+    for condition in conditions(temp, vdd) if paths else [TRIM_CONDITION]:
+        name = label(condition)
+        found = {"gain": {code: phasor(values, f"gain_{name}_{code}", "ac") for code in range(16)}}
+        if paths:
+            found["if"] = {path: [phasor(values, f"ac_{name}_{path}_{index}", "ac") for index in range(len(AC_FREQS))]
+                           for path in ("i", "q")}
+        laws[condition] = found
+    if phase:
+        laws[TRIM_CONDITION]["phase"] = {
+            freq: {code: phasor(values, f"phase_{code}_{freq / 1e9:g}".replace(".", "p"), "ac") for code in range(16)}
+            for freq in PHASE_FREQS}
+    for condition, found in laws.items():
+        for law, readings in found.items():
+            if any(not cmath.isfinite(value) or value == 0 for value in readings_of(readings)):
+                raise spectrum.MeasurementError(f"ac: a {law} reading at {label(condition)} is zero or not finite")
+    return laws
+
+
+def readings_of(nested):
+    """Every phasor of a law, however its readings are grouped."""
+    if isinstance(nested, dict):
+        return [value for inner in nested.values() for value in readings_of(inner)]
+    if isinstance(nested, list):
+        return [value for inner in nested for value in readings_of(inner)]
+    return [nested]
+
+
+# ============================================================================
+# I/Q error from the image
+# ============================================================================
+
+def image_error(image_ratio, rotation):
+    """I over Q as the image at the sum sees it, from both paths' image over wanted.
+
+    One path alone gives the image over wanted R, the rotation of everything between the
+    source and the sum. With both paths the ratio is R (1 - s) / (1 + s), where s is Q
+    over I as the image cancels it, so dividing by R leaves the error alone.
+    """
+    if rotation == 0:
+        raise spectrum.MeasurementError("a path's rotation of zero")
+    ratio = image_ratio / rotation
+    if ratio == 1:
+        raise spectrum.MeasurementError("no Q path in the image")
+    return (1 + ratio) / (1 - ratio)
+
+
+def rotation_from_gain_steps(sums, steps=GAIN_STEPS):
+    """I's own image over wanted from the change that the gain steps make at the sum.
+
+    A gain code moves only the I path, so its image and wanted tone change in I's ratio.
+    """
+    default = sums[steps[0]]
+    moved = [(sums[codes][1] - default[1]) / (sums[codes][0] - default[0]) for codes in steps[1:]]
+    return sum(moved) / len(moved)
+
+
+def iq_errors(sums, rotation):
+    """I over Q at each stepped code, as the image sees it."""
+    return {codes: image_error(image / wanted, rotation) for codes, (wanted, image, _) in sums.items()}
 
 
 # ============================================================================
 # One sample
 # ============================================================================
 
-def measure(folder, header, netlist, temp, vdd):
-    """Every block measurement of one sample, each deck in its own ngspice, side by side."""
-    jobs = {"both": both_deck(header, netlist), "single_i": single_deck(header, netlist, "i"),
-            "single_q": single_deck(header, netlist, "q"), "ac": ac_deck(header, netlist, temp, vdd)}
-    for condition in conditions(temp, vdd):
-        for flo in LO_FREQS:
-            jobs[f"lo_{label(condition)}_{flo / 1e9:g}"] = lo_deck(header, netlist, flo, *condition,
-                                                                    f"lo_{label(condition)}_{flo / 1e9:g}")
+def run_decks(jobs, folder):
+    """Each deck in its own ngspice, side by side, with their fingerprints compared."""
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         running = {name: pool.submit(deck.run, name, text, folder) for name, text in jobs.items()}
         values = {name: job.result() for name, job in running.items()}
     prints = {name: deck.fingerprint(found, name) for name, found in values.items()}
     deck.compare_fingerprints(prints)
+    return values, prints
 
-    untrimmed, sum_wanted, sum_lo = read_both(folder)
+
+def measure(folder, header, netlist, temp, vdd, lo_runs=False):
+    """Every block measurement of one sample at the trim point, with the .ac laws at the
+    corner's conditions too; lo_runs adds the LO alone at both ends of the band."""
+    jobs = {"stepped": stepped_deck(header, netlist), "alone_i": alone_deck(header, netlist),
+            "ac": ac_deck(header, netlist, temp, vdd)}
+    if lo_runs:
+        for flo in LO_FREQS:
+            jobs[f"lo_{flo / 1e9:g}"] = lo_deck(header, netlist, flo, *TRIM_CONDITION, f"lo_{flo / 1e9:g}")
+    values, prints = run_decks(jobs, folder)
+
+    stepped = read_stepped(folder)
+    alone = read_alone(folder)
+    rotation = alone[1] / alone[0]
+    default = stepped["sums"][DEFAULT]
     result = {
-        "untrimmed": untrimmed,
-        "sum_wanted": sum_wanted,
-        "sum_lo": sum_lo,
-        "i": read_single(folder, "i"),
-        "q": read_single(folder, "q"),
-        "tilt_db": read_tilt(folder),
+        "untrimmed": stepped["untrimmed"],
+        "sum_wanted": default[0],
+        "sum_lo": default[2],
+        "rotation": rotation,
+        "tilt_db": spectrum.db(abs(alone[0]) / abs(alone[1])),
+        "iq": iq_errors(stepped["sums"], rotation),
+        "gates": stepped["gates"],
+        "laws": read_ac(values["ac"], temp, vdd),
         "fingerprints": prints,
-        "conditions": {},
     }
-    for condition in conditions(temp, vdd):
-        name = label(condition)
-        if_paths = {path: [phasor(values["ac"], f"ac_{name}_{path}_{index}", "ac")
-                           for index in range(len(AC_FREQS))] for path in ("i", "q")}
-        gain = {code: phasor(values["ac"], f"gain_{name}_{code}", "ac") for code in range(16)}
-        gates = {flo: read_gates(folder, f"lo_{name}_{flo / 1e9:g}", flo) for flo in LO_FREQS}
-        result["conditions"][condition] = {"if": if_paths, "gain": gain, "gates": gates}
+    if lo_runs:
+        result["lo_gates"] = {flo: read_gates(folder, f"lo_{flo / 1e9:g}", flo)[0] for flo in LO_FREQS}
     return result
-
-
-def iq_of(measured):
-    """Gain (dB) and phase (degrees) error of I against Q at the default code, at the sum."""
-    return spectrum.iq_error(measured["i"][deck.DEFAULT_CODE], measured["q"][deck.DEFAULT_CODE])
 
 
 def angle(value):

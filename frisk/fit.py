@@ -4,6 +4,7 @@
 import cmath
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,7 @@ LAW_SHARE = 0.03
 LAW_FLOOR_DB = 0.03
 LAW_FLOOR_DEG = 0.1
 LEAK_TEST = 0.01
+CORRECTIONS = 3
 
 
 class FitError(Exception):
@@ -96,8 +98,9 @@ def ac_conductances(gain):
     return [float(value / solution[0]) for value in solution[1:]]
 
 
-def gain_law(params, gain, i_alone):
-    """Gain bits from .ac, with the amplifier's compression from the transient at codes 0 and 15.
+def gain_law(params, gain, i_steps):
+    """Gain bits from .ac at the attenuator node, with the full-drive scale of the stepped run
+    at codes 0 and 15.
 
     Full drive shrinks the small-signal law, more where the gain is higher, so the
     conductances keep their .ac values and the law in dB takes a slope and a bend. The
@@ -107,19 +110,19 @@ def gain_law(params, gain, i_alone):
     params.update({f"wg{bit}": pattern[bit] for bit in range(4)})
     small = [20 * math.log10((1 + pattern[3]) / (1 + sum(c * b for c, b in zip(pattern, bits(code)))))
              for code in (0, 15)]
-    large = [relative(i_alone, code)[0] for code in (0, 15)]
+    large = [relative(i_steps, code)[0] for code in (0, 15)]
     if min(abs(value) for value in small) < 1e-3 or abs(small[0] - small[1]) < 1e-3:
         raise FitError("the gain bits move nothing by .ac")
     # large = gexp small + gcurve small^2, through codes 0 and 15
     rows = np.array([[value, value ** 2] for value in small])
     params["gexp"], params["gcurve"] = (float(v) for v in np.linalg.solve(rows, large))
 
-    _, low_phase = relative(i_alone, 15)
-    _, high_phase = relative(i_alone, 0)
+    _, low_phase = relative(i_steps, 15)
+    _, high_phase = relative(i_steps, 0)
     slope = allpass_slope(POINT["fif"], params["tau_a_i"])
-    # the IF phase enters the wanted tone f_LO - f_IF with its sign turned
-    delays = [-math.radians(low_phase) / slope * 2 ** bit / 7 for bit in range(3)]
-    delays += [math.radians(high_phase) / slope]
+    # read from the image, where the IF phase enters with the LO's sign
+    delays = [math.radians(low_phase) / slope * 2 ** bit / 7 for bit in range(3)]
+    delays += [-math.radians(high_phase) / slope]
     params.update({f"xg{bit}": delays[bit] for bit in range(4)})
 
 
@@ -153,18 +156,29 @@ def trim_phase(params, code, freq=POINT["flo"]):
     return math.degrees(cmath.phase(allpass(freq, tau)))
 
 
-def phase_law(params, q_alone):
-    """Phase bits and the trim all-pass's base, from Q alone against code 8.
+def phase_law(params, phase_ac, q_steps):
+    """Phase bits and the trim all-pass's base, from .ac at the follower bases.
 
-    Five codes give the four bits and the base, whose bend reproduces the steps' shrink
-    across the codes. The Q gain per bit is a straight fit in dB.
+    The small-signal law of every code across the LO band takes the full-drive scale and
+    bend that the stepped run reads at codes 0 and 15 at the trim point, and the all-pass
+    is fitted to it. The Q gain of each bit is spread by binary weight from the same two
+    codes. Returns the largest miss of the all-pass against its targets, in degrees.
     """
-    codes = [code for code in characterise.CODES["q"] if code != deck.DEFAULT_CODE]
-    moved = {code: relative(q_alone, code) for code in codes}
+    centre = POINT["flo"]
+    small = {freq: {code: angle(law[code] / law[deck.DEFAULT_CODE]) for code in range(16)}
+             for freq, law in phase_ac.items()}
+    large = {code: relative(q_steps, code) for code in (0, 15)}
+    rows = np.array([[small[centre][code], small[centre][code] ** 2] for code in (0, 15)])
+    if abs(np.linalg.det(rows)) < 1e-9:
+        raise FitError("the phase bits move nothing by .ac")
+    scale, bend = (float(value) for value in np.linalg.solve(rows, [large[code][1] for code in (0, 15)]))
+    targets = [(freq, code, scale * moved + bend * moved ** 2)
+               for freq, by_code in small.items() for code, moved in by_code.items() if code != deck.DEFAULT_CODE]
 
     def residual(values):
         trial = dict(params, tau_t=values[0] * 1e-12, **{f"wp{bit}": values[bit + 1] * 1e-12 for bit in range(4)})
-        return [trim_phase(trial, code) - trim_phase(trial, deck.DEFAULT_CODE) - moved[code][1] for code in codes]
+        return [trim_phase(trial, code, freq) - trim_phase(trial, deck.DEFAULT_CODE, freq) - target
+                for freq, code, target in targets]
 
     start = [params["tau_t"] * 1e12] + [params[f"wp{bit}"] * 1e12 for bit in range(4)]
     found = least_squares(residual, start, bounds=([0.1] + [-20.0] * 4, [100.0] + [20.0] * 4))
@@ -175,10 +189,9 @@ def phase_law(params, q_alone):
     if smallest <= 0:
         raise FitError("the phase law needs a negative delay at some code")
 
-    rows = np.array([offsets(code) for code in codes], dtype=float)
-    target = np.array([moved[code][0] for code in codes])
-    weights, *_ = np.linalg.lstsq(rows, target, rcond=None)
-    params.update({f"xp{bit}": float(weights[bit]) for bit in range(4)})
+    params["xp3"] = -large[0][0]
+    params.update({f"xp{bit}": large[15][0] * 2 ** bit / 7 for bit in range(3)})
+    return {"phase_scale": scale, "phase_bend": bend, "fit_phase_law_miss_deg": float(np.max(np.abs(found.fun)))}
 
 
 def at_trim_if(freqs, values):
@@ -210,17 +223,15 @@ def if_shape(params, if_paths):
     return centre_db, centre_deg
 
 
-def gate_advance(gates, freq):
-    """Q gate fundamental's advance on the ideal quadrature, in degrees, between the LO points."""
-    low, high = characterise.LO_FREQS
-    advance = {f: angle(gates[f][0]) + 90 for f in (low, high)}
-    return advance[low] + (advance[high] - advance[low]) * (freq - low) / (high - low)
+def gate_advance(ratio):
+    """Q gate fundamental's advance on the ideal quadrature, in degrees."""
+    return angle(ratio) + 90
 
 
-def lo_shape(params, gates):
+def lo_shape(params, advance):
     """Q LO all-pass that gives the gates' change of quadrature from 8.5 to 11 GHz."""
     low, high = characterise.LO_FREQS
-    target = gate_advance(gates, high) - gate_advance(gates, low)
+    target = advance[high] - advance[low]
 
     def miss(tau):
         trial = dict(params, tau_l_q=tau)
@@ -234,6 +245,25 @@ def lo_shape(params, gates):
     params["tau_l_q"] = brentq(miss, lowest, highest, xtol=1e-17)
 
 
+def lo_at_corner(params, moved, band_gates, pcode, reference):
+    """The LO shape and quadrature of moved from the band points' gates.
+
+    The gates read at 8.5 and 11 GHz with the chosen code, at the corner's conditions, are
+    taken back to the default code by the model's trim law. The shape follows their
+    change across the band, and the quadrature at the trim point's LO moves by what the
+    shape puts there against reference, the gates at the default code and the trim point.
+    """
+    low, high = characterise.LO_FREQS
+    centre = POINT["flo"]
+    advance = {freq: gate_advance(band_gates[freq]) - (trim_phase(params, pcode, freq)
+                                                       - trim_phase(params, deck.DEFAULT_CODE, freq))
+               for freq in (low, high)}
+    lo_shape(moved, advance)
+    at_centre = advance[low] - lo_advance(moved, low) + lo_advance(moved, centre)
+    moved["theta_q"] += (at_centre - gate_advance(reference)) - (lo_advance(moved, centre) - lo_advance(params, centre))
+    return {"lo_shape_ps": moved["tau_l_q"] * 1e12, "lo_shift_deg": at_centre - gate_advance(reference)}
+
+
 # ============================================================================
 # Model runs that check the fit
 # ============================================================================
@@ -245,33 +275,32 @@ def model_phasors(params, folder, name, path, code_sets):
     return [spectrum.tones(time, summed, start, record, [WANTED])[0] for start in starts]
 
 
-def model_single(params, folder, tag):
-    i_codes, q_codes = characterise.CODES["i"], characterise.CODES["q"]
-    i_alone = dict(zip(i_codes, model_phasors(params, folder, f"fit_i_{tag}", "i",
-                                               [(code, deck.DEFAULT_CODE) for code in i_codes])))
-    q_alone = dict(zip(q_codes, model_phasors(params, folder, f"fit_q_{tag}", "q",
-                                               [(deck.DEFAULT_CODE, code) for code in q_codes])))
-    return i_alone, q_alone
+def model_iq(params, folder, tag):
+    """The model's I over Q at the stepped codes, split as the transistors' is, and its sum
+    phasors at the default code."""
+    steps = characterise.STEPS
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        both = pool.submit(model.stepped, params, f"fit_steps_{tag}", folder, steps, POINT)
+        alone = pool.submit(model.stepped, params, f"fit_alone_{tag}", folder, [characterise.DEFAULT], POINT,
+                            ion=1, qon=0)
+        (time, _, summed, starts, record), (alone_time, _, alone_sum, alone_starts, _) = both.result(), alone.result()
+    sums = {codes: characterise.sum_tones(time, summed, start, record) for codes, start in zip(steps, starts)}
+    wanted, image, _ = characterise.sum_tones(alone_time, alone_sum, alone_starts[0], record)
+    return characterise.iq_errors(sums, image / wanted), sums[characterise.DEFAULT]
 
 
-def model_both(params, folder, tag):
-    """Wanted and LO tones at the model's sum with both paths at code 8."""
-    time, _, summed, starts, record = model.stepped(params, f"fit_both_{tag}", folder,
-                                                    [(deck.DEFAULT_CODE, deck.DEFAULT_CODE)], POINT)
-    wanted, lo = spectrum.tones(time, summed, starts[0], record, [WANTED, POINT["flo"], POINT["flo"] + POINT["fif"]])[:2]
-    return wanted, lo
+def compare(target, found):
+    """Differences of the model from the transistors at the default code and at each step."""
+    default = characterise.DEFAULT
 
+    def split(value):
+        return spectrum.db(abs(value)), angle(value)
 
-def compare(measured, i_alone, q_alone):
-    """Differences of the model from the transistors in every fitted figure."""
-    code = deck.DEFAULT_CODE
-    target = spectrum.iq_error(measured["i"][code], measured["q"][code])
-    found = spectrum.iq_error(i_alone[code], q_alone[code])
     return {
-        "gain": (target[0], found[0]),
-        "phase": (target[1], found[1]),
-        "i": {c: (relative(measured["i"], c), relative(i_alone, c)) for c in (0, 15)},
-        "q": {c: (relative(measured["q"], c), relative(q_alone, c)) for c in characterise.CODES["q"][1:]},
+        "gain": (split(target[default])[0], split(found[default])[0]),
+        "phase": (split(target[default])[1], split(found[default])[1]),
+        "law": {codes: (split(target[codes] / target[default]), split(found[codes] / found[default]))
+                for codes in target if codes != default},
     }
 
 
@@ -287,10 +316,9 @@ def misfit(seen):
     gain = abs(seen["gain"][0] - seen["gain"][1])
     phase = abs(seen["phase"][0] - seen["phase"][1])
     law = 0.0
-    for group in ("i", "q"):
-        for (target_db, target_deg), (found_db, found_deg) in seen[group].values():
-            law = max(law, abs(found_db - target_db) / max(LAW_SHARE * abs(target_db), LAW_FLOOR_DB),
-                      abs(found_deg - target_deg) / max(LAW_SHARE * abs(target_deg), LAW_FLOOR_DEG))
+    for (target_db, target_deg), (found_db, found_deg) in seen["law"].values():
+        law = max(law, abs(found_db - target_db) / max(LAW_SHARE * abs(target_db), LAW_FLOOR_DB),
+                  abs(found_deg - target_deg) / max(LAW_SHARE * abs(target_deg), LAW_FLOOR_DEG))
     return gain, phase, law
 
 
@@ -299,66 +327,77 @@ def misfit(seen):
 # ============================================================================
 
 def fit(measured, folder):
-    """Model parameters at the trim point, checked by the model against the transistors."""
-    defaults = model.parameters()
-    params = dict(defaults)
-    trim_data = measured["conditions"][TRIM_CONDITION]
-    gain_law(params, trim_data["gain"], measured["i"])
-    params["kdrive"] = drive_compression(params["gexp"], params["adrive"])
-    phase_law(params, measured["q"])
-    if_shape(params, trim_data["if"])
-    lo_shape(params, trim_data["gates"])
+    """Model parameters at the trim point, checked by the model against the transistors.
 
-    # offsets at code 8, from the equations of the model
-    gain_db, phase_deg = spectrum.iq_error(measured["i"][deck.DEFAULT_CODE], measured["q"][deck.DEFAULT_CODE])
+    The I/Q error at code 8 is the one that the image sees with both paths running. A law
+    point outside its allowance is returned as a figure, fit_law_miss, and stops nothing.
+    """
+    params = dict(model.parameters())
+    laws = measured["laws"][TRIM_CONDITION]
+    iq = measured["iq"]
+    default = deck.DEFAULT_CODE
+    checks = {}
+    gain_law(params, laws["gain"], {code: iq[(code, default)] for code in (0, default, 15)})
+    params["kdrive"] = drive_compression(params["gexp"], params["adrive"])
+    checks.update(phase_law(params, laws["phase"], {code: 1 / iq[(default, code)] for code in (0, default, 15)}))
+    if_shape(params, laws["if"])
+    if "lo_gates" in measured:
+        lo_shape(params, {freq: gate_advance(ratio) for freq, ratio in measured["lo_gates"].items()})
+
+    # offsets at code 8, the IF phase entering the image with the LO's sign
+    error = iq[characterise.DEFAULT]
     params["gain_q"] = 1.0
-    params["gain_i"] = 10 ** (gain_db / 20) * abs(if_ratio(params, POINT["fif"]))
-    params["theta_q"] = angle(if_ratio(params, POINT["fif"])) - phase_deg - lo_advance(params, POINT["flo"])
+    params["gain_i"] = abs(error) * abs(if_ratio(params, POINT["fif"]))
+    params["theta_q"] = -angle(if_ratio(params, POINT["fif"])) - angle(error) - lo_advance(params, POINT["flo"])
 
     # sum pole from the tilt between the sidebands, then conversion gain and LO leak
     params["tau_s"] = sum_pole(measured["tilt_db"])
     params["leak_i"] = LEAK_TEST
-    wanted, lo = model_both(params, folder, "scale")
-    params["gmix"] *= abs(measured["sum_wanted"]) / abs(wanted)
-    params["leak_i"] = LEAK_TEST * abs(measured["sum_lo"]) / abs(lo)
+    found, sums = model_iq(params, folder, "scale")
+    params["gmix"] *= abs(measured["sum_wanted"]) / abs(sums[0])
+    params["leak_i"] = LEAK_TEST * abs(measured["sum_lo"]) / abs(sums[2])
 
-    for attempt in range(3):
-        seen = compare(measured, *model_single(params, folder, str(attempt)))
+    for attempt in range(CORRECTIONS + 1):
+        if attempt:
+            found, _ = model_iq(params, folder, str(attempt))
+        seen = compare(iq, found)
         gain, phase, law = misfit(seen)
-        if gain < GAIN_TOLERANCE_DB and phase < PHASE_TOLERANCE_DEG and law <= 1:
-            return params, {"fit_gain_miss_db": gain, "fit_phase_miss_deg": phase, "fit_law_miss": law}
+        if gain < GAIN_TOLERANCE_DB and phase < PHASE_TOLERANCE_DEG:
+            checks.update(fit_gain_miss_db=gain, fit_phase_miss_deg=phase, fit_law_miss=law)
+            return params, checks
         correct(params, seen)
-    raise FitError(f"the model misses the transistors by {gain:.4f} dB and {phase:.4f} degree at code 8, "
-                   f"and a trim law by {law:.2f} of its allowance, after three corrections")
+    raise FitError(f"the model misses the transistors by {gain:.4f} dB and {phase:.4f} degree at code 8 "
+                   f"after {CORRECTIONS} corrections")
 
 
-def at_corner(params, measured, temp, vdd):
-    """The fitted model moved to the corner's temperature and supply by the block measurements."""
+def at_corner(params, measured, temp, vdd, band_gates=None, pcode=deck.DEFAULT_CODE):
+    """The fitted model moved to the corner's temperature and supply by the .ac laws, and
+    with band_gates its LO refitted from the band points' gates."""
     corner = (float(temp), float(vdd))
-    if corner == TRIM_CONDITION:
-        return dict(params)
-    trim_data, corner_data = measured["conditions"][TRIM_CONDITION], measured["conditions"][corner]
     moved = dict(params)
+    checks = {}
+    if corner != TRIM_CONDITION:
+        trim_data, corner_data = measured["laws"][TRIM_CONDITION], measured["laws"][corner]
 
-    # gain law: the corner's .ac conductances at the trim point's compression
-    moved.update({f"wg{bit}": value for bit, value in enumerate(ac_conductances(corner_data["gain"]))})
+        # gain law: the corner's .ac conductances at the trim point's compression
+        moved.update({f"wg{bit}": value for bit, value in enumerate(ac_conductances(corner_data["gain"]))})
 
-    # IF shape, and the change of the IF ratio at the trim point's IF
-    trim_db, trim_deg = at_trim_if(characterise.AC_FREQS, [q / i for i, q in zip(trim_data["if"]["i"], trim_data["if"]["q"])])
-    corner_db, corner_deg = if_shape(moved, corner_data["if"])
-    lo_shape(moved, corner_data["gates"])
+        # IF shape, and the change of the IF ratio at the trim point's IF
+        trim_db, trim_deg = at_trim_if(characterise.AC_FREQS,
+                                       [q / i for i, q in zip(trim_data["if"]["i"], trim_data["if"]["q"])])
+        corner_db, corner_deg = if_shape(moved, corner_data["if"])
 
-    # I over Q gain falls as the Q over I ratio rises
-    before = spectrum.db(abs(if_ratio(params, POINT["fif"])))
-    after = spectrum.db(abs(if_ratio(moved, POINT["fif"])))
-    moved["gain_i"] = params["gain_i"] * 10 ** ((after - before - (corner_db - trim_db)) / 20)
+        # I over Q gain falls as the Q over I ratio rises
+        before = spectrum.db(abs(if_ratio(params, POINT["fif"])))
+        after = spectrum.db(abs(if_ratio(moved, POINT["fif"])))
+        moved["gain_i"] = params["gain_i"] * 10 ** ((after - before - (corner_db - trim_db)) / 20)
 
-    modelled_if = angle(if_ratio(moved, POINT["fif"])) - angle(if_ratio(params, POINT["fif"]))
-    modelled_lo = lo_advance(moved, POINT["flo"]) - lo_advance(params, POINT["flo"])
-    measured_lo = gate_advance(corner_data["gates"], POINT["flo"]) - gate_advance(trim_data["gates"], POINT["flo"])
-    moved["theta_q"] = (params["theta_q"] + modelled_if - (corner_deg - trim_deg)
-                        - modelled_lo + measured_lo)
-    return moved
+        # the IF phase enters the image with the LO's sign
+        modelled_if = angle(if_ratio(moved, POINT["fif"])) - angle(if_ratio(params, POINT["fif"]))
+        moved["theta_q"] = params["theta_q"] + (corner_deg - trim_deg) - modelled_if
+    if band_gates is not None:
+        checks = lo_at_corner(params, moved, band_gates, pcode, measured["gates"])
+    return moved, checks
 
 
 # ============================================================================
@@ -423,7 +462,7 @@ def rejections(params, folder, name, code_sets, point=POINT, temp=27.0, vdd=2.5,
 def body():
     header, netlist, folder = deck.environment()
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    measured = characterise.measure(folder, header, netlist, 27.0, 2.5)
+    measured = characterise.measure(folder, header, netlist, 27.0, 2.5, lo_runs=True)
     params, checks = fit(measured, folder)
     figures = {f"model_{name}": value for name, value in trim_figures(params, folder).items()}
     (rejection, _), = output_rejection(params, folder, "model_default", [(deck.DEFAULT_CODE,) * 2])

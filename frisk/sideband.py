@@ -17,7 +17,9 @@ BAND_WINDOW = 6e-9
 SOURCE_ERROR = {"qgain": 10 ** (-2 / 20), "qlag": 10.0}
 AGREEMENT_WINDOW = (15.0, 30.0)
 AGREEMENT_TARGETS = (18.0, 22.5, 27.0)
-AGREEMENT_CANDIDATES = [(gain, phase) for gain in (0, 4, 8, 12, 15) for phase in (0, 4, 8, 12, 15)]
+# codes that the stepped characterisation never visits, so nothing is fitted where judged
+AGREEMENT_CODES = (0, 4, 12, 15)
+AGREEMENT_CANDIDATES = [(gain, phase) for gain in AGREEMENT_CODES for phase in AGREEMENT_CODES]
 BAND_LO = [8.5e9, 9.0e9, 9.5e9, 10.0e9, 10.5e9, 11.0e9]
 BAND_IF = [0.95e9, 1.2e9, 1.45e9]
 BAND_RECORD = 20e-9
@@ -29,19 +31,32 @@ VLIM_RANGE = (1e-4, 0.3)
 # ============================================================================
 
 def band_run(name, point, temp, vdd, codes, folder, header, netlist):
-    """One band point at the chosen code, read at the output and the sum in a Blackman-Harris window."""
+    """One band point at the chosen code, read at the output and the sum in a Blackman-Harris
+    window, and at the mixer gates."""
     stop = deck.WINDOW_START + BAND_WINDOW + deck.RECORD_MARGIN
     lines = [".control"] + deck.fingerprint_control(temp, vdd)
     lines += deck.set_code("g", codes[0], vdd) + deck.set_code("p", codes[1], vdd)
-    lines += ["save v(outp) v(outn) v(xdut.sump) v(xdut.sumn)", deck.transient(stop),
-              "let vout = v(outp) - v(outn)", "let vsum = v(xdut.sump) - v(xdut.sumn)",
-              f"wrdata {name}.txt vout vsum", ".endc", ".end"]
+    lines += ["save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) " + characterise.gate_saves(), deck.transient(stop),
+              "let vout = v(outp) - v(outn)", "let vsum = v(xdut.sump) - v(xdut.sumn)"]
+    lines += characterise.gate_lines() + [f"wrdata {name}.txt vout vsum gate_i gate_q", ".endc", ".end"]
     text = deck.circuit(header, netlist, point, temp, vdd, gcode=codes[0], pcode=codes[1])
     values = deck.run(name, text + "\n".join(lines) + "\n", folder)
-    time, (output, summed) = spectrum.read_wave(folder / f"{name}.txt", 2)
+    time, (output, summed, gate_i, gate_q) = spectrum.read_wave(folder / f"{name}.txt", 4)
     figures = spectrum.sideband(time, output, point["flo"], point["fif"], deck.WINDOW_START, BAND_WINDOW, False)
     figures["sum_rejection_db"] = sum_rejection(time, summed, point, deck.WINDOW_START, BAND_WINDOW, "bh")
-    return figures, deck.fingerprint(values, name)
+    gates, _ = characterise.gate_ratio(time, gate_i, gate_q, point["flo"], deck.WINDOW_START, BAND_WINDOW, name)
+    return figures, gates, deck.fingerprint(values, name)
+
+
+def trim_point_run(codes, folder, header, netlist):
+    """Both paths at the trim point and its condition with the chosen code, as the procedure
+    trims for."""
+    name = "trim_point"
+    text = characterise.stepped_deck(header, netlist, [codes], gates=False, name=name)
+    values = deck.run(name, text, folder)
+    found = characterise.read_stepped(folder, [codes], gates=False, name=name)
+    wanted, image, _ = found["sums"][codes]
+    return found["untrimmed"], spectrum.db(abs(wanted) / abs(image)), deck.fingerprint(values, name)
 
 
 def sum_rejection(time, summed, point, start, length, window):
@@ -139,7 +154,7 @@ def judge_agreement(run_model, transistor_output, transistor_sum, width_range=VL
     }
 
 
-def model_band(params, folder, codes, temp, vdd):
+def model_band(params, folder, codes, temp, vdd, tag="band"):
     """The model's rejection at the output and at the sum with the chosen code over the band
     grid, in coherent records.
 
@@ -153,7 +168,7 @@ def model_band(params, folder, codes, temp, vdd):
             point = {"flo": flo, "fif": fif}
             if not spectrum.is_coherent(BAND_RECORD, [flo, fif]):
                 raise spectrum.MeasurementError(f"LO {flo:g} Hz and IF {fif:g} Hz are not coherent in the record")
-            name = f"band_{flo / 1e9:g}_{fif / 1e9:g}"
+            name = f"{tag}_{flo / 1e9:g}_{fif / 1e9:g}"
             (out, total), = fit.rejections(params, folder, name, [codes], point, temp, vdd, record=BAND_RECORD)
             at_output[(flo, fif)], at_sum[(flo, fif)] = out, total
     return at_output, at_sum
@@ -168,7 +183,7 @@ def body():
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     common = dict(folder=folder, header=header, netlist=netlist)
 
-    # block measurements and the model at the trim point
+    # block measurements and the model at the trim point, LO shape at its default
     measured = characterise.measure(folder, header, netlist, temp, vdd)
     params, checks = fit.fit(measured, folder)
 
@@ -184,55 +199,72 @@ def body():
 
     agreement = judge_agreement(run_model, transistor, transistor_sum)
     params["vlim"] = agreement["vlim"]
+    (model_untrimmed, _), = fit.output_rejection(params, folder, "model_default", [characterise.DEFAULT])
 
     # production trim on the model, as a tester would run it
     trim_folder = folder / "procedure"
     codes = procedure.run(tester.measure_with(params, trim_folder), trim_folder, folder / "code.txt")
 
-    # the chosen code on transistors at both band points, at the corner's conditions
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # the chosen code on transistors at both band points at the corner's conditions, and at
+    # the trim point at its own
+    with ThreadPoolExecutor(max_workers=3) as pool:
         low_job = pool.submit(band_run, "low_band", deck.LOW_BAND, temp, vdd, codes, **common)
         high_job = pool.submit(band_run, "high_band", deck.HIGH_BAND, temp, vdd, codes, **common)
-        (low_band, low_print), (high_band, high_print) = low_job.result(), high_job.result()
+        point_job = pool.submit(trim_point_run, codes, **common)
+        (low_band, low_gates, low_print), (high_band, high_gates, high_print) = low_job.result(), high_job.result()
+        trim_point, trim_point_sum, point_print = point_job.result()
     deck.compare_fingerprints({**measured["fingerprints"], "agreement": agreement_print,
-                               "low_band": low_print, "high_band": high_print})
+                               "low_band": low_print, "high_band": high_print, "trim_point": point_print})
 
-    # the model over the band at the corner's conditions
-    corner_params = fit.at_corner(params, measured, temp, vdd)
+    # the model over the band at the corner's conditions, LO refitted from the band gates
+    band_gates = {deck.LOW_BAND["flo"]: low_gates, deck.HIGH_BAND["flo"]: high_gates}
+    corner_params, lo_checks = fit.at_corner(params, measured, temp, vdd, band_gates, codes[1])
+    default_shape, _ = fit.at_corner(params, measured, temp, vdd)
     for name, values in (("model_trim_point.json", params), ("model_corner.json", corner_params)):
         (folder / name).write_text(json.dumps({key: float(value) for key, value in values.items()}, indent=1) + "\n")
-    band, band_sum = model_band(corner_params, folder, codes, temp, vdd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        refitted = pool.submit(model_band, corner_params, folder, codes, temp, vdd, "band")
+        unfitted = pool.submit(model_band, default_shape, folder, codes, temp, vdd, "band_default_shape")
+        (band, band_sum), (band_default_shape, _) = refitted.result(), unfitted.result()
     worst = spectrum.worst([low_band, high_band])
     rows = [f"{flo:g},{fif:g},{value:.4f},model" for (flo, fif), value in band.items()]
     rows += [f"{point['flo']:g},{point['fif']:g},{figures['rejection_db']:.4f},transistors"
              for point, figures in ((deck.LOW_BAND, low_band), (deck.HIGH_BAND, high_band))]
     (folder / "band.csv").write_text("flo_hz,fif_hz,rejection_db,source\n" + "\n".join(rows) + "\n")
 
+    low, high = ((point["flo"], point["fif"]) for point in (deck.LOW_BAND, deck.HIGH_BAND))
     figures = {
         "rejection_db": worst["rejection_db"],
         "lo_leakage_dbc": worst["lo_dbc"],
         "model_band_db": min(band.values()),
+        "model_band_default_shape_db": min(band_default_shape.values()),
         "model_error_db": agreement["error_db"],
         "model_error_unfitted_db": agreement["unfitted_error_db"],
         "compression_miss_db": agreement["compression_miss_db"],
         "untrimmed_db": measured["untrimmed"]["rejection_db"],
         "untrimmed_lo_dbc": measured["untrimmed"]["lo_dbc"],
+        "model_untrimmed_db": model_untrimmed,
+        "trim_point_db": trim_point["rejection_db"],
+        "trim_point_sum_db": trim_point_sum,
+        "trim_point_lo_dbc": trim_point["lo_dbc"],
         "gtrim": codes[0],
         "ptrim": codes[1],
+        "iq_gain_db": spectrum.db(abs(measured["iq"][characterise.DEFAULT])),
+        "iq_phase_deg": characterise.angle(measured["iq"][characterise.DEFAULT]),
         "low_rejection_db": low_band["rejection_db"],
         "high_rejection_db": high_band["rejection_db"],
-        "model_low_rejection_db": band[(deck.LOW_BAND["flo"], deck.LOW_BAND["fif"])],
-        "model_high_rejection_db": band[(deck.HIGH_BAND["flo"], deck.HIGH_BAND["fif"])],
+        "model_low_rejection_db": band[low],
+        "model_high_rejection_db": band[high],
         "low_sum_rejection_db": low_band["sum_rejection_db"],
         "high_sum_rejection_db": high_band["sum_rejection_db"],
-        "model_low_sum_rejection_db": band_sum[(deck.LOW_BAND["flo"], deck.LOW_BAND["fif"])],
-        "model_high_sum_rejection_db": band_sum[(deck.HIGH_BAND["flo"], deck.HIGH_BAND["fif"])],
+        "model_low_sum_rejection_db": band_sum[low],
+        "model_high_sum_rejection_db": band_sum[high],
         "low_lo_dbc": low_band["lo_dbc"],
         "high_lo_dbc": high_band["lo_dbc"],
         "low_settle_db": low_band["settle_db"],
         "high_settle_db": high_band["settle_db"],
         "vlim_mv": 1e3 * params["vlim"],
-        "fingerprint_amp_i_uv": measured["fingerprints"]["both"]["fp_amp_i"],
+        "fingerprint_amp_i_uv": measured["fingerprints"]["stepped"]["fp_amp_i"],
     }
     for index, (codes_set, value, total, (model_value, model_total)) in enumerate(
             zip(code_sets, transistor, transistor_sum, agreement["model"]), 1):
@@ -240,6 +272,7 @@ def body():
                         f"agreement{index}_transistor_db": value, f"agreement{index}_model_db": model_value,
                         f"agreement{index}_sum_transistor_db": total, f"agreement{index}_sum_model_db": model_total})
     figures.update(checks)
+    figures.update(lo_checks)
     return figures
 
 

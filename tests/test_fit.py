@@ -58,13 +58,44 @@ def test_a_gain_law_that_moves_nothing_fails():
 # Phase law
 # ============================================================================
 
-def test_phase_law_comes_back_from_the_model_equations():
+def small_phase_law(known):
+    """An .ac law at the trim node whose phase is the known all-pass's, halved."""
+    return {freq: {code: cmath.exp(0.5j * math.radians(fit.trim_phase(known, code, freq))) for code in range(16)}
+            for freq in characterise.PHASE_FREQS}
+
+
+def phase_steps(known, scale=2.0, gain_db=(0.0, 0.0)):
+    """Q at codes 0, 8 and 15 at full drive, scale times the .ac law's phase."""
+    flo = deck.TRIM_POINT["flo"]
+    moved = {code: fit.trim_phase(known, code, flo) - fit.trim_phase(known, 8, flo) for code in (0, 8, 15)}
+    level = {0: gain_db[0], 8: 0.0, 15: gain_db[1]}
+    return {code: 10 ** (level[code] / 20) * cmath.exp(1j * math.radians(0.5 * scale * moved[code] + 3.0))
+            for code in (0, 8, 15)}
+
+
+def test_phase_law_comes_back_from_the_ac_law_at_full_drive():
     known = dict(DEFAULTS, tau_t=15e-12, wp0=0.2e-12, wp1=0.41e-12, wp2=0.79e-12, wp3=1.6e-12)
-    q_alone = {code: cmath.exp(1j * math.radians(fit.trim_phase(known, code))) for code in characterise.CODES["q"]}
     params = dict(DEFAULTS)
-    fit.phase_law(params, q_alone)
+    found = fit.phase_law(params, small_phase_law(known), phase_steps(known))
+    assert found["phase_scale"] == pytest.approx(2.0, rel=1e-3)
+    assert found["fit_phase_law_miss_deg"] < 0.05
     for name in ("tau_t", "wp0", "wp1", "wp2", "wp3"):
-        assert params[name] == pytest.approx(known[name], rel=1e-3), name
+        assert params[name] == pytest.approx(known[name], rel=0.02), name
+
+
+def test_phase_law_spreads_the_q_gain_of_the_end_codes_over_the_bits():
+    known = dict(DEFAULTS, tau_t=15e-12, wp0=0.2e-12, wp1=0.41e-12, wp2=0.79e-12, wp3=1.6e-12)
+    params = dict(DEFAULTS)
+    fit.phase_law(params, small_phase_law(known), phase_steps(known, gain_db=(0.07, -0.14)))
+    assert params["xp3"] == pytest.approx(-0.07, abs=1e-9)
+    assert params["xp0"] + params["xp1"] + params["xp2"] == pytest.approx(-0.14, abs=1e-9)
+    assert params["xp2"] == pytest.approx(4 * params["xp0"], rel=1e-9)
+
+
+def test_a_phase_law_that_moves_nothing_fails():
+    flat = {freq: {code: 1 + 0j for code in range(16)} for freq in characterise.PHASE_FREQS}
+    with pytest.raises(fit.FitError):
+        fit.phase_law(dict(DEFAULTS), flat, {0: 1, 8: 1, 15: 1})
 
 
 def test_phase_steps_shrink_as_the_trim_delay_grows():
@@ -91,17 +122,38 @@ def test_if_shape_comes_back_from_a_known_ratio():
 @pytest.mark.parametrize("tau", [3e-12, 9e-12])
 def test_lo_shape_comes_back_from_gate_phases(tau):
     known = dict(DEFAULTS, tau_l_q=tau)
-    gates = {freq: (cmath.exp(1j * math.radians(fit.lo_advance(known, freq) - 90 + 0.3)), 0.5)
-             for freq in characterise.LO_FREQS}
+    advance = {freq: fit.gate_advance(cmath.exp(1j * math.radians(fit.lo_advance(known, freq) - 90 + 0.3)))
+               for freq in characterise.LO_FREQS}
     params = dict(DEFAULTS)
-    fit.lo_shape(params, gates)
+    fit.lo_shape(params, advance)
     assert params["tau_l_q"] == pytest.approx(tau, rel=1e-4)
 
 
 def test_a_quadrature_slope_beyond_the_all_pass_fails():
-    gates = {8.5e9: (cmath.exp(-1j * math.radians(90)), 0.5), 11e9: (cmath.exp(-1j * math.radians(60)), 0.5)}
     with pytest.raises(fit.FitError):
-        fit.lo_shape(dict(DEFAULTS), gates)
+        fit.lo_shape(dict(DEFAULTS), {8.5e9: 0.0, 11e9: 30.0})
+
+
+@pytest.mark.parametrize("pcode", [8, 11])
+def test_lo_at_corner_moves_the_quadrature_by_the_gates(pcode):
+    params = dict(DEFAULTS, tau_t=15e-12, wp0=0.2e-12, wp1=0.4e-12, wp2=0.8e-12, wp3=1.6e-12, theta_q=0.5)
+    corner = dict(params, tau_l_q=8e-12)
+    shift = 0.4
+
+    def gates(freq, code):
+        trim = fit.trim_phase(params, code, freq) - fit.trim_phase(params, 8, freq)
+        return cmath.exp(1j * math.radians(fit.lo_advance(corner, freq) - 90 + trim + shift))
+
+    reference = cmath.exp(1j * math.radians(fit.lo_advance(params, deck.TRIM_POINT["flo"]) - 90))
+    moved = dict(params)
+    found = fit.lo_at_corner(params, moved, {freq: gates(freq, pcode) for freq in characterise.LO_FREQS},
+                             pcode, reference)
+    assert moved["tau_l_q"] == pytest.approx(8e-12, rel=1e-4)
+    flo = deck.TRIM_POINT["flo"]
+    # the model's quadrature at the trim point's LO moves by the gates' change there
+    change = (moved["theta_q"] + fit.lo_advance(moved, flo)) - (params["theta_q"] + fit.lo_advance(params, flo))
+    assert change == pytest.approx(fit.lo_advance(corner, flo) - fit.lo_advance(params, flo) + shift, abs=1e-6)
+    assert found["lo_shape_ps"] == pytest.approx(8.0, rel=1e-4)
 
 
 # ============================================================================
@@ -236,22 +288,22 @@ def test_a_tilt_towards_the_image_fits_no_pole(tilt):
         fit.sum_pole(tilt)
 
 
-def write_single(folder, path, image_db):
+def write_alone(folder, image_db):
     point = deck.TRIM_POINT
-    stop = characterise.code_windows(len(characterise.CODES[path]))[-1] + characterise.RECORD + 1e-11
-    time = np.arange(0, stop, 1e-12)
+    time = np.arange(0, deck.WINDOW_START + characterise.RECORD + 1e-11, 1e-12)
     wave = (np.sin(2 * np.pi * (point["flo"] - point["fif"]) * time)
             + 10 ** (-image_db / 20) * np.sin(2 * np.pi * (point["flo"] + point["fif"]) * time + 0.7))
-    np.savetxt(folder / f"single_{path}.txt", np.column_stack([time, wave]))
+    np.savetxt(folder / "alone_i.txt", np.column_stack([time, wave]))
 
 
-def test_tilt_reads_the_wanted_over_the_image(tmp_path):
-    write_single(tmp_path, "i", 1.0)
-    write_single(tmp_path, "q", 1.4)
-    assert characterise.read_tilt(tmp_path) == pytest.approx(1.2, abs=0.01)
+def test_alone_reads_the_wanted_over_the_image(tmp_path):
+    write_alone(tmp_path, 1.2)
+    wanted, image = characterise.read_alone(tmp_path)
+    assert spectrum.db(abs(wanted) / abs(image)) == pytest.approx(1.2, abs=0.01)
+    # a sine of phase 0.7 rad is a phasor at 0.7 - 90 degrees
+    assert math.degrees(cmath.phase(image / wanted)) == pytest.approx(math.degrees(0.7), abs=0.05)
 
 
-def test_tilt_without_a_path_fails(tmp_path):
-    write_single(tmp_path, "i", 1.0)
+def test_alone_without_its_record_fails(tmp_path):
     with pytest.raises(spectrum.MeasurementError):
-        characterise.read_tilt(tmp_path)
+        characterise.read_alone(tmp_path)
