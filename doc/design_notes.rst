@@ -726,7 +726,7 @@ The split divides by I's image over wanted tone from the I-alone window. The sam
 can also be read inside the both-path run from the change that the gain steps make at
 the sum, because a gain code moves only the I path. Without mismatch the two readings
 differ by 3.7 degrees at tt and 6.6 degrees at slow_cold, and the ratio of Q read from the
-phase steps differs again, by 6 degrees between codes 0 and 15 (model bench decks,
+phase steps differs again, by 5 to 6 degrees between codes 0 and 15 (model bench decks,
 ``signoff sim signoff/frisk.toml model`` at each corner on this section's working tree).
 Run alone with its code stepped, I's image also turns by 1.16 and -0.86 degrees at gain
 codes 0 and 15 while its wanted tone turns by -0.09 and +0.16 degree, so the ratio
@@ -735,16 +735,16 @@ follows the drive level, which the limiter's input loads nonlinearly (note 11.10
 Such a rotation turns the error vector of every code by the same angle, so the image's
 null, where the split reads exactly 1, does not move with it, and the code-8 error moved
 by 0.17 degree and 0.01 dB between the two readings at tt sample 2. The cross terms
-read at codes 0 and 15 do move with it, by about 0.016 degree of I phase per gain code for
+read at codes 0 and 15 do move with it, by about 0.02 degree of I phase per gain code for
 each degree of rotation. The bench keeps the I-alone window that the plan gives for the
 rotation, and the model's cross terms are the ones that the image sees with that window.
 
 12.3 The trims are less orthogonal with both paths running
 ----------------------------------------------------------
 
-With both paths running, the phase code moves the Q gain that the image sees by 0.033 dB
-a code at slow_cold, 0.026 at tt and 0.017 at fast_hot, against 0.014 dB or less read with
-Q alone by the trim bench. A one-off run at slow_cold without mismatch stepped each path
+With both paths running, the phase code moves the Q gain that the image sees by 0.036 dB
+a code at slow_cold, 0.026 at tt and 0.017 at fast_hot (the model bench's model_phase_cross_db,
+CI run of commit 45f9c17), against 0.014 dB or less read with Q alone by the trim bench. A one-off run at slow_cold without mismatch stepped each path
 alone through the codes at the trim point (decks built by ``characterise.stepped_deck``
 on the model bench's netlist, this section's working tree). With I alone, the Q phase
 code moved I's wanted tone at the sum by +0.49 and -0.48 degree at codes 0 and 15 and its
@@ -761,8 +761,8 @@ code 0 and +1.487 and -0.938 dB at phase code 15, so the gain reach over the squ
 both paths is 0.938 dB at slow_cold against 1.228 dB at phase code 8. In the frame that
 makes the cross terms smallest it reads 0.957 dB. Re-centring the gain code cannot help,
 because the two short sides add up to 1.96 dB. The model now carries these cross terms,
-and model_gain_reach reads 0.972 dB at slow_cold (model bench on this section's working
-tree), under its 1 dB. The row stands in signoff/pending. The locked gain_trim_range,
+and model_gain_reach reads 0.972 dB at slow_cold (model bench, CI run of commit 45f9c17),
+under its 1 dB. The row stands in signoff/pending. The locked gain_trim_range,
 read with one path driven, is met. The cure belongs to the rework of the phase trim,
 whose cross term must be budgeted with both paths running.
 
@@ -1096,3 +1096,25 @@ slow_cold sample 4 moved from 7/6 to 8/6 and lost 4.8 dB at the trim point and 5
 the band points, fast_hot sample 1 moved from 7/8 to 8/8 and lost 2.5 and 3.1 dB, and
 tt sample 6 lost 0.6 dB at the band points. Every one of them still meets the own row of
 45 dB at the trim point.
+
+12.7 Run time in F
+------------------
+
+The plan gave each sideband sample about 10 F, its 53 ns of whole-macro transient at the
+function deck's own rate. The CI run of commit a323cf1 took 297 F and that of commit
+45f9c17, with the same benches and equal figures, 280 F, the sideband bench 206 and 196 F,
+11.4 and 10.9 F a sample. Their F was 44.1 and 52.5 s. F is itself one deck under load. On
+an idle machine after the first run, the function deck took 34.6 s and the trim-point
+deck of tt sample 2, the same deck with mismatch and its chosen code, 35.2 s, while the
+six trim-point decks of tt took 44 to 60 s in that run, with eight simulations on eight
+cores. Every deck thus takes 1.3 to 1.7 times its idle time, and a run's total in F moves
+by as much as F's own share of that spread.
+
+One further cut was tried. The decks that read only ratios of tones (I alone, the
+agreement codes, the gain_law bench) were started 1 ns earlier, since what is left of the
+couplings' start moves both tones alike. On tt sample 2, slow_cold sample 5 and fast_hot
+sample 2 of the first run (one-off decks on their netlists), I's rotation moved by 0.042
+to 0.054 degree and the agreement runs' rejection at the sum by up to 0.025 dB, at or over
+the tolerances of 0.05 degree and 0.02 dB, for about 4 percent of the sideband's time, so
+the starts stay at 4 ns. With the attempts of notes 11.1 to 11.3 and 11.7 to 11.9, the run
+stays over its budget, and ci_run_time stands in the pending list.

@@ -515,7 +515,11 @@ The plan's cut of the sideband bench was read against the code and the per-deck 
 times of a clean-clone repeat of the CI run of commit ae8314c, and the build after the
 first cost issue was tried on mismatch draws that the project's seeds never gave. The
 table below holds findings C1 to C5, H1 and H2 and what became of them. Figures come
-from the CI run named in the README's section 6 unless a line names another run.
+from the CI run of commit 45f9c17 unless a line names another run. The build found one
+more fault, which no reader had named. With both paths running the trims are less
+orthogonal than the single-path trim rows show, and the gain reach over the code square
+falls under 1 dB at slow_cold (design note 12.3). model_gain_reach stands in the pending
+list for it, and the cure belongs to the rework of the phase trim.
 
 .. list-table::
    :header-rows: 1
@@ -533,8 +537,9 @@ from the CI run named in the README's section 6 unless a line names another run.
      - Every CPU figure is a ratio to F, the ngspice CPU time of the function bench's tt
        deck in the same run. ``make runtime`` prints each bench and fault in CPU-minutes
        and in F, and .ci/run adds the whole run's CPU time from bash's ``times``.
-     - README section 6. ``tests/test_runtime.py`` (F found, none or two function logs
-       fail, a fault's copy is not F, a garbled ``times`` line fails).
+     - README section 6, 280 F in the CI run of commit 45f9c17 against 245 F, with
+       ci_run_time pending (design note 12.7). ``tests/test_runtime.py`` (F found, none or
+       two function logs fail, a fault's copy is not F, a garbled ``times`` line fails).
    * - C2
      - A fault bench of the stepped run and .ac costs minutes at every corner, and the
        model bench lost its LO shape with the LO-only runs.
@@ -542,8 +547,8 @@ from the CI run named in the README's section 6 unless a line names another run.
      - The planted gain fault now targets the gain_law bench, which runs only the .ac
        gain law and a gain-stepped transient with both paths (about 1.6 F a corner) and
        takes I's rotation from the gain steps. The model bench keeps its two LO-only runs.
-     - model_gain_dnl on the gain_law bench, 0.129 LSB at tt and 2.20 LSB with the fault
-       (``signoff sim`` at tt on this working tree and on a patched copy).
+     - model_gain_dnl on the gain_law bench, 0.124 to 0.136 LSB over the corners and 2.19
+       to 2.21 LSB with the fault. The gain_law bench and its fault took 5.0 and 5.8 F.
    * - C3
      - Splitting the both-path image without each path's own rotation puts the
        model's 70 to 100 degree error in R into the gain and phase split.
@@ -554,6 +559,7 @@ from the CI run named in the README's section 6 unless a line names another run.
        the cross terms but not the image's null (design note 12.2).
      - ``test_the_split_reads_back_gain_and_phase_steps`` (rotations of both signs) and
        ``test_a_rotation_wrong_by_five_degrees_breaks_the_cross_term_budget``.
+       model_agreement reads 0.28 to 1.29 dB.
    * - C4
      - Agreement candidates shared code sets with the stepped run, where the model would
        be judged on what it was fitted to.
@@ -590,4 +596,5 @@ from the CI run named in the README's section 6 unless a line names another run.
        with the chosen code under the own row trim_point_rejection (45 dB).
      - The same draw now chooses 8/7 and reads 49.5 dB at the trim point and 49.4 and
        53.8 dB at the band points (``signoff sim ... --corner tt --samples 2 --seed
-       104729``). trim_point_rejection in CI.
+       104729``). trim_point_rejection reads 46.1 dB or more at every CI sample, where the
+       earlier fit's codes read 43.6 dB at worst (design note 12.6).

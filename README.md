@@ -57,7 +57,7 @@ The outputs are follower levels, one Vbe below the last stage's collector supply
 The benches' detector holds its collectors one Vbe below VDD with a diode-connected
 npn13G2 above each pair's loads and takes about 100 uA of tail reference. The table below
 gives the levels that the function bench read at the trim point, as the 95th and 5th
-percentiles of OUTP and OUTN over its window (the CI run of commit ae8314c, extracted core).
+percentiles of OUTP and OUTN over its window (the CI run of commit 45f9c17, extracted core).
 
 | Corner | High level | Low level | Difference |
 |---|---|---|---|
@@ -75,8 +75,10 @@ and both trim arrays extracted from their layouts (capacitance only) and the IF 
 amplifiers, LO buffers, limiter and bias on the schematic, unless it is marked as the
 model's. The routes between blocks carry wire-load estimates, and the pads an estimated
 pad capacitance. The figures come from the CI run (`.ci/run`, which runs `make check`) of
-commit ae8314c on a clean clone with an empty HOME on an 8-core machine, whose verdict
-for the macro was `SIGNOFF PASS`.
+commit 45f9c17 on a clean clone with an empty HOME on an 8-core machine, whose verdict
+for the macro was `SIGNOFF OPEN`. The one open row is the project's own model_gain_reach,
+which the model fitted with both paths running misses at slow_cold (design note 12.3), and
+it stands in `signoff/pending`.
 
 The table below gives each locked row with the worst value over its corners, temperatures
 and samples.
@@ -93,10 +95,10 @@ and samples.
 | if_s11 | at most -10 dB | -14.8 dB | slow_cold | met |
 | limiter_rise | at most 20 ps | 14.7 ps | slow_cold, 125 C | met |
 | hbt_vce | at most 1.5 V | 1.301 V | slow_cold, 2.625 V, -40 C | met |
-| rejection_trimmed | at least 30 dB | 43.8 dB | slow_cold, sample 3 | met |
-| lo_leakage | at most -30 dBc | -39.8 dBc | slow_cold, sample 3 | met |
-| model_agreement | at most 2 dB | 1.32 dB | fast_hot, sample 2 | met |
-| model_band | at least 30 dB (model) | 48.9 dB | fast_hot, sample 2 | met |
+| rejection_trimmed | at least 30 dB | 45.6 dB | slow_cold, sample 4 | met |
+| lo_leakage | at most -30 dBc | -39.7 dBc | slow_cold, sample 3 | met |
+| model_agreement | at most 2 dB | 1.29 dB | fast_hot, sample 6 | met |
+| model_band | at least 30 dB (model) | 46.0 dB | tt, sample 4 | met |
 | rejection_untrimmed | printed only | 36.7 dB | fast_hot, sample 2 | stretch |
 
 The output rejection at the trim point carries a time-step error of up to about 0.8 dB.
@@ -111,43 +113,58 @@ The trim ranges are the shortest reach over the code square: the gain reach at p
 meets the locked 4 degrees but not the 4.1 degrees that architecture section 5 budgets
 (design note 6.9).
 
-The sideband rows follow production for each of 6 mismatch samples at each corner. The
-bench measures the blocks of the sample inside its whole-macro deck, fits the model to
-them, runs three codes with a known source error (Q IF 2 dB low and 10 degrees late) on
-transistors, fits the model's limiter width to the transistors' compression from net sum
-to the output at those codes, compares the model's output rejection with the transistors'
-there, runs the trim procedure on the model at the trim point, and simulates the chosen
-code on transistors at both band points at the corner's temperature and supply. The
-model is then swept over the band with the same code. The table below gives the worst
-sample at each corner.
+The sideband rows follow production for each of 6 mismatch samples at each corner. Inside
+the sample's whole-macro deck the bench reads the trim laws by .ac at the attenuator node
+and at the Q follower bases, and runs both paths at the trim point, first at code 8/8 and
+then at gain codes 0 and 15 and phase codes 0 and 15, with one window of I alone. The image
+over the wanted tone at net sum, divided by that of I alone, gives the I/Q error that the
+image sees at each code, which sets the model's error at code 8 and the full-drive scale
+and cross terms of both laws. The bench then runs three codes with a known source error
+(Q IF 2 dB low and 10 degrees late) on transistors, fits the model's limiter width to the
+transistors' compression from net sum to the output at those codes, compares the model's
+output rejection with the transistors' there, runs the trim procedure on the model at the
+trim point, and simulates the chosen code on transistors at the trim point and at both
+band points at the corner's temperature and supply. The band points also read the mixer
+gates, from which the model's LO shape is refitted before it is swept over the band with
+the same code. The table below gives the worst sample at each corner.
 
 | Figure, worst sample | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Rejection at the trim point, default code (untrimmed_db) | 37.1 dB | 37.6 dB | 36.7 dB |
-| Rejection after trim, worst of both band points | 44.1 dB | 43.8 dB | 44.0 dB |
-| LO tone after trim, worst of both band points | -41.4 dBc | -39.8 dBc | -42.0 dBc |
-| Model against transistors at the agreement codes, width fitted to the compression | 0.99 dB | 1.00 dB | 1.32 dB |
-| The same with the model's default width, before any fit | 1.43 dB | 0.92 dB | 1.82 dB |
-| Model over the band after trim (model) | 52.1 dB | 52.8 dB | 48.9 dB |
-| Chosen GTRIM, PTRIM over the samples | 6 to 9, 6 to 10 | 6 to 9, 6 to 10 | 6 to 8, 6 to 10 |
+| Rejection at the trim point, chosen code (trim_point_db) | 46.8 dB | 46.1 dB | 48.9 dB |
+| Rejection after trim, worst of both band points | 48.6 dB | 45.6 dB | 49.9 dB |
+| LO tone after trim, worst of both band points | -41.4 dBc | -39.7 dBc | -42.0 dBc |
+| Model against transistors at the agreement codes, width fitted to the compression | 0.93 dB | 0.76 dB | 1.29 dB |
+| The same with the model's default width, before any fit | 2.19 dB | 1.51 dB | 2.05 dB |
+| Model over the band after trim (model) | 46.0 dB | 46.6 dB | 50.6 dB |
+| Chosen GTRIM/PTRIM of samples 1 to 6 | 8/8, 6/9, 8/8, 7/6, 8/7, 7/6 | 8/8, 6/9, 9/9, 8/6, 8/7, 7/7 | 8/8, 5/9, 8/8, 6/5, 8/7, 7/6 |
 
-model_agreement compares the model's output rejection with the transistors' with nothing
-of the model fitted to it. Judged that way, the earlier model's image at net sum was too
-large under the source error, and the CI run of commit 9593827 missed the row at 2 of 18
-samples (2.21 dB). The model now compresses a change of IF drive with the slope of its
-gain law, and its sum pole is fitted to the tilt between the two sidebands of each path
-alone, which the transistors read as 1.2 dB against the fixed pole's 0.58 dB (design note
-11.10).
+The earlier fit matched the I/Q error of the two wanted tones, each path alone, and
+carried twice its IF phase difference into the image, so the procedure moved balanced
+samples up to three phase codes away and cost them up to 23 dB at the trim point (design
+note 12.1). The fit now matches the error that the image sees with both paths running. On
+the same 18 draws the chosen code's trim-point figure rose from 43.6 to 46.1 dB at worst
+and the worst band point after trim from 43.8 to 45.6 dB, four balanced samples keep code
+8/8, and three samples lost 0.6 to 5.2 dB at the band points while still meeting every
+row (design note 12.6). The untrimmed figure equals the earlier bench's at every sample to
+0.01 dB. model_agreement compares the model's output rejection with the transistors' with
+nothing of the model fitted to it, at agreement codes drawn from gain and phase codes 0,
+4, 12 and 15, which the characterisation never visits. It reads 0.28 to 1.29 dB, worse
+than the earlier fit at 11 samples and better at its worst, and bringing back the
+single-path gain runs made it worse at 16 of 18 (design note 12.5).
 
-The band runs also read net sum. After trim the transistors' image there stands 38.1 to
-59.7 dB down at the 36 band points, and the model's I/Q part 44.2 to 64.0 dB down, more than
-3 dB under the transistors' image at 30 points. The output figure after trim is therefore
-set mostly by the limiter's load on the sum and by limiter and LO products, which the model
-does not carry (design note 11.11). The model bounds the I/Q part over the band, and it
-is held to the transistors where the I/Q error dominates, at 15 to 30 dB (model_agreement).
+The band runs also read net sum and the mixer gates. After trim the transistors' image at
+the sum stands 41.4 to 63.7 dB down at the 36 band points and the model's 41.3 to 66.6 dB
+down, within 3 dB of each other at 15 points, more than 3 dB deeper in the model at 13 and
+shallower at 8. The output figure after trim is set partly by the limiter's load on the sum
+and by limiter and LO products, which the model does not carry (design note 11.11). The
+model's LO shape is refitted from the gates before its band sweep, 5.84 to 6.20 ps against
+a 6 ps default. With the default shape the band figure moves by -1.8 to +2.6 dB wherever
+it stands under 60 dB, and by up to 6.2 dB above that, and at the worst sample of each
+corner by at most 0.6 dB.
 
 The project adds rows of its own, on budgets of its design review and on the model fitted
-without mismatch at each process corner, which the same run met.
+without mismatch at each process corner. The same run met all of them but model_gain_reach.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
@@ -157,15 +174,23 @@ without mismatch at each process corner, which the same run met.
 | hbt_vce_budget | at most 1.35 V collector-emitter at 2.625 V | 1.301 V | slow_cold, -40 C |
 | gain_cross | at most 0.04 degree of I phase per gain code | 0.033 deg | slow_cold |
 | phase_cross | at most 0.02 dB of Q gain per phase code | 0.014 dB | slow_cold |
-| model_gain_dnl | at most 0.5 LSB (model) | 0.110 LSB | fast_hot |
-| model_phase_dnl | at most 0.5 LSB (model) | 0.155 LSB | slow_cold |
-| model_gain_reach | at least 1 dB (model) | 1.093 dB | slow_cold |
-| model_phase_reach | at least 4 deg (model) | 4.40 deg | fast_hot |
-| model_rejection | at least 30 dB at the trim point, default code (model) | 46.4 dB | fast_hot |
+| trim_point_rejection | at least 45 dB with the chosen code at the trim point, each sample | 46.1 dB | slow_cold, sample 4 |
+| model_gain_dnl | at most 0.5 LSB, gain_law bench (model) | 0.136 LSB | fast_hot |
+| model_phase_dnl | at most 0.5 LSB (model) | 0.116 LSB | slow_cold |
+| model_gain_reach | at least 1 dB (model) | 0.972 dB, missed, pending | slow_cold |
+| model_phase_reach | at least 4 deg (model) | 4.69 deg | fast_hot |
+| model_rejection | at least 30 dB at the trim point, default code (model) | 47.4 dB | tt |
+
+The model's trim rows come from a model fitted to the I/Q error that the image sees with
+both paths running. There the phase code moves the Q gain by 0.036 dB a code at slow_cold
+against 0.014 dB with Q alone, and I's own image moves with the Q code, because both quads
+drive net sum. The gain reach over the code square with both paths reads 0.938 dB on the
+transistors at slow_cold without mismatch and 0.972 dB in the model, while the locked
+gain_trim_range, read with one path driven, is met (design note 12.3).
 
 Two planted circuit faults ran in the same run. The Q LO pins swapped in the top cell moved
 function_tt to -43.1 dB. One gain unit strapped to the wrong bit in the drawn gain array
-moved the model's gain DNL (model_gain_dnl) to 2.16 to 2.18 LSB.
+moved the model's gain DNL on the gain_law bench (model_gain_dnl) to 2.19 to 2.21 LSB.
 
 Each drawn cell also has a configuration of its own, which checks its DRC and LVS, extracts
 it and runs its block bench on the extracted netlist at the three corners. In the same
@@ -185,7 +210,7 @@ Two sweeps outside CI add to these figures: `make mismatch` (doc/mismatch.rst) a
 `make corners` at the crossed corners (doc/corners.rst). Both records come from earlier
 circuits and were not rerun here. Three crossed-corner misses stand in `signoff/pending`.
 
-The trim curves below come from the trim bench at tt of the CI run of commit ae8314c, read
+The trim curves below come from the trim bench at tt of the CI run of commit 45f9c17, read
 at net sum with one path driven. `make plots` draws them and the datasheet's figures from
 that run's folder.
 
@@ -197,10 +222,12 @@ that run's folder.
 Verilog-A model into `build/model/frisk.osdi`, and `make layout` draws the mixer and both
 trim arrays into `build/gds`. `make check` does both, runs the project's tests, runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and prints
-the ngspice CPU time of each bench and fault of the macro's run (`make runtime`), summed
-from the CPU time that every deck's log ends with. CI runs `.ci/run`, which installs the
-Python packages, runs `make check` and prints the CPU time of the whole run. `make plots`
-then draws the datasheet's figures from the macro's run folder.
+the ngspice CPU time of each bench and fault of the macro's run in CPU-minutes and in F
+(`make runtime`), summed from the CPU time that every deck's log ends with. CI runs
+`.ci/run`, which installs the Python packages, runs `make check`, and prints the CPU time
+of the whole run from bash's `times` and the same table with that total added
+(`make runtime CI_TIMES="..."`). `make plots` then draws the datasheet's figures from the
+macro's run folder.
 
 Every ngspice run of the benches waits for one of as many slots as the machine has cores
 (a lock file each in `/tmp/frisk-ngspice-slots`, or in `$FRISK_SLOTS`), so the samples
@@ -251,41 +278,37 @@ fails CI.
 
 ## 6. Run time
 
-The CI run of commit ae8314c (`.ci/run` on a clean clone with an empty HOME, 8 cores) took
-67.7 minutes and 494 CPU-minutes. The CI run of commit a22243f took 67.7 minutes and 503
-CPU-minutes, and that of commit 9593827, whose decks are those of ae8314c with an earlier
-model, 64.7 minutes and 476 CPU-minutes, so a run moves by about 4 percent from one to the
-next. All are over the specification's aim of 30 minutes and the plan's budget of 200
-CPU-minutes, and ci_run_time stands in `signoff/pending`. The table below gives the
-ngspice CPU time of each bench and fault of the macro in the run of ae8314c, as
-`make runtime` summed it from the run's deck logs. The rest, about 17 CPU-minutes, went to
-the tests, the drawn cells' configurations and signoff's own decks.
+CPU time is counted in F, the ngspice CPU time of the function bench's deck at tt in the
+same run, because machines differ by up to a factor of two. The CI run of commit 45f9c17
+(`.ci/run` on a clean clone with an empty HOME, 8 cores) took 34.1 minutes and 245.2
+CPU-minutes by bash's `times`, with F = 52.5 s, or 280 F. The table below gives the ngspice
+CPU time of each bench and fault of the macro in that run, as `make runtime` summed it from
+the run's deck logs. The rest, 11.1 CPU-minutes or 13 F, went to the tests, the drawn cells'
+configurations, signoff's own decks and the benches' Python.
 
-| Bench or fault | Decks | CPU-minutes |
-|---|---|---|
-| sideband, 18 samples | 654 | 353.7 |
-| trim, 3 corners | 9 | 46.3 |
-| model, 3 corners | 36 | 27.3 |
-| fault gain_bit_swap (model bench at 3 corners) | 36 | 24.1 |
-| vce, 9 conditions | 9 | 18.2 |
-| function, 3 corners | 3 | 5.5 |
-| fault lo_q_polarity (function at tt) | 1 | 1.4 |
-| all ngspice runs | 748 | 476.5 |
+| Bench or fault | Decks | CPU-minutes | F |
+|---|---|---|---|
+| sideband, 18 samples | 918 | 171.1 | 195.5 |
+| trim, 3 corners | 9 | 28.9 | 33.0 |
+| vce, 9 conditions | 9 | 10.7 | 12.2 |
+| model, 3 corners | 30 | 9.9 | 11.3 |
+| fault gain_bit_swap (gain_law bench at 3 corners) | 9 | 5.1 | 5.8 |
+| gain_law, 3 corners | 9 | 4.4 | 5.0 |
+| function, 3 corners | 3 | 2.9 | 3.3 |
+| fault lo_q_polarity (function at tt) | 1 | 1.1 | 1.3 |
+| all ngspice runs | 988 | 234.1 | 267.4 |
+| whole CI run | | 245.2 | 280.1 |
 
-Every transient runs on KLU, each deck saves only the nets it reads, and no more ngspice
-runs are started at once than the machine has cores. One sideband sample (tt sample 1)
-took 14.7 CPU-minutes on one idle core with the benches and circuit of commit 9593827,
-against 23.7 CPU-minutes with those of commit 1df1b04 on another idle core of the same
-machine at the same time. With eight simulations on eight cores the same sample's decks took 18.8
-CPU-minutes in the CI run, so the shared memory and caches of a full machine take back
-part of the gain, and the sideband bench still simulates about 61 to 65 ns of the whole
-macro a sample. Three further attempts to cut it are recorded in design notes 11.7 to 11.9:
-one transient for the trim-point runs moved the single-path figures by up to 0.14 degree,
-a looser relative tolerance saved 4 percent, and one switch node a bit in the phase
-arrays, which removes 96 of the macro's 244 MOS devices, missed the phase step and reach
-rows. With notes 11.1 to 11.3, no lever found so far brings the run inside its budget
-without moving a figure beyond its tolerance, so the budget waits for a phase array with
-fewer devices, which the rework of the LO path must design for.
+Each sideband sample now simulates about 53 ns of the whole macro (the stepped run 13 ns,
+I alone 4.8 ns, the agreement codes 9.5 ns, both band points 20 ns and the trim point 5.7
+ns) besides its .ac and model decks, 10.9 F a sample on average. The first CI run of the
+same benches (commit a323cf1, whose configuration judged trim_point_rejection at tt alone)
+took 30.7 minutes and 218.3 CPU-minutes with F = 44.1 s, or 297 F, and every figure of the
+two runs is equal. F is itself one deck's reading under load: the function deck took 34.6
+s on an idle machine, and the trim-point decks of tt, which are the same deck with
+mismatch, took 44 to 60 s in the run of a323cf1 with eight simulations on eight cores. The
+totals stay over the plan's 245 F for this step and over the specification's aim of 30
+minutes, and ci_run_time stands in `signoff/pending` (design note 12.7).
 
 ## 7. Files
 
@@ -297,8 +320,8 @@ The repository is laid out as below.
 | `layout/` | the klayout.db script that draws the mixer and both trim arrays, and its picture script |
 | `model/` | the Verilog-A behavioural model |
 | `benches/` | stimulus and detector load shared by the whole-macro benches, the s11 and edge decks, and the block benches of the drawn cells |
-| `frisk/` | bench commands (function, sideband, model, trim, vce, mismatch, mixer block), the block measurements and the model fit, the trim procedure and its model tester, the deck template and its core slots, the spectrum measurement, the plots, the sweep records and the CPU-time table |
+| `frisk/` | bench commands (function, sideband, model, gain_law, trim, vce, mismatch, mixer block), the block measurements and the model fit, the trim procedure and its model tester, the deck template and its core slots, the spectrum measurement, the plots, the sweep records and the CPU-time table |
 | `signoff/` | the locked limits, the macro's configuration, one configuration a drawn cell, and the pending list |
 | `sweeps/` | the configurations of the mismatch and crossed-corner sweeps |
-| `tests/` | tests of the measurements, the fit, the model, the procedure and the deck template, case decks and planted faults |
+| `tests/` | tests of the measurements, the split of the image, the fit, the model, the procedure, the deck template and the CPU-time table, case decks and planted faults |
 | `doc/` | the datasheet, the design review table, the design notes, the sweep records, the figures and the layout pictures |
