@@ -9,7 +9,6 @@ from . import deck, spectrum
 
 POINT = deck.TRIM_POINT
 WANTED = POINT["flo"] - POINT["fif"]
-IMAGE = POINT["flo"] + POINT["fif"]
 RECORD = 1 / POINT["fif"]
 SETTLE = 1e-9
 DEFAULT = (deck.DEFAULT_CODE, deck.DEFAULT_CODE)
@@ -162,25 +161,25 @@ def phasor(values, name, deck_name):
     return complex(real, imaginary)
 
 
-def sum_tones(time, summed, start, length, point=POINT):
-    """Wanted, image and LO phasors at the sum, with the mixing products near the LO fitted too."""
+def sum_tones(time, wave, start, length, point=POINT, window="rect"):
+    """Wanted, image and LO phasors in one window, with the mixing products near the LO fitted too."""
     family = spectrum.near_tones(point["flo"], point["fif"])
-    fitted = dict(zip((round(f, -3) for f in family), spectrum.tones(time, summed, start, length, family)))
+    fitted = dict(zip((round(f, -3) for f in family), spectrum.tones(time, wave, start, length, family, window)))
     wanted, image, lo = (fitted[round(f, -3)] for f in (point["flo"] - point["fif"], point["flo"] + point["fif"],
                                                            point["flo"]))
     if abs(wanted) == 0 or abs(image) == 0:
-        raise spectrum.MeasurementError(f"no wanted or image tone at the sum at {start:.4g} s")
+        raise spectrum.MeasurementError(f"no wanted or image tone in the window at {start:.4g} s")
     return wanted, image, lo
 
 
 def gate_ratio(time, gate_i, gate_q, flo, start, length, name):
-    """Q gate fundamental over the I one, and the I fundamental in volts."""
+    """Q gate fundamental over the I one."""
     freqs = [flo, 2 * flo, 3 * flo]
     first = spectrum.tones(time, gate_i, start, length, freqs)[0]
     second = spectrum.tones(time, gate_q, start, length, freqs)[0]
     if abs(first) == 0 or abs(second) == 0:
         raise spectrum.MeasurementError(f"{name}: no LO at the gates")
-    return second / first, abs(first)
+    return second / first
 
 
 def read_stepped(folder, steps=STEPS, gates=True, name="stepped"):
@@ -192,7 +191,7 @@ def read_stepped(folder, steps=STEPS, gates=True, name="stepped"):
     sums = {codes: sum_tones(time, waves[1], start, length) for codes, (start, length) in zip(steps, windows)}
     result = {"untrimmed": untrimmed, "sums": sums}
     if gates:
-        result["gates"] = gate_ratio(time, waves[2], waves[3], POINT["flo"], *windows[0], name)[0]
+        result["gates"] = gate_ratio(time, waves[2], waves[3], POINT["flo"], *windows[0], name)
     return result
 
 
@@ -304,7 +303,6 @@ def measure(folder, header, netlist, temp, vdd, lo_runs=False):
         "untrimmed": stepped["untrimmed"],
         "sum_wanted": default[0],
         "sum_lo": default[2],
-        "rotation": rotation,
         "tilt_db": spectrum.db(abs(alone[0]) / abs(alone[1])),
         "iq": iq_errors(stepped["sums"], rotation),
         "gates": stepped["gates"],
@@ -312,7 +310,7 @@ def measure(folder, header, netlist, temp, vdd, lo_runs=False):
         "fingerprints": prints,
     }
     if lo_runs:
-        result["lo_gates"] = {flo: read_gates(folder, f"lo_{flo / 1e9:g}", flo)[0] for flo in LO_FREQS}
+        result["lo_gates"] = {flo: read_gates(folder, f"lo_{flo / 1e9:g}", flo) for flo in LO_FREQS}
     return result
 
 

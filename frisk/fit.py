@@ -432,14 +432,9 @@ def dnl(errors):
 
 def window_rejections(time, output, starts, record, point):
     """Rejection and unwanted tone per coherent window of an output record."""
-    tones = [point["flo"] - point["fif"], point["flo"] + point["fif"]]
-    family = spectrum.near_tones(point["flo"], point["fif"])
     results = []
     for start in starts:
-        fitted = dict(zip((round(f, -3) for f in family), spectrum.tones(time, output, start, record, family)))
-        wanted, unwanted = (abs(fitted[round(f, -3)]) for f in tones)
-        if wanted <= 0 or unwanted <= 0:
-            raise spectrum.MeasurementError(f"no wanted or unwanted tone in the window at {start:.4g} s")
+        wanted, unwanted, _ = (abs(tone) for tone in characterise.sum_tones(time, output, start, record, point))
         results.append((spectrum.db(wanted / unwanted), unwanted))
     return results
 

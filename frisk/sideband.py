@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from . import characterise, deck, fit, model, procedure, spectrum, tester
+from . import characterise, deck, fit, procedure, spectrum, tester
 
 POINT = deck.TRIM_POINT
 BAND_WINDOW = 6e-9
@@ -43,8 +43,9 @@ def band_run(name, point, temp, vdd, codes, folder, header, netlist):
     values = deck.run(name, text + "\n".join(lines) + "\n", folder)
     time, (output, summed, gate_i, gate_q) = spectrum.read_wave(folder / f"{name}.txt", 4)
     figures = spectrum.sideband(time, output, point["flo"], point["fif"], deck.WINDOW_START, BAND_WINDOW, False)
-    figures["sum_rejection_db"] = sum_rejection(time, summed, point, deck.WINDOW_START, BAND_WINDOW, "bh")
-    gates, _ = characterise.gate_ratio(time, gate_i, gate_q, point["flo"], deck.WINDOW_START, BAND_WINDOW, name)
+    wanted, image, _ = characterise.sum_tones(time, summed, deck.WINDOW_START, BAND_WINDOW, point, "bh")
+    figures["sum_rejection_db"] = spectrum.db(abs(wanted) / abs(image))
+    gates = characterise.gate_ratio(time, gate_i, gate_q, point["flo"], deck.WINDOW_START, BAND_WINDOW, name)
     return figures, gates, deck.fingerprint(values, name)
 
 
@@ -57,16 +58,6 @@ def trim_point_run(codes, folder, header, netlist):
     found = characterise.read_stepped(folder, [codes], gates=False, name=name)
     wanted, image, _ = found["sums"][codes]
     return found["untrimmed"], spectrum.db(abs(wanted) / abs(image)), deck.fingerprint(values, name)
-
-
-def sum_rejection(time, summed, point, start, length, window):
-    """Wanted over unwanted tone at net sum, with the mixing products near the LO fitted too."""
-    family = spectrum.near_tones(point["flo"], point["fif"])
-    fitted = dict(zip((round(f, -3) for f in family), spectrum.tones(time, summed, start, length, family, window)))
-    wanted, unwanted = (abs(fitted[round(f, -3)]) for f in (point["flo"] - point["fif"], point["flo"] + point["fif"]))
-    if wanted <= 0 or unwanted <= 0:
-        raise spectrum.MeasurementError("no wanted or unwanted tone at the sum")
-    return spectrum.db(wanted / unwanted)
 
 
 def agreement_run(code_sets, folder, header, netlist):
