@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------
 * stimulus.inc  Ports of FRISK driven as on the chip
 * ----------------------------------------------------------------------------
-* The deck sets flo, fif, ion, qon, qgain and qlag, and writes the trim-pin
-* sources VG3..VG0 and VP3..VP0, static or stepped, before this file. The path
-* enables and trim pins are sources, so that a trim search can change them
-* without reloading the circuit and redrawing its mismatch.
+* The deck sets flo, fif, ion, qon, qgain, qlag and terr, and writes the
+* trim-pin sources VG3..VG0 and VP3..VP0, static or stepped, before this file.
+* The path enables and trim pins are sources, so that a trim search can change
+* them without reloading the circuit and redrawing its mismatch.
 
 .param tramp   = 1n
 .param vemf    = 0.2
@@ -12,6 +12,7 @@
 .param tlo     = {1/flo}
 .param tedge   = {20p/0.6}
 .param tquart  = {0.25/fif + qlag/(360*fif)}
+.param tqstart = {terr < 0 ? tquart : 0.25/fif}
 
 * supplies
 Vdd   VDD  0 {vdd}
@@ -19,13 +20,21 @@ Vdet  VDET 0 {vdd}
 Ibias VDD IBIAS {ibias}
 
 * IF, -10 dBm available from 50 ohm, raised-cosine start
-* Q is I delayed by a quarter period, so it lags by 90 degrees.
+* Q is I delayed by a quarter period, so it lags by 90 degrees. Its gain and
+* lag error (qgain, qlag) hold from the start when terr is negative, and
+* otherwise turn on over tramp from terr. Substituted values are bracketed,
+* because ngspice reads "1 + -0.5*x" in a B source as 1 + 0.5*x.
 VION ION 0 {ion}
 VQON QON 0 {qon}
 BIFI SIFI 0 V = v(ION)*{vemf} * (time < {tramp} ? 0.5*(1 - cos(pi*time/{tramp})) : 1)
 +   * sin(2*pi*{fif}*time)
-BIFQ SIFQ 0 V = v(QON)*{qgain*vemf} * (time < {tquart} ? 0 : (time < {tquart + tramp}
-+   ? 0.5*(1 - cos(pi*(time - {tquart})/{tramp})) : 1)) * sin(2*pi*{fif}*(time - {tquart}))
+BIFQ SIFQ 0 V = v(QON)*{vemf}
++   * (1 + ({qgain - 1})*(time < {terr} ? 0 : (time < {terr + tramp}
++   ? 0.5*(1 - cos(pi*(time - {terr})/{tramp})) : 1)))
++   * (time < {tqstart} ? 0 : (time < {tqstart + tramp}
++   ? 0.5*(1 - cos(pi*(time - {tqstart})/{tramp})) : 1))
++   * sin(2*pi*{fif}*(time - {0.25/fif}) - ({qlag*pi/180})*(time < {terr} ? 0
++   : (time < {terr + tramp} ? 0.5*(1 - cos(pi*(time - {terr})/{tramp})) : 1)))
 RIFI SIFI IFI 50
 RIFQ SIFQ IFQ 50
 

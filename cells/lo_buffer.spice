@@ -9,7 +9,10 @@
 * The phase trim hangs on AP and AN, the follower bases. Their source is the
 * 50 ohm LO driver and RS, nearly real, and the follower hides the pair's large
 * input capacitance, so the trim delays the LO with little change of amplitude,
-* and the pair strips what is left.
+* and the pair strips most of what is left. What remains of the 0.6 dB by which
+* codes 0 and 15 move the trim node's amplitude still moves the Q gain that the
+* image sees with both paths running, so the follower and pair are sized to pass
+* as little of it as the phase step allows.
 
 * series resistors and coupling
 XRSP  INP   XP    VSS   rppd w=4u l=0.3u             ; 37 ohm, sets the trim node's source with the driver
@@ -22,8 +25,8 @@ XRBN  VDD   AN    VSS   rppd w=1u l=2.05u
 * ============================================================================
 * Followers
 * ============================================================================
-XQFP  VDD   AP    FP    VSS npn13G2 Nx=1
-XQFN  VDD   AN    FN    VSS npn13G2 Nx=1
+XQFP  VDD   AP    FP    VSS npn13G2 Nx=2             ; two fingers keep the 1.3 to 3.1 mA swing under high injection
+XQFN  VDD   AN    FN    VSS npn13G2 Nx=2
 XMFP  FP    NB    VSS   VSS sg13_hv_nmos w=200u l=0.5u ng=40 ; 2 mA pulls the pair's input down on falling edges
 XMFN  FN    NB    VSS   VSS sg13_hv_nmos w=200u l=0.5u ng=40
 
@@ -43,8 +46,8 @@ XRPP  VB    BP    VSS   rppd w=1u l=1.5u             ; 460 ohm
 XRPN  VB    BN    VSS   rppd w=1u l=1.5u
 
 * pair
-XQP   CN    BP    TAIL  VSS npn13G2 Nx=4             ; 1.25 mA per finger when fully on
-XQN   CP    BN    TAIL  VSS npn13G2 Nx=4
+XQP   CN    BP    TAIL  VSS npn13G2 Nx=6             ; 0.83 mA a finger limits harder, so less trim-node amplitude reaches the gates
+XQN   CP    BN    TAIL  VSS npn13G2 Nx=6
 XMT   TAIL  NB    VSS   VSS sg13_hv_nmos w=500u l=0.5u ng=100 ; 5 mA tail
 
 * loads

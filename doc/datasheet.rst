@@ -847,17 +847,21 @@ each figure (0.03 dB or 0.1 degree where that is larger), is printed as fit_law_
 stops nothing, and the all-pass's largest miss against its .ac targets is printed as
 fit_phase_law_miss_deg.
 
-The sideband bench then runs the three agreement codes on transistors, drawn from gain and
-phase codes 0, 4, 12 and 15 so that none is a code of the stepped run, whose image stands
-15 to 30 dB down, and reads them at the output and at net sum. vlim is fitted so that the
-model's gain in rejection from its sum to its output matches the transistors' at those
-codes, and the output rejections that model_agreement compares are fitted to nothing. The
-bench also prints the comparison with the default vlim, before any fit, and the model's
-own rejection at 8/8 beside the transistors' untrimmed figure. After the procedure, the
-band-point runs read the mixer gates, and the model's LO shape and its quadrature at 9.6
-GHz are refitted from them against the gates of the stepped run. The model is moved to
-the corner's temperature and supply by the ``.ac`` laws and swept over the band, and the
-sweep is repeated with the default LO shape for comparison.
+Before any transistor run after the characterisation, the procedure trims the model. Its
+vlim is fitted so that the model's gain in rejection from its sum to its output matches
+the transistors' at the four stepped codes, the only output reading the characterisation
+gives. One transistor run then reads the chosen code at the trim point for two IF periods,
+in the same window as the stepped run's default code, turns on the known source error
+over 1 ns with the first agreement code, and after 1 ns more reads the three agreement
+codes. These are drawn from gain and phase codes 0, 4, 12 and 15 so that none is a code
+of the stepped run, and their image stands 15 to 30 dB down. For the judged model, vlim is
+refitted to the compression of the agreement codes themselves, and the output rejections
+that model_agreement compares are fitted to nothing. The bench also prints the comparison
+with the default vlim, before any fit, and the model's own rejection at 8/8 beside the
+transistors' untrimmed figure. The band-point runs read the mixer gates, and the model's
+LO shape and its quadrature at 9.6 GHz are refitted from them against the gates of the
+stepped run. The model is then moved to the corner's temperature and supply by the
+``.ac`` laws and swept over the band.
 
 The model's trim curves at each process corner are shown below, with the trim bench's I/Q
 error at code 8 on the extracted core as markers. The figure was drawn by ``make plots``

@@ -1118,3 +1118,108 @@ to 0.054 degree and the agreement runs' rejection at the sum by up to 0.025 dB, 
 the tolerances of 0.05 degree and 0.02 dB, for about 4 percent of the sideband's time, so
 the starts stay at 4 ns. With the attempts of notes 11.1 to 11.3 and 11.7 to 11.9, the run
 stays over its budget, and ci_run_time stands in the pending list.
+
+12.8 The chosen code and the agreement codes in one run
+--------------------------------------------------------
+
+The trim-point read with the chosen code paid a 4 ns start of its own for two IF periods.
+It now opens the agreement run. The chosen code is read in the same window as the stepped
+run's default code, then the known source error turns on over 1 ns together with the first
+agreement code, and the agreement codes follow 1 ns later, each after 1 ns of settling as
+before. The run is 12.2 ns against 14.2 ns for the two decks. The stimulus holds the
+source error from the start when its switch time terr is negative, as every other deck
+has it. Substituted values in its B source are bracketed, because ngspice reads
+``1 + -0.5*x`` there as ``1 + 0.5*x`` (found by a one-off deck, and the stimulus test
+fails without the brackets).
+
+On tt sample 1 and fast_hot sample 2 of the CI run of commit 45f9c17 (one-off decks on
+their netlists, this section's working tree), the chosen code read the same rejection
+as its own deck to every printed digit at the output and the sum. The agreement codes
+moved by at most 0.017 dB at the sum and 0.046 dB at the output. With the agreement codes
+straight after the 1 ns turn-on the first of them moved by 0.07 dB at the sum, over the
+tolerance, so the extra nanosecond stays.
+
+The chosen code must then be known before the agreement run, whose compression set the
+limiter width that the procedure ran with. The procedure now runs on the model with the
+width fitted to the compression of the stepped run's four code steps, the only output
+reading of the characterisation. Refitted so from the saved records of all 18 CI samples
+of commit 45f9c17 (one-off script), the procedure chose the same code at every sample,
+while the default width of 10 mV would have moved tt sample 4 from 7/6 to 7/5. The judged
+model keeps the width fitted to the agreement codes' own compression. Judged with the
+stepped run's width instead, model_agreement would have read up to 2.81 dB (fast_hot
+sample 2), because the model's one limiter width does not hold from 25 dB of image down
+to 15 dB. The bench prints both widths (trim_vlim_mv, vlim_mv).
+
+The band sweep with the default LO shape was dropped. Its figure was printed only, and its
+effect on the band figure is recorded in the README from the CI run of commit 45f9c17.
+The bench keeps the refitted shape's figures lo_shape_ps and lo_shift_deg.
+
+12.9 The LO follower and pair pass less of the trim node's amplitude
+--------------------------------------------------------------------
+
+Note 12.3 left the gain reach over the code square with both paths at 0.938 dB on the
+transistors at slow_cold without mismatch (27 C, 2.5 V), and model_gain_reach at 0.972
+dB, under the row's 1 dB. One-off decks on the model bench's slow_cold netlist (working
+tree of note 12.8) took the phase code's effect apart. With codes 8/8 held, an ideal delay
+of the Q LO pins equal to the Q phase that codes 0 and 15 give moved the Q gain that the
+image sees by +0.092 and -0.070 dB, against +0.257 and -0.254 dB for the codes themselves.
+A change of the Q LO pins' amplitude equal to the trim node's own at codes 0 and 15
+(+0.62 and -0.58 dB) moved it by +0.175 and -0.186 dB. Delay and amplitude together give
+the codes' figure within 0.01 dB, so about two thirds of the cross term is the trim node's
+amplitude and one third the LO timing through the shared sum node. The follower passed the
+amplitude change slightly enlarged, because with one finger and a 2 mA sink it swings from
+1.3 to 3.1 mA into high injection. The CML pair passed about 0.4 dB a dB, its current
+taking 22 ps to switch, and the quads turned 0.72 dB of gate amplitude into each dB of Q
+gain.
+
+Three sizes were tried on the same decks, with the tail, loads and couplings unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 18 18
+
+   * - Follower and pair fingers
+     - Gain reach, square
+     - Q gain a phase code
+     - Phase a code, against the first row
+     - Largest phase step, tt
+   * - 1 and 4 (before)
+     - 0.938 dB
+     - 0.034 dB
+     - 0.805 degree
+     - 0.783 degree
+   * - 2 and 4
+     - 0.987 dB
+     - 0.029 dB
+     - -0.15 percent
+     - not run
+   * - 2 and 8
+     - 1.039 dB
+     - 0.023 dB
+     - +3.19 percent
+     - not run
+   * - 2 and 5
+     - 1.013 dB
+     - 0.026 dB
+     - +1.08 percent
+     - not run
+   * - 2 and 6 (kept)
+     - 1.027 dB
+     - 0.025 dB
+     - +1.97 percent
+     - 0.791 degree
+   * - 2 and 7
+     - 1.035 dB
+     - 0.024 dB
+     - +2.65 percent
+     - not run
+
+A pair that limits harder passes less amplitude, but it also turns what it passes into
+phase in the direction of the trim, so the phase step grows with it. Two fingers for the
+follower cost no phase. The pair keeps six fingers, the largest count whose phase step
+stays under 2 percent above the earlier one. On the trim bench's own sessions on the tt and
+fast_hot netlists without mismatch, the largest phase step at tt reads 0.791 degree
+against the locked 0.8, the phase reach at fast_hot 4.078 degrees against 4 (4.074 before)
+and the largest gain step at tt 0.193 dB against 0.2 (0.191 before). The supply current
+rises by 0.17 mA. The phase step keeps only 0.01 degree of margin, which the rework of the
+phase trim must restore.

@@ -572,9 +572,11 @@ list for it, and the cure belongs to the rework of the phase trim.
      - The fit starts from the default LO shape. The band-point runs also read the
        mixer gates, and the LO shape and the quadrature at 9.6 GHz are refitted from them
        before the model's band sweep, against the gates read in the stepped run at the
-       trim point. The bench prints the band figure with both shapes.
-     - model_band_db and model_band_default_shape_db, lo_shape_ps and lo_shift_deg of
-       the sideband bench, and ``test_lo_at_corner_moves_the_quadrature_by_the_gates``.
+       trim point. The band figure with the default shape, printed beside it in the CI
+       run of commit 45f9c17, moved by -1.8 to +2.6 dB where under 60 dB, and that sweep
+       was then dropped for its run time (design note 12.8).
+     - model_band_db, lo_shape_ps and lo_shift_deg of the sideband bench, and
+       ``test_lo_at_corner_moves_the_quadrature_by_the_gates``.
    * - H1
      - The first slow_cold draw of seed 104729 stopped the fit on a law point 1.05 times
        its allowance, so none of its rows got a figure.

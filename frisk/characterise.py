@@ -183,13 +183,17 @@ def gate_ratio(time, gate_i, gate_q, flo, start, length, name):
 
 
 def read_stepped(folder, steps=STEPS, gates=True, name="stepped"):
-    """The output figures of the first code set, each window's sum phasors, and the gates in
-    the first window."""
+    """The output figures of the first code set, each window's sum phasors and output
+    rejection, and the gates in the first window."""
     time, waves = spectrum.read_wave(folder / f"{name}.txt", 4 if gates else 2)
     windows = step_windows(len(steps))
     untrimmed = spectrum.sideband(time, waves[0], POINT["flo"], POINT["fif"], *windows[0], coherent=True)
     sums = {codes: sum_tones(time, waves[1], start, length) for codes, (start, length) in zip(steps, windows)}
-    result = {"untrimmed": untrimmed, "sums": sums}
+    outputs = {}
+    for codes, (start, length) in zip(steps, windows):
+        wanted, image, _ = sum_tones(time, waves[0], start, length)
+        outputs[codes] = spectrum.db(abs(wanted) / abs(image))
+    result = {"untrimmed": untrimmed, "sums": sums, "outputs": outputs}
     if gates:
         result["gates"] = gate_ratio(time, waves[2], waves[3], POINT["flo"], *windows[0], name)
     return result
@@ -301,6 +305,8 @@ def measure(folder, header, netlist, temp, vdd, lo_runs=False):
     default = stepped["sums"][DEFAULT]
     result = {
         "untrimmed": stepped["untrimmed"],
+        "outputs": stepped["outputs"],
+        "sums": stepped["sums"],
         "sum_wanted": default[0],
         "sum_lo": default[2],
         "tilt_db": spectrum.db(abs(alone[0]) / abs(alone[1])),

@@ -78,10 +78,10 @@ def probes(cells_text):
 
 
 def circuit(header_path, netlist_path, point, temp, vdd, ion=1, qon=1, gcode=DEFAULT_CODE,
-            pcode=DEFAULT_CODE, qgain=1.0, qlag=0.0, pins=None):
+            pcode=DEFAULT_CODE, qgain=1.0, qlag=0.0, terr=-1.0, pins=None):
     """The whole-macro deck; pins replaces the static trim-pin sources, as stepped ones."""
     # IBIAS is 100 uA unless a corner of the crossed set moves it
-    params = dict(flo=point["flo"], fif=point["fif"], ion=ion, qon=qon, qgain=qgain, qlag=qlag,
+    params = dict(flo=point["flo"], fif=point["fif"], ion=ion, qon=qon, qgain=qgain, qlag=qlag, terr=terr,
                   ibias=float(os.environ.get("SIGNOFF_IBIAS", 100e-6)))
     lines = [f"FRISK whole macro at {temp:g} C and {vdd:g} V", header(header_path, temp, vdd).rstrip(),
              f".include {netlist_path}", f".include {ROOT / 'cells' / 'frisk.spice'}",

@@ -48,9 +48,9 @@ def macro(params):
 
 
 def circuit(params, point, temp, vdd, ion=1, qon=1, gcode=deck.DEFAULT_CODE,
-            pcode=deck.DEFAULT_CODE, qgain=1.0, qlag=0.0, pins=None):
+            pcode=deck.DEFAULT_CODE, qgain=1.0, qlag=0.0, terr=-1.0, pins=None):
     """The whole-macro deck of frisk.deck.circuit, with the model in place of the cells."""
-    values = dict(flo=point["flo"], fif=point["fif"], ion=ion, qon=qon, qgain=qgain, qlag=qlag,
+    values = dict(flo=point["flo"], fif=point["fif"], ion=ion, qon=qon, qgain=qgain, qlag=qlag, terr=terr,
                   ibias=float(os.environ.get("SIGNOFF_IBIAS", 100e-6)))
     lines = [f"FRISK model at {temp:g} C and {vdd:g} V", f".temp {temp:g}", f".param vdd={vdd:g}"]
     lines += macro(params) + DETECTOR

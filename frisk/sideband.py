@@ -13,6 +13,8 @@ from . import characterise, deck, fit, procedure, spectrum, tester
 
 POINT = deck.TRIM_POINT
 BAND_WINDOW = 6e-9
+# the source error turns on over the stimulus's 1 ns ramp, with the first agreement code
+ERROR_SETTLE = 2e-9
 # known source error of the agreement runs: Q IF 2 dB low and 10 degrees late
 SOURCE_ERROR = {"qgain": 10 ** (-2 / 20), "qlag": 10.0}
 AGREEMENT_WINDOW = (15.0, 30.0)
@@ -49,35 +51,39 @@ def band_run(name, point, temp, vdd, codes, folder, header, netlist):
     return figures, gates, deck.fingerprint(values, name)
 
 
-def trim_point_run(codes, folder, header, netlist):
-    """Both paths at the trim point and its condition with the chosen code, as the procedure
-    trims for."""
-    name = "trim_point"
-    text = characterise.stepped_deck(header, netlist, [codes], gates=False, name=name)
-    values = deck.run(name, text, folder)
-    found = characterise.read_stepped(folder, [codes], gates=False, name=name)
-    wanted, image, _ = found["sums"][codes]
-    return found["untrimmed"], spectrum.db(abs(wanted) / abs(image)), deck.fingerprint(values, name)
+def checked_run(codes, code_sets, folder, header, netlist):
+    """Both paths at the trim point with the chosen code, then the known source error turned
+    on and the agreement codes stepped through, in one run read at the output and the sum.
 
-
-def agreement_run(code_sets, folder, header, netlist):
-    """Both paths with the known source error, stepped through the agreement codes, read at
-    the output and the sum."""
-    starts = characterise.code_windows(len(code_sets))
-    pins = deck.stepped_code_sets(code_sets, starts, characterise.SETTLE, 2.5)
+    The chosen code is read first, in the same window as the stepped run's default code, so
+    that it sees the start that the procedure's own characterisation saw.
+    """
+    name = "checked"
+    error_on = deck.WINDOW_START + characterise.FIRST
+    starts = [error_on + ERROR_SETTLE + index * (characterise.SETTLE + characterise.RECORD)
+              for index in range(len(code_sets))]
+    schedule = [(0.0, codes), (error_on, code_sets[0])]
+    schedule += [(start - characterise.SETTLE, code_set) for start, code_set in zip(starts[1:], code_sets[1:])]
+    pins = (deck.stepped_pins("g", [(time, code_set[0]) for time, code_set in schedule], 2.5)
+            + deck.stepped_pins("p", [(time, code_set[1]) for time, code_set in schedule], 2.5))
     stop = starts[-1] + characterise.RECORD + deck.RECORD_MARGIN
     lines = [".control"] + deck.fingerprint_control(27, 2.5)
-    lines += deck.set_code("g", code_sets[0][0], 2.5) + deck.set_code("p", code_sets[0][1], 2.5)
+    lines += deck.set_code("g", codes[0], 2.5) + deck.set_code("p", codes[1], 2.5)
     lines += ["save v(outp) v(outn) v(xdut.sump) v(xdut.sumn)", deck.transient(stop),
               "let vout = v(outp) - v(outn)", "let vsum = v(xdut.sump) - v(xdut.sumn)",
-              "wrdata agreement.txt vout vsum", ".endc", ".end"]
-    text = deck.circuit(header, netlist, POINT, 27, 2.5, pins=pins, **SOURCE_ERROR)
-    values = deck.run("agreement", text + "\n".join(lines) + "\n", folder)
-    time, (output, summed) = spectrum.read_wave(folder / "agreement.txt", 2)
+              f"wrdata {name}.txt vout vsum", ".endc", ".end"]
+    text = deck.circuit(header, netlist, POINT, 27, 2.5, pins=pins, terr=error_on, **SOURCE_ERROR)
+    values = deck.run(name, text + "\n".join(lines) + "\n", folder)
+    time, (output, summed) = spectrum.read_wave(folder / f"{name}.txt", 2)
+
+    trim_point = spectrum.sideband(time, output, POINT["flo"], POINT["fif"], deck.WINDOW_START, characterise.FIRST,
+                                   coherent=True)
+    wanted, image, _ = characterise.sum_tones(time, summed, deck.WINDOW_START, characterise.FIRST)
     at_output, at_sum = ([rejection for rejection, _ in
                           fit.window_rejections(time, wave, starts, characterise.RECORD, POINT)]
                          for wave in (output, summed))
-    return at_output, at_sum, deck.fingerprint(values, "agreement")
+    return {"trim_point": trim_point, "trim_point_sum_db": spectrum.db(abs(wanted) / abs(image)),
+            "output": at_output, "sum": at_sum, "fingerprint": deck.fingerprint(values, name)}
 
 
 # ============================================================================
@@ -112,13 +118,11 @@ def check_agreement(transistor):
             f"({', '.join(f'{value:.1f}' for value in transistor)} dB)")
 
 
-def judge_agreement(run_model, transistor_output, transistor_sum, width_range=VLIM_RANGE):
-    """The model's output rejection against the transistors' at the agreement codes.
+def fit_width(run_model, transistor_output, transistor_sum, width_range=VLIM_RANGE):
+    """The limiter width whose compression from net sum to the output matches the
+    transistors' at the same codes, and the largest miss left.
 
-    run_model(width) gives the model's (output, sum) rejection per code with that limiter
-    width, or with its default width for None. The width is fitted to the transistors'
-    compression from net sum to the output, and nothing is fitted to the output rejections
-    that are then compared.
+    run_model(width) gives the model's (output, sum) rejection per code with that width.
     """
     compression = [out - total for out, total in zip(transistor_output, transistor_sum)]
 
@@ -132,17 +136,40 @@ def judge_agreement(run_model, transistor_output, transistor_sum, width_range=VL
     lower, upper = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
     found = minimize_scalar(miss, bounds=(lower, upper), method="bounded", options={"maxiter": 12})
     log_width = found.x if found.fun <= misses[best] else grid[best]
-    width = math.exp(log_width)
+    return math.exp(log_width), min(found.fun, misses[best])
 
+
+def judge_agreement(run_model, transistor_output, transistor_sum, width_range=VLIM_RANGE):
+    """The model's output rejection against the transistors' at the agreement codes.
+
+    run_model(width) gives the model's (output, sum) rejection per code with that limiter
+    width, or with its default width for None. The width is fitted to the transistors'
+    compression from net sum to the output, and nothing is fitted to the output rejections
+    that are then compared.
+    """
+    width, compression_miss = fit_width(run_model, transistor_output, transistor_sum, width_range)
     unfitted = run_model(None)
     modelled = run_model(width)
     return {
         "vlim": width,
-        "compression_miss_db": min(found.fun, misses[best]),
+        "compression_miss_db": compression_miss,
         "error_db": max(abs(out - target) for (out, _), target in zip(modelled, transistor_output)),
         "unfitted_error_db": max(abs(out - target) for (out, _), target in zip(unfitted, transistor_output)),
         "model": modelled,
     }
+
+
+def trim_width(params, measured, folder):
+    """The limiter width that the trim runs with, fitted to the compression of the stepped
+    run's code steps, the only output reading before the trim."""
+    steps = characterise.STEPS[1:]
+
+    def run_model(width):
+        return fit.rejections(dict(params, vlim=width), folder, "trim_width", steps)
+
+    output = [measured["outputs"][codes] for codes in steps]
+    total = [spectrum.db(abs(wanted) / abs(image)) for wanted, image, _ in (measured["sums"][codes] for codes in steps)]
+    return fit_width(run_model, output, total)
 
 
 def model_band(params, folder, codes, temp, vdd, tag="band"):
@@ -178,12 +205,29 @@ def body():
     measured = characterise.measure(folder, header, netlist, temp, vdd)
     params, checks = fit.fit(measured, folder)
 
-    # agreement with the known source error; the limiter's compression from sum to output
-    # is fitted to the same runs, and the output rejections are compared with no fit
+    # production trim on the model, as a tester would run it, with the limiter width of the
+    # stepped run's code steps
     code_sets = agreement_codes(params, folder)
-    transistor, transistor_sum, agreement_print = agreement_run(code_sets, **common)
+    trim_vlim, trim_vlim_miss = trim_width(params, measured, folder)
+    trim_folder = folder / "procedure"
+    codes = procedure.run(tester.measure_with(dict(params, vlim=trim_vlim), trim_folder), trim_folder,
+                          folder / "code.txt")
+
+    # on transistors: the chosen code at the trim point, then the agreement codes with the
+    # known source error, and the chosen code at both band points at the corner's conditions
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        checked_job = pool.submit(checked_run, codes, code_sets, **common)
+        low_job = pool.submit(band_run, "low_band", deck.LOW_BAND, temp, vdd, codes, **common)
+        high_job = pool.submit(band_run, "high_band", deck.HIGH_BAND, temp, vdd, codes, **common)
+        checked = checked_job.result()
+        (low_band, low_gates, low_print), (high_band, high_gates, high_print) = low_job.result(), high_job.result()
+    deck.compare_fingerprints({**measured["fingerprints"], "checked": checked["fingerprint"],
+                               "low_band": low_print, "high_band": high_print})
+    transistor, transistor_sum = checked["output"], checked["sum"]
     check_agreement(transistor)
 
+    # the limiter's compression from sum to output is fitted to the agreement runs, and
+    # the output rejections are compared with no fit
     def run_model(width):
         trial = params if width is None else dict(params, vlim=width)
         return fit.rejections(trial, folder, "agreement_model", code_sets, **SOURCE_ERROR)
@@ -191,32 +235,14 @@ def body():
     agreement = judge_agreement(run_model, transistor, transistor_sum)
     params["vlim"] = agreement["vlim"]
     (model_untrimmed, _), = fit.output_rejection(params, folder, "model_default", [characterise.DEFAULT])
-
-    # production trim on the model, as a tester would run it
-    trim_folder = folder / "procedure"
-    codes = procedure.run(tester.measure_with(params, trim_folder), trim_folder, folder / "code.txt")
-
-    # the chosen code on transistors at both band points at the corner's conditions, and at
-    # the trim point at its own
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        low_job = pool.submit(band_run, "low_band", deck.LOW_BAND, temp, vdd, codes, **common)
-        high_job = pool.submit(band_run, "high_band", deck.HIGH_BAND, temp, vdd, codes, **common)
-        point_job = pool.submit(trim_point_run, codes, **common)
-        (low_band, low_gates, low_print), (high_band, high_gates, high_print) = low_job.result(), high_job.result()
-        trim_point, trim_point_sum, point_print = point_job.result()
-    deck.compare_fingerprints({**measured["fingerprints"], "agreement": agreement_print,
-                               "low_band": low_print, "high_band": high_print, "trim_point": point_print})
+    trim_point = checked["trim_point"]
 
     # the model over the band at the corner's conditions, LO refitted from the band gates
     band_gates = {deck.LOW_BAND["flo"]: low_gates, deck.HIGH_BAND["flo"]: high_gates}
     corner_params, lo_checks = fit.at_corner(params, measured, temp, vdd, band_gates, codes[1])
-    default_shape, _ = fit.at_corner(params, measured, temp, vdd)
     for name, values in (("model_trim_point.json", params), ("model_corner.json", corner_params)):
         (folder / name).write_text(json.dumps({key: float(value) for key, value in values.items()}, indent=1) + "\n")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        refitted = pool.submit(model_band, corner_params, folder, codes, temp, vdd, "band")
-        unfitted = pool.submit(model_band, default_shape, folder, codes, temp, vdd, "band_default_shape")
-        (band, band_sum), (band_default_shape, _) = refitted.result(), unfitted.result()
+    band, band_sum = model_band(corner_params, folder, codes, temp, vdd, "band")
     worst = spectrum.worst([low_band, high_band])
     rows = [f"{flo:g},{fif:g},{value:.4f},model" for (flo, fif), value in band.items()]
     rows += [f"{point['flo']:g},{point['fif']:g},{figures['rejection_db']:.4f},transistors"
@@ -228,7 +254,6 @@ def body():
         "rejection_db": worst["rejection_db"],
         "lo_leakage_dbc": worst["lo_dbc"],
         "model_band_db": min(band.values()),
-        "model_band_default_shape_db": min(band_default_shape.values()),
         "model_error_db": agreement["error_db"],
         "model_error_unfitted_db": agreement["unfitted_error_db"],
         "compression_miss_db": agreement["compression_miss_db"],
@@ -236,7 +261,7 @@ def body():
         "untrimmed_lo_dbc": measured["untrimmed"]["lo_dbc"],
         "model_untrimmed_db": model_untrimmed,
         "trim_point_db": trim_point["rejection_db"],
-        "trim_point_sum_db": trim_point_sum,
+        "trim_point_sum_db": checked["trim_point_sum_db"],
         "trim_point_lo_dbc": trim_point["lo_dbc"],
         "gtrim": codes[0],
         "ptrim": codes[1],
@@ -255,6 +280,8 @@ def body():
         "low_settle_db": low_band["settle_db"],
         "high_settle_db": high_band["settle_db"],
         "vlim_mv": 1e3 * params["vlim"],
+        "trim_vlim_mv": 1e3 * trim_vlim,
+        "trim_compression_miss_db": trim_vlim_miss,
         "fingerprint_amp_i_uv": measured["fingerprints"]["stepped"]["fp_amp_i"],
     }
     for index, (codes_set, value, total, (model_value, model_total)) in enumerate(

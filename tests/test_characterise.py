@@ -113,6 +113,8 @@ def test_a_stepped_record_reads_its_gates_in_quadrature(tmp_path):
     found = characterise.read_stepped(tmp_path)
     assert math.degrees(cmath.phase(found["gates"])) == pytest.approx(-90, abs=0.01)
     assert found["untrimmed"]["rejection_db"] == pytest.approx(40, abs=0.05)
+    for rejection in found["outputs"].values():
+        assert rejection == pytest.approx(40, abs=0.05)
 
 
 def test_a_missing_stepped_record_fails(tmp_path):

@@ -109,3 +109,30 @@ def test_supply_current_and_high_level(defaults):
 def test_unknown_parameter_is_refused():
     with pytest.raises(ValueError):
         model.circuit({"tau_x": 1e-12}, POINT, 27, VDD)
+
+
+def source_ratio(folder, terr):
+    """Q IF source over I in a window before 3 ns and one after 6 ns, with Q 2 dB low and
+    10 degrees late."""
+    text = model.circuit({}, POINT, 27, VDD, qgain=10 ** (-2 / 20), qlag=10.0, terr=terr)
+    control = [".control", "save v(sifi) v(sifq)", "tran 1p 6.9n 0 1p", "wrdata source.txt v(sifi) v(sifq)",
+               ".endc", ".end"]
+    model.run("source", text + "\n".join(control) + "\n", folder)
+    times, (first, second) = spectrum.read_wave(folder / "source.txt", 2)
+    ratios = []
+    for start in (1.5e-9, 6e-9):
+        i_tone, q_tone = (spectrum.tones(times, wave, start, 1 / POINT["fif"], [POINT["fif"]])[0]
+                          for wave in (first, second))
+        ratio = q_tone / i_tone
+        ratios.append((spectrum.db(abs(ratio)), math.degrees(math.atan2(ratio.imag, ratio.real))))
+    return ratios
+
+
+def test_source_error_holds_from_the_start_or_turns_on_at_its_time(tmp_path):
+    static, switched = source_ratio(tmp_path, -1.0), source_ratio(tmp_path, 3e-9)
+    for gain, phase in static + switched[1:]:
+        assert gain == pytest.approx(-2, abs=0.01)
+        assert phase == pytest.approx(-100, abs=0.05)
+    gain, phase = switched[0]
+    assert gain == pytest.approx(0, abs=0.01)
+    assert phase == pytest.approx(-90, abs=0.05)

@@ -119,14 +119,15 @@ and at the Q follower bases, and runs both paths at the trim point, first at cod
 then at gain codes 0 and 15 and phase codes 0 and 15, with one window of I alone. The image
 over the wanted tone at net sum, divided by that of I alone, gives the I/Q error that the
 image sees at each code, which sets the model's error at code 8 and the full-drive scale
-and cross terms of both laws. The bench then runs three codes with a known source error
-(Q IF 2 dB low and 10 degrees late) on transistors, fits the model's limiter width to the
-transistors' compression from net sum to the output at those codes, compares the model's
-output rejection with the transistors' there, runs the trim procedure on the model at the
-trim point, and simulates the chosen code on transistors at the trim point and at both
-band points at the corner's temperature and supply. The band points also read the mixer
-gates, from which the model's LO shape is refitted before it is swept over the band with
-the same code. The table below gives the worst sample at each corner.
+and cross terms of both laws. The trim procedure then runs on the model at the trim point,
+with the model's limiter width fitted to the transistors' compression from net sum to the
+output at the stepped codes. One transistor run reads the chosen code at the trim point,
+then turns on a known source error (Q IF 2 dB low and 10 degrees late) and steps through
+three agreement codes. The model's width is refitted to the compression at those codes,
+and its output rejection is compared with the transistors' there. The chosen code is also
+simulated at both band points at the corner's temperature and supply. The band points
+read the mixer gates, from which the model's LO shape is refitted before it is swept over
+the band with the same code. The table below gives the worst sample at each corner.
 
 | Figure, worst sample | tt | slow_cold | fast_hot |
 |---|---|---|---|
