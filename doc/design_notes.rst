@@ -1223,3 +1223,16 @@ against the locked 0.8, the phase reach at fast_hot 4.078 degrees against 4 (4.0
 and the largest gain step at tt 0.193 dB against 0.2 (0.191 before). The supply current
 rises by 0.17 mA. The phase step keeps only 0.01 degree of margin, which the rework of the
 phase trim must restore.
+
+On the macro's benches (``signoff sim`` on commit 0a17705) model_gain_reach reads 1.060 dB
+at slow_cold and the model's Q gain per phase code 0.027 dB, against 0.972 and 0.036 dB.
+The trim bench at slow_cold reads 0.036 degree of I phase per gain code against 0.033.
+``make corners`` was rerun on the same tree (doc/corners.rst). At slow_hot the gain reach
+over the code square now reads 1.035 dB and the Q gain per phase code 0.018 dB, both met,
+against 0.943 and 0.028 dB. The I phase per gain code rose at the slow crossings, to 0.043
+degree at slow_hot and 0.0404 with IBIAS at 110 uA, against the own row's 0.04, and to
+0.085 at mos ff with res and cap wcs. The trim bench with the earlier LO buffer (one-off
+run of ``sweeps/corners.toml`` on a copy of the same tree) read 0.0401 and 0.0396 degree at
+the first two, so slow_hot already missed and the earlier record, which printed only the
+worst crossing, did not list it. All three stand in the pending list for the rework of the
+gain array's compensation.

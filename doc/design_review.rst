@@ -584,9 +584,10 @@ list for it, and the cure belongs to the rework of the phase trim.
      - The laws come from .ac on the sample's own netlist, and a law point outside its
        allowance is printed as fit_law_miss instead of stopping the sample.
      - ``signoff sim signoff/frisk.toml sideband --corner slow_cold --samples 2 --seed
-       104729`` on this working tree ran both draws with every row measured (rejection
-       after trim 47.9 and 54.8 dB, model_agreement 0.56 and 0.68 dB, fit_law_miss 2.24
-       and 2.35).
+       104729`` ran both draws with every row measured, on the working tree of commit
+       a323cf1 (rejection after trim 47.9 and 54.8 dB, model_agreement 0.56 and 0.68 dB,
+       fit_law_miss 2.24 and 2.35) and again on that of commit 0a17705, with the LO
+       buffer of design note 12.9 (52.9 and 48.8 dB, 0.61 and 0.73 dB, 1.96 and 2.24).
    * - H2
      - The first tt draw of seed 104729 read 48.9 dB at the default code, yet the
        procedure on its model chose 8/5 and the band points fell to 42.1 and 41.6 dB.
@@ -596,7 +597,9 @@ list for it, and the cure belongs to the rework of the phase trim.
        from the both-path image with I's rotation, the model's own rejection at 8/8 is
        printed beside the transistors', and the transistors are read at the trim point
        with the chosen code under the own row trim_point_rejection (45 dB).
-     - The same draw now chooses 8/7 and reads 49.5 dB at the trim point and 49.4 and
-       53.8 dB at the band points (``signoff sim ... --corner tt --samples 2 --seed
-       104729``). trim_point_rejection reads 46.1 dB or more at every CI sample, where the
-       earlier fit's codes read 43.6 dB at worst (design note 12.6).
+     - The same draw chose 8/7 and read 49.5 dB at the trim point and 49.4 and 53.8 dB
+       at the band points (``signoff sim ... --corner tt --samples 2 --seed 104729``,
+       commit a323cf1). With the LO buffer of design note 12.9 (commit 0a17705) it chooses
+       7/8 and reads 61.2 dB at the trim point and 69.9 and 61.7 dB at the band points.
+       trim_point_rejection reads 46.1 dB or more at every CI sample of commit 45f9c17,
+       where the earlier fit's codes read 43.6 dB at worst (design note 12.6).
