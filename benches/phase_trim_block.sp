@@ -19,7 +19,7 @@ XCI    ap xs cap_cmim w=31.6u l=31.6u
 XRB    vdd ap 0 rppd w=1u l=2.05u
 
 * follower, its 2 mA sink and the bias cell's reference diode at 100 uA
-XQF    vdd ap fp 0 npn13G2 Nx=1
+XQF    vdd ap fp 0 npn13G2 Nx=2
 XMF    fp nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=40
 XMD    nb nb 0 0 sg13_hv_nmos w=10u l=0.5u ng=2
 IREF   vdd nb 100u
