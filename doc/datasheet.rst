@@ -131,7 +131,7 @@ moves with the supply and with Vbe. The detector is expected to hold its collect
 below VDD, as the benches' detector does with a diode-connected npn13G2 above each pair's
 loads. The table below gives the levels that the function bench read at the trim point and
 the default code, as the 95th and 5th percentiles of OUTP and OUTN over its window, in the
-CI run of commit 45f9c17 on the extracted core.
+CI run of commit f573478 on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -269,90 +269,90 @@ specification.
      - Unwanted-sideband rejection at the output, no mismatch
      - trim point at tt, default code
      - at least 30 dB
-     - 47.5 dB
+     - 47.3 dB
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - function_corners
      - Unwanted-sideband rejection at the output, no mismatch
      - trim point frequencies at each corner's temperature and supply, default code
      - at least 30 dB
      - 46.2 dB
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - rejection_trimmed
      - Unwanted-sideband rejection at the output after trim
      - code chosen on the sample's model, worst of both band points at each corner's
        temperature and supply, 6 mismatch samples a corner
      - at least 30 dB
-     - 45.6 dB
+     - 45.8 dB
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - lo_leakage
      - LO tone against the wanted tone at the output after trim
      - as rejection_trimmed
      - at most -30 dBc
-     - -39.7 dBc
+     - -40.3 dBc
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - rejection_untrimmed
      - Unwanted-sideband rejection at the output before trim
      - default code, trim point, 6 mismatch samples a corner
      - printed only
-     - 36.7 dB
+     - 37.1 dB
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - model_agreement
      - Largest rejection difference between model and transistors
      - Q IF 2 dB low and 10 degrees late, three codes where the transistors give 15 to
        30 dB, trim point, 6 mismatch samples a corner
      - at most 2 dB
-     - 1.29 dB
+     - 1.27 dB
      - model against extracted
-     - CI 45f9c17
+     - CI f573478
    * - model_band
      - Worst rejection of the model over the band
      - chosen code, LO 8.5 to 11 GHz in 0.5 GHz steps, IF 0.95, 1.2 and 1.45 GHz, each
        point in a coherent 20 ns record, each corner's temperature and supply, 6 mismatch
        samples a corner
      - at least 30 dB
-     - 46.0 dB
+     - 49.2 dB
      - model
-     - CI 45f9c17
+     - CI f573478
    * - gain_trim_range
      - Gain trim reach on each side of I/Q balance
      - shortest over PTRIM 0, 8 and 15, read at net sum with one path driven, each corner
      - at least 1 dB
-     - 1.157 dB
+     - 1.194 dB
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - phase_trim_range
      - Phase trim reach on each side of quadrature
      - shortest over GTRIM 0, 8 and 15, read at net sum with one path driven, each corner
      - at least 4 deg
-     - 4.07 deg
+     - 4.08 deg
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - gain_trim_step
      - Largest gain change between adjacent codes
      - PTRIM 8, read at net sum, tt
      - at most 0.2 dB
-     - 0.191 dB
+     - 0.193 dB
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - phase_trim_step
      - Largest phase change between adjacent codes
      - GTRIM 8, read at net sum, tt
      - at most 0.8 deg
-     - 0.783 deg
+     - 0.791 deg
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - if_s11
      - IF input reflection
      - worst over GTRIM 0 to 15 from 0.5 to 1.5 GHz, each corner
      - at most -10 dB
      - -14.8 dB
      - schematic pad and amplifier, extracted gain array
-     - CI 45f9c17
+     - CI f573478
    * - limiter_rise
      - Differential 20 to 80 percent rise time at the output
      - 10.05 GHz drive through 500 ohm a side, detector load, each corner at -40, 27 and
@@ -360,21 +360,21 @@ specification.
      - at most 20 ps
      - 14.7 ps
      - schematic with wire loads
-     - CI 45f9c17
+     - CI f573478
    * - hbt_vce
      - Largest npn13G2 collector-emitter voltage
      - high band point, each corner at 2.625 V and -40, 27 and 125 C
      - at most 1.5 V
      - 1.301 V
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - power
      - Supply power
      - LO and IF running, trim point, tt
      - at most 150 mW
-     - 132.3 mW
+     - 132.6 mW
      - extracted
-     - CI 45f9c17
+     - CI f573478
 
 The project adds rows for the budgets of its design under the limits above and for the
 model fitted without mismatch. They are listed below.
@@ -394,100 +394,99 @@ model fitted without mismatch. They are listed below.
      - Largest voltage between two terminals of any sg13_lv device
      - function bench, each corner
      - at most 1.5 V
-     - 1.323 V
+     - 1.328 V
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - lv_terminal_high_supply
      - Largest voltage between two terminals of any sg13_lv device
      - vce bench, high band point, each corner at 2.625 V and -40, 27 and 125 C
      - at most 1.5 V
-     - 1.384 V
+     - 1.392 V
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - hbt_forward_vbc
      - Largest npn13G2 forward base-collector bias
      - function bench at slow_cold
      - at most 0.3 V
-     - 0.265 V
+     - 0.268 V
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - hbt_vce_budget
      - Largest npn13G2 collector-emitter voltage
      - high band point at 2.625 V and -40 C, each corner
      - at most 1.35 V
      - 1.301 V
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - gain_cross
      - I phase moved by one gain code
      - larger slope over GTRIM 0 to 8 and 8 to 15, read at net sum, each corner
      - at most 0.04 deg
-     - 0.033 deg
+     - 0.036 deg
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - phase_cross
      - Q gain moved by one phase code
      - larger slope over PTRIM 0 to 8 and 8 to 15, read at net sum, each corner
      - at most 0.02 dB
-     - 0.014 dB
+     - 0.008 dB
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - trim_point_rejection
      - Unwanted-sideband rejection at the output with the chosen code
      - trim point at 27 C and 2.5 V, both paths, code chosen on the sample's model, 6 mismatch
        samples a corner
      - at least 45 dB
-     - 46.1 dB
+     - 46.6 dB
      - extracted
-     - CI 45f9c17
+     - CI f573478
    * - model_gain_dnl
      - Largest departure of a gain step from the mean step
      - the model's gain law from .ac at the attenuator node and a gain-stepped run with both
        paths (gain_law bench), each process corner
      - at most 0.5 LSB
-     - 0.136 LSB
+     - 0.137 LSB
      - model
-     - CI 45f9c17
+     - CI f573478
    * - model_phase_dnl
      - Largest departure of a phase step from the mean step
      - model fitted at the trim point, each process corner
      - at most 0.5 LSB
-     - 0.116 LSB
+     - 0.109 LSB
      - model
-     - CI 45f9c17
+     - CI f573478
    * - model_gain_reach
      - Gain trim reach on each side of balance over the code square
      - model fitted at the trim point, each process corner
      - at least 1 dB
-     - 0.972 dB, missed
+     - 1.060 dB
      - model
-     - CI 45f9c17
+     - CI f573478
    * - model_phase_reach
      - Phase trim reach on each side of quadrature over the code square
      - model fitted at the trim point, each process corner
      - at least 4 deg
-     - 4.69 deg
+     - 4.76 deg
      - model
-     - CI 45f9c17
+     - CI f573478
    * - model_rejection
      - Unwanted-sideband rejection at the output
      - model fitted at the trim point, default code, each process corner
      - at least 30 dB
-     - 47.4 dB
+     - 47.2 dB
      - model
-     - CI 45f9c17
+     - CI f573478
 
 The model's rows describe a model fitted to the I/Q error that the image sees with both
-paths running. There the phase code moves the Q gain by 0.036 dB a code at slow_cold,
-against 0.014 dB read with Q alone (phase_cross), because both quads drive net sum and the
-Q LO's timing reaches the I path as well. The gain reach over the code square with both
-paths is therefore 0.972 dB in the model at slow_cold and 0.938 dB on the transistors
-without mismatch, under the 1 dB that the locked gain_trim_range meets with one path
-driven (FRISK design notes, section 12.3). model_gain_reach stands in the pending list
-until the phase trim is reworked.
+paths running. There the phase code moves the Q gain by 0.027 dB a code at slow_cold in the
+model, against 0.006 dB read with Q alone (phase_cross), because both quads drive net sum,
+the Q LO's timing reaches the I path as well, and what is left of the trim node's
+amplitude change reaches the quads. The gain reach over the code square with both paths
+is 1.060 dB in the model at slow_cold and 1.027 dB on the transistors without mismatch
+(FRISK design notes, sections 12.3 and 12.9).
 
 The figure below gives the output spectrum at the trim point and the default code at tt. It
-was drawn by ``make plots`` from the function bench of the CI run of commit 45f9c17 on the extracted
+was drawn by ``make plots`` from the function bench of the CI run of commit f573478 on the extracted
 core.
 
 .. image:: spectrum_tt.png
@@ -495,23 +494,23 @@ core.
 
 The rejection of the model over the band with each sample's chosen code is shown below,
 with the transistor results at both band points. It was drawn by ``make plots`` from the
-sideband bench of the CI run of commit 45f9c17. The lines come from the model and the crosses from the
+sideband bench of the CI run of commit f573478. The lines come from the model and the crosses from the
 extracted core.
 
 .. image:: band_model.png
    :alt: Model rejection over the band per corner, with the extracted band points
 
-After trim, the extracted core stands 45.6 dB or more down at every band point, and the
-model and the extracted core differ there by -10.0 to +14.5 dB over the 36 band points of
-the run. The band runs also read net sum. There the transistors' image stands 41.4 to 63.7
-dB down and the model's 41.3 to 66.6 dB down, within 3 dB of each other at 15 of the
-points, more than 3 dB deeper in the model at 13 and shallower at 8. After trim the
+After trim, the extracted core stands 45.8 dB or more down at every band point, and the
+model and the extracted core differ there by -17.9 to +9.7 dB over the 36 band points of
+the run. The band runs also read net sum. There the transistors' image stands 40.7 to 72.0
+dB down and the model's 43.9 to 58.8 dB down, within 3 dB of each other at 21 of the
+points, more than 3 dB deeper in the model at 10 and shallower at 5. After trim the
 unwanted tone is set partly by the limiter's load on the sum and by limiter and LO
 products, which the model does not carry. The model is held to the transistors where the
 I/Q error dominates, at 15 to 30 dB (model_agreement), and its band figure bounds the I/Q
 part over the band with the chosen code rather than predicting the transistors' figure
 beyond about 45 dB. Read at the trim point with the chosen code, both paths running, the
-extracted core stands 46.1 dB or more down at every sample (trim_point_rejection).
+extracted core stands 46.6 dB or more down at every sample (trim_point_rejection).
 
 The output rejection at the trim point carries a time-step error of up to about 0.8 dB.
 With a 0.5 ps step in place of 1 ps the function bench read 47.05 dB at tt against 47.84
@@ -565,12 +564,12 @@ pin is at VDD. Raising GTRIM shunts more of the I attenuator node and lowers the
 Raising PTRIM adds capacitance on the Q follower bases and delays the Q LO. The fixed
 codes and half-LSB cells of section 2 place I/Q gain balance at GTRIM 7, where both sides
 reach equally in dB, and I/Q phase balance between PTRIM 7 and 8. The default code is 8 on
-both arrays. At tt the mean step is 0.170 dB a gain code and 0.697 degree a
-phase code, read at net sum on the extracted core in the CI run of commit 45f9c17.
+both arrays. At tt the mean step is 0.172 dB a gain code and 0.700 degree a
+phase code, read at net sum on the extracted core in the CI run of commit f573478.
 
 The figure below gives the trim curves at tt, one path driven at a time and read at net sum
 on the extracted core. It was drawn by ``python3 -m frisk.plots trim`` from the trim bench
-of the CI run of commit 45f9c17.
+of the CI run of commit f573478.
 
 .. image:: trim_tt.png
    :alt: Gain and phase trim curves at tt, extracted core
@@ -865,7 +864,7 @@ stepped run. The model is then moved to the corner's temperature and supply by t
 
 The model's trim curves at each process corner are shown below, with the trim bench's I/Q
 error at code 8 on the extracted core as markers. The figure was drawn by ``make plots``
-from the model and trim benches of the CI run of commit 45f9c17.
+from the model and trim benches of the CI run of commit f573478.
 
 .. image:: trim_corners.png
    :alt: Model trim curves per process corner, with extracted markers at code 8
@@ -925,7 +924,7 @@ blocks have not been drawn. The drawn cells and their areas are listed below.
        flipped so that no two switch nodes face each other, and a VSS Metal3 lid covers
        the select lines.
 
-The areas come from the CI run of commit 45f9c17. The pictures below show the mixer, the gain array and
+The areas come from the CI run of commit f573478. The pictures below show the mixer, the gain array and
 the phase array in that order. They were drawn by ``make layout-png`` from the layouts of
 commit 9593827, whose mixer has the 1.7 pF input capacitors. The gain and phase arrays
 are unchanged since commit e6d5b53.
@@ -956,23 +955,23 @@ listed below.
      - I/Q conversion-gain imbalance of the quads, each driven alone, read at net sum
      - at most 0.05 dB
      - 0.0014 dB
-     - CI 45f9c17
+     - CI f573478
    * - mixer
      - I/Q phase imbalance of the quads, each driven alone, read at net sum
      - at most 0.3 deg
      - 0.013 deg
-     - CI 45f9c17
+     - CI f573478
    * - gain_trim
      - Mean attenuation step on its attenuator node at 1.2 GHz, codes 0 to 15
      - 0.17 to 0.22 dB
      - 0.188 to 0.196 dB
-     - CI 45f9c17
+     - CI f573478
    * - phase_trim
      - Mean delay step on a follower base at 9.6 GHz, codes 0 to 15, driven through
-       lo_buffer's input network and loaded by an npn13G2 follower
+       lo_buffer's input network and loaded by its two-finger npn13G2 follower
      - 0.5 to 0.95 deg
-     - 0.587 to 0.837 deg
-     - CI 45f9c17
+     - 0.583 to 0.831 deg
+     - CI f573478
 
 9. Verification summary
 =======================
@@ -1031,10 +1030,12 @@ The mismatch samples use fixed seeds. Two sweeps run outside CI and keep their r
 mismatch alone. ``make corners`` runs the function, trim, vce, edge and s11 benches at seven
 crossed corners (fast and hot at low supply, slow and hot, fast and cold, MOS against
 passives both ways, and IBIAS at 90 and 110 uA).
-The crossed-corner record lists three rows missed at those crossings on the schematic (the
-gain reach and phase_cross at slow_hot, and gain_cross with MOS ff against passives at
-wcs). They are explained in the FRISK design notes, sections 8.2 and 8.3, and stand in the
-project's pending list.
+The crossed-corner record, rerun with the LO buffer of design note 12.9, lists one row
+missed at three crossings on the schematic: gain_cross with MOS ff against passives at wcs
+(0.085 degree), at slow_hot (0.043 degree) and with IBIAS at 110 uA (0.0404 degree),
+against 0.04. They are explained in the FRISK design notes, sections 8.3 and 12.9, and
+stand in the project's pending list. The gain reach and phase_cross at slow_hot, missed in
+the earlier record, are now met (1.035 dB and 0.018 dB).
 
 Three planted faults check that the verification catches a designer's slip. Each is a patch
 that signoff applies to a copy of the project, and the named check must fail on that copy.
@@ -1064,8 +1065,8 @@ They are listed below.
      - macro
      - model_gain_dnl, on the gain_law bench
 
-In the CI run of commit 45f9c17 the first fault moved function_tt to -43.1 dB, the second
-failed LVS of gain_trim, and the third moved model_gain_dnl on the gain_law bench to 2.19 to
+In the CI run of commit f573478 the first fault moved function_tt to -42.8 dB, the second
+failed LVS of gain_trim, and the third moved model_gain_dnl on the gain_law bench to 2.20 to
 2.21 LSB at the three corners.
 
 The project's tests cover the tone measurement with known answers, the deck template and
@@ -1073,15 +1074,12 @@ its fingerprints, the split of the image into the I/Q error with known rotations
 the agreement codes, missing and garbled gate and ``.ac`` records, the model fit with known
 laws and shapes, the CPU-time table, the trim procedure against a synthetic tester and on the model with known
 gain and phase errors of both signs, an unreadable power log, the model's sideband and
-supply behaviour, and the plot script that draws the figures of this datasheet.
+supply behaviour, the stimulus's source error held or turned on at its time, and the plot script that draws the figures of this datasheet.
 
-The CI run of commit 45f9c17 took 34.1 minutes on 8 cores and 245.2 CPU-minutes, 280 times
+The CI run of commit f573478 took 30.3 minutes on 8 cores and 212.3 CPU-minutes, 290 times
 the CPU time of the function bench's deck at tt in the same run, against the aim of 30
-minutes and the plan's 245 of those units for this step. Its verdict for the macro was
-SIGNOFF OPEN, with the project's own model_gain_reach missed at slow_cold (0.972 dB) and
-listed as pending, because the model fitted with both paths running carries the cross
-terms that the image sees there. Every configuration of a drawn cell ended SIGNOFF PASS
-in the same run.
+minutes and the plan's 245 of those units for this step. Its verdict was SIGNOFF PASS for
+the macro and for every configuration of a drawn cell.
 
 The upper-sideband mode and the additive noise floor have not been simulated, and the
 limiter, LO buffers, IF pads and amplifiers have not been drawn.

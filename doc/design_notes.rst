@@ -1154,6 +1154,14 @@ The band sweep with the default LO shape was dropped. Its figure was printed onl
 effect on the band figure is recorded in the README from the CI run of commit 45f9c17.
 The bench keeps the refitted shape's figures lo_shape_ps and lo_shift_deg.
 
+In the CI run of commit f573478 a sample simulates 50 ns against 52 ns, and the sideband
+bench took 145.4 CPU-minutes against 171.1 in that of commit 45f9c17. In F it took 198.4
+against 195.5, because F itself fell from 52.5 to 44.0 s. The function deck ran at 7.7 s a
+simulated nanosecond while the model bench's stepped deck of tt ran at 8.9 s beside it, so
+F read the machine lighter loaded than the decks it divides. The chosen codes moved at
+5 of the 18 samples, because the LO buffer of note 12.9 changed in the same run, and
+trim_point_rejection reads 46.6 dB at worst against 46.1 dB.
+
 12.9 The LO follower and pair pass less of the trim node's amplitude
 --------------------------------------------------------------------
 
@@ -1236,3 +1244,56 @@ run of ``sweeps/corners.toml`` on a copy of the same tree) read 0.0401 and 0.039
 the first two, so slow_hot already missed and the earlier record, which printed only the
 worst crossing, did not list it. All three stand in the pending list for the rework of the
 gain array's compensation.
+
+The trim budgets of the plan add up only together, so the change was read against the whole
+table. The figures below are the worst over the locked corners in the CI runs of commits
+45f9c17 and f573478 on the extracted arrays, and those of ``make corners`` where named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Budget
+     - Plan
+     - Before
+     - After
+   * - Gain reach over the code square, both paths, slow_cold without mismatch
+     - at least 1.03 dB
+     - 0.938 dB
+     - 1.027 dB
+   * - Gain reach, one path driven (gain_trim_range)
+     - at least 1.03 dB
+     - 1.157 dB
+     - 1.194 dB
+   * - Phase reach over the code square (phase_trim_range, fast_hot)
+     - at least 4.1 degrees
+     - 4.074 degrees
+     - 4.078 degrees
+   * - Largest gain step at tt
+     - at most 0.19 dB
+     - 0.191 dB
+     - 0.193 dB
+   * - Largest phase step at tt
+     - at most 0.78 degree
+     - 0.783 degree
+     - 0.791 degree
+   * - I phase per gain code, locked corners (make corners)
+     - at most 0.04 degree
+     - 0.033 (0.083) degree
+     - 0.036 (0.085) degree
+   * - Q gain per phase code, Q alone, locked corners (make corners)
+     - at most 0.02 dB
+     - 0.014 (0.028) dB
+     - 0.008 (0.018) dB
+   * - Largest over smallest step at tt, gain and phase
+     - 1.35 and 1.1
+     - 1.260 and 1.253
+     - 1.267 and 1.266
+   * - Mean phase step at fast_hot over tt
+     - at least 0.88
+     - 0.836
+     - 0.834
+
+Every row that met its budget still does, and the reaches gained. The two largest steps,
+the phase step ratio and the fast_hot phase step, which already missed their budgets while
+meeting the locked limits, lost a little more. The mismatch record was not rerun.

@@ -348,8 +348,10 @@ are.
      - nothing; phase reach 4.27 degrees, the lowest of the sweep
      -
    * - ss, wcs, 125 C, 2.375 V
-     - gain reach over the code square 0.94 dB, and 0.028 dB of Q gain per phase code
-     - design note 8.2, two rows in signoff/pending
+     - gain reach over the code square 0.94 dB, and 0.028 dB of Q gain per phase code;
+       after the LO buffer of design note 12.9, 1.035 dB and 0.018 dB, both met, and
+       0.043 degree of I phase per gain code, which read 0.040 before and was not listed
+     - design notes 8.2 and 12.9, one row in signoff/pending
    * - ff, bcs, -40 C, 2.625 V
      - nothing
      -
@@ -357,11 +359,11 @@ are.
      - nothing
      -
    * - mos ff, res and cap wcs, 27 C
-     - 0.083 degree of I phase per gain code
+     - 0.083 degree of I phase per gain code, 0.085 after design note 12.9
      - design note 8.3, one row in signoff/pending
    * - IBIAS 90 and 110 uA, tt
-     - nothing
-     -
+     - nothing; after design note 12.9, 0.0404 degree of I phase per gain code at 110 uA
+     - design note 12.9, one row in signoff/pending
 
 The step rows are read at tt alone, so the sweep prints them as not measured at every
 crossing.
@@ -518,8 +520,10 @@ table below holds findings C1 to C5, H1 and H2 and what became of them. Figures 
 from the CI run of commit 45f9c17 unless a line names another run. The build found one
 more fault, which no reader had named. With both paths running the trims are less
 orthogonal than the single-path trim rows show, and the gain reach over the code square
-falls under 1 dB at slow_cold (design note 12.3). model_gain_reach stands in the pending
-list for it, and the cure belongs to the rework of the phase trim.
+falls under 1 dB at slow_cold (design note 12.3). The LO follower at two fingers and the
+CML pair at six pass less of the trim node's amplitude change to the quads, and the CI run
+of commit f573478 reads model_gain_reach at 1.060 dB and the transistors 1.027 dB there
+(design note 12.9).
 
 .. list-table::
    :header-rows: 1
@@ -537,8 +541,9 @@ list for it, and the cure belongs to the rework of the phase trim.
      - Every CPU figure is a ratio to F, the ngspice CPU time of the function bench's tt
        deck in the same run. ``make runtime`` prints each bench and fault in CPU-minutes
        and in F, and .ci/run adds the whole run's CPU time from bash's ``times``.
-     - README section 6, 280 F in the CI run of commit 45f9c17 against 245 F, with
-       ci_run_time pending (design note 12.7). ``tests/test_runtime.py`` (F found, none or
+     - README section 6, 280 F in the CI run of commit 45f9c17 and 290 F in that of
+       commit f573478 against 245 F, with ci_run_time pending (design notes 12.7 and
+       12.8). ``tests/test_runtime.py`` (F found, none or
        two function logs fail, a fault's copy is not F, a garbled ``times`` line fails).
    * - C2
      - A fault bench of the stepped run and .ac costs minutes at every corner, and the

@@ -57,7 +57,7 @@ The outputs are follower levels, one Vbe below the last stage's collector supply
 The benches' detector holds its collectors one Vbe below VDD with a diode-connected
 npn13G2 above each pair's loads and takes about 100 uA of tail reference. The table below
 gives the levels that the function bench read at the trim point, as the 95th and 5th
-percentiles of OUTP and OUTN over its window (the CI run of commit 45f9c17, extracted core).
+percentiles of OUTP and OUTN over its window (the CI run of commit f573478, extracted core).
 
 | Corner | High level | Low level | Difference |
 |---|---|---|---|
@@ -75,31 +75,29 @@ and both trim arrays extracted from their layouts (capacitance only) and the IF 
 amplifiers, LO buffers, limiter and bias on the schematic, unless it is marked as the
 model's. The routes between blocks carry wire-load estimates, and the pads an estimated
 pad capacitance. The figures come from the CI run (`.ci/run`, which runs `make check`) of
-commit 45f9c17 on a clean clone with an empty HOME on an 8-core machine, whose verdict
-for the macro was `SIGNOFF OPEN`. The one open row is the project's own model_gain_reach,
-which the model fitted with both paths running misses at slow_cold (design note 12.3), and
-it stands in `signoff/pending`.
+commit f573478 on a clean clone with an empty HOME on an 8-core machine, whose verdict
+for the macro and for every drawn cell was `SIGNOFF PASS`.
 
 The table below gives each locked row with the worst value over its corners, temperatures
 and samples.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| function_tt | at least 30 dB | 47.5 dB | tt | met |
-| function_corners | at least 30 dB | 46.2 dB | slow_cold | met |
-| power | at most 150 mW | 132.3 mW | tt | met |
-| gain_trim_range | at least 1 dB | 1.157 dB | fast_hot | met |
-| phase_trim_range | at least 4 deg | 4.07 deg | fast_hot | met |
-| gain_trim_step | at most 0.2 dB | 0.191 dB | tt | met |
-| phase_trim_step | at most 0.8 deg | 0.783 deg | tt | met |
+| function_tt | at least 30 dB | 47.3 dB | tt | met |
+| function_corners | at least 30 dB | 46.2 dB | fast_hot | met |
+| power | at most 150 mW | 132.6 mW | tt | met |
+| gain_trim_range | at least 1 dB | 1.194 dB | fast_hot | met |
+| phase_trim_range | at least 4 deg | 4.08 deg | fast_hot | met |
+| gain_trim_step | at most 0.2 dB | 0.193 dB | tt | met |
+| phase_trim_step | at most 0.8 deg | 0.791 deg | tt | met |
 | if_s11 | at most -10 dB | -14.8 dB | slow_cold | met |
 | limiter_rise | at most 20 ps | 14.7 ps | slow_cold, 125 C | met |
 | hbt_vce | at most 1.5 V | 1.301 V | slow_cold, 2.625 V, -40 C | met |
-| rejection_trimmed | at least 30 dB | 45.6 dB | slow_cold, sample 4 | met |
-| lo_leakage | at most -30 dBc | -39.7 dBc | slow_cold, sample 3 | met |
-| model_agreement | at most 2 dB | 1.29 dB | fast_hot, sample 6 | met |
-| model_band | at least 30 dB (model) | 46.0 dB | tt, sample 4 | met |
-| rejection_untrimmed | printed only | 36.7 dB | fast_hot, sample 2 | stretch |
+| rejection_trimmed | at least 30 dB | 45.8 dB | slow_cold, sample 2 | met |
+| lo_leakage | at most -30 dBc | -40.3 dBc | slow_cold, sample 3 | met |
+| model_agreement | at most 2 dB | 1.27 dB | fast_hot, sample 2 | met |
+| model_band | at least 30 dB (model) | 49.2 dB | slow_cold, sample 2 | met |
+| rejection_untrimmed | printed only | 37.1 dB | fast_hot, sample 2 | stretch |
 
 The output rejection at the trim point carries a time-step error of up to about 0.8 dB.
 With a 0.5 ps step in place of 1 ps the function bench read 47.05 dB at tt against 47.84
@@ -131,67 +129,65 @@ the band with the same code. The table below gives the worst sample at each corn
 
 | Figure, worst sample | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Rejection at the trim point, default code (untrimmed_db) | 37.1 dB | 37.6 dB | 36.7 dB |
-| Rejection at the trim point, chosen code (trim_point_db) | 46.8 dB | 46.1 dB | 48.9 dB |
-| Rejection after trim, worst of both band points | 48.6 dB | 45.6 dB | 49.9 dB |
-| LO tone after trim, worst of both band points | -41.4 dBc | -39.7 dBc | -42.0 dBc |
-| Model against transistors at the agreement codes, width fitted to the compression | 0.93 dB | 0.76 dB | 1.29 dB |
-| The same with the model's default width, before any fit | 2.19 dB | 1.51 dB | 2.05 dB |
-| Model over the band after trim (model) | 46.0 dB | 46.6 dB | 50.6 dB |
-| Chosen GTRIM/PTRIM of samples 1 to 6 | 8/8, 6/9, 8/8, 7/6, 8/7, 7/6 | 8/8, 6/9, 9/9, 8/6, 8/7, 7/7 | 8/8, 5/9, 8/8, 6/5, 8/7, 7/6 |
+| Rejection at the trim point, default code (untrimmed_db) | 38.6 dB | 39.2 dB | 37.1 dB |
+| Rejection at the trim point, chosen code (trim_point_db) | 46.6 dB | 47.1 dB | 48.0 dB |
+| Rejection after trim, worst of both band points | 47.9 dB | 45.8 dB | 48.9 dB |
+| LO tone after trim, worst of both band points | -41.8 dBc | -40.3 dBc | -42.4 dBc |
+| Model against transistors at the agreement codes, width fitted to the compression | 0.96 dB | 0.81 dB | 1.27 dB |
+| The same with the model's default width, before any fit | 1.91 dB | 1.51 dB | 2.11 dB |
+| Model over the band after trim (model) | 50.3 dB | 49.2 dB | 49.4 dB |
+| Chosen GTRIM/PTRIM of samples 1 to 6 | 8/8, 6/8, 8/8, 6/5, 8/7, 7/6 | 8/8, 6/8, 9/9, 7/6, 8/7, 7/7 | 8/8, 5/8, 8/8, 6/5, 8/7, 7/6 |
 
-The earlier fit matched the I/Q error of the two wanted tones, each path alone, and
-carried twice its IF phase difference into the image, so the procedure moved balanced
-samples up to three phase codes away and cost them up to 23 dB at the trim point (design
-note 12.1). The fit now matches the error that the image sees with both paths running. On
-the same 18 draws the chosen code's trim-point figure rose from 43.6 to 46.1 dB at worst
-and the worst band point after trim from 43.8 to 45.6 dB, four balanced samples keep code
-8/8, and three samples lost 0.6 to 5.2 dB at the band points while still meeting every
-row (design note 12.6). The untrimmed figure equals the earlier bench's at every sample to
-0.01 dB. model_agreement compares the model's output rejection with the transistors' with
-nothing of the model fitted to it, at agreement codes drawn from gain and phase codes 0,
-4, 12 and 15, which the characterisation never visits. It reads 0.28 to 1.29 dB, worse
-than the earlier fit at 11 samples and better at its worst, and bringing back the
-single-path gain runs made it worse at 16 of 18 (design note 12.5).
+The fit matches the I/Q error that the image sees with both paths running. The earlier fit
+matched the error of the two wanted tones, each path alone, carried twice its IF phase
+difference into the image, and cost balanced samples up to 23 dB at the trim point (design
+notes 12.1 and 12.6). model_agreement compares the model's output rejection with the
+transistors' with nothing of the model fitted to it, at agreement codes drawn from gain
+and phase codes 0, 4, 12 and 15, which the characterisation never visits (design note
+12.5). The procedure runs on the model with the limiter width fitted to the stepped run's
+compression, 39 to 51 mV, and the judged model with the width fitted to the agreement
+codes' own, 24 to 37 mV (design note 12.8).
 
 The band runs also read net sum and the mixer gates. After trim the transistors' image at
-the sum stands 41.4 to 63.7 dB down at the 36 band points and the model's 41.3 to 66.6 dB
-down, within 3 dB of each other at 15 points, more than 3 dB deeper in the model at 13 and
-shallower at 8. The output figure after trim is set partly by the limiter's load on the sum
+the sum stands 40.7 to 72.0 dB down at the 36 band points and the model's 43.9 to 58.8 dB
+down, within 3 dB of each other at 21 points, more than 3 dB deeper in the model at 10 and
+shallower at 5. The output figure after trim is set partly by the limiter's load on the sum
 and by limiter and LO products, which the model does not carry (design note 11.11). The
-model's LO shape is refitted from the gates before its band sweep, 5.84 to 6.20 ps against
-a 6 ps default. With the default shape the band figure moves by -1.8 to +2.6 dB wherever
-it stands under 60 dB, and by up to 6.2 dB above that, and at the worst sample of each
+model's LO shape is refitted from the gates before its band sweep, 5.80 to 6.13 ps against
+a 6 ps default. In the CI run of commit 45f9c17 the band figure with the default shape
+stood -1.8 to +2.6 dB away wherever it was under 60 dB, and at the worst sample of each
 corner by at most 0.6 dB.
 
 The project adds rows of its own, on budgets of its design review and on the model fitted
-without mismatch at each process corner. The same run met all of them but model_gain_reach.
+without mismatch at each process corner. The same run met all of them.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| lv_terminal | at most 1.5 V between any two sg13_lv terminals, function bench | 1.323 V | slow_cold |
-| lv_terminal_high_supply | at most 1.5 V between any two sg13_lv terminals at 2.625 V | 1.384 V | slow_cold, -40 C |
-| hbt_forward_vbc | at most 0.3 V forward base-collector bias | 0.265 V | slow_cold |
+| lv_terminal | at most 1.5 V between any two sg13_lv terminals, function bench | 1.328 V | slow_cold |
+| lv_terminal_high_supply | at most 1.5 V between any two sg13_lv terminals at 2.625 V | 1.392 V | slow_cold, -40 C |
+| hbt_forward_vbc | at most 0.3 V forward base-collector bias | 0.268 V | slow_cold |
 | hbt_vce_budget | at most 1.35 V collector-emitter at 2.625 V | 1.301 V | slow_cold, -40 C |
-| gain_cross | at most 0.04 degree of I phase per gain code | 0.033 deg | slow_cold |
-| phase_cross | at most 0.02 dB of Q gain per phase code | 0.014 dB | slow_cold |
-| trim_point_rejection | at least 45 dB with the chosen code at the trim point, each sample | 46.1 dB | slow_cold, sample 4 |
-| model_gain_dnl | at most 0.5 LSB, gain_law bench (model) | 0.136 LSB | fast_hot |
-| model_phase_dnl | at most 0.5 LSB (model) | 0.116 LSB | slow_cold |
-| model_gain_reach | at least 1 dB (model) | 0.972 dB, missed, pending | slow_cold |
-| model_phase_reach | at least 4 deg (model) | 4.69 deg | fast_hot |
-| model_rejection | at least 30 dB at the trim point, default code (model) | 47.4 dB | tt |
+| gain_cross | at most 0.04 degree of I phase per gain code | 0.036 deg | slow_cold |
+| phase_cross | at most 0.02 dB of Q gain per phase code | 0.008 dB | fast_hot |
+| trim_point_rejection | at least 45 dB with the chosen code at the trim point, each sample | 46.6 dB | tt, sample 2 |
+| model_gain_dnl | at most 0.5 LSB, gain_law bench (model) | 0.137 LSB | fast_hot |
+| model_phase_dnl | at most 0.5 LSB (model) | 0.109 LSB | slow_cold |
+| model_gain_reach | at least 1 dB (model) | 1.060 dB | slow_cold |
+| model_phase_reach | at least 4 deg (model) | 4.76 deg | fast_hot |
+| model_rejection | at least 30 dB at the trim point, default code (model) | 47.2 dB | tt |
 
 The model's trim rows come from a model fitted to the I/Q error that the image sees with
-both paths running. There the phase code moves the Q gain by 0.036 dB a code at slow_cold
-against 0.014 dB with Q alone, and I's own image moves with the Q code, because both quads
-drive net sum. The gain reach over the code square with both paths reads 0.938 dB on the
-transistors at slow_cold without mismatch and 0.972 dB in the model, while the locked
-gain_trim_range, read with one path driven, is met (design note 12.3).
+both paths running. There the phase code moves the Q gain by 0.027 dB a code at slow_cold
+against 0.006 dB with Q alone, because both quads drive net sum and what is left of the
+trim node's amplitude change reaches the quads. With the LO follower at two fingers and the
+CML pair at six, the gain reach over the code square with both paths reads 1.027 dB on the
+transistors at slow_cold without mismatch, against 0.938 dB before, and 1.060 dB in the
+model (design notes 12.3 and 12.9). The pair's larger size raised the largest phase step
+at tt from 0.783 to 0.791 degree.
 
 Two planted circuit faults ran in the same run. The Q LO pins swapped in the top cell moved
-function_tt to -43.1 dB. One gain unit strapped to the wrong bit in the drawn gain array
-moved the model's gain DNL on the gain_law bench (model_gain_dnl) to 2.19 to 2.21 LSB.
+function_tt to -42.8 dB. One gain unit strapped to the wrong bit in the drawn gain array
+moved the model's gain DNL on the gain_law bench (model_gain_dnl) to 2.20 to 2.21 LSB.
 
 Each drawn cell also has a configuration of its own, which checks its DRC and LVS, extracts
 it and runs its block bench on the extracted netlist at the three corners. In the same
@@ -201,17 +197,19 @@ run all three ended `SIGNOFF PASS`, and the planted open gain unit failed LVS.
 |---|---|---|
 | mixer | 7693 um2 | I/Q conversion-gain imbalance of the quads, each driven alone, at most 0.0014 dB (limit 0.05); phase imbalance at most 0.013 deg (limit 0.3) |
 | gain_trim | 1942 um2 | mean attenuation step over codes 0 to 15 at 1.2 GHz, 0.188 to 0.196 dB over the corners (limits 0.17 to 0.22) |
-| phase_trim | 2896 um2 | mean delay step over codes 0 to 15 at 9.6 GHz on a follower base driven through lo_buffer's input network, 0.587 to 0.837 deg over the corners (limits 0.5 to 0.95) |
+| phase_trim | 2896 um2 | mean delay step over codes 0 to 15 at 9.6 GHz on a follower base driven through lo_buffer's input network and loaded by its follower, 0.583 to 0.831 deg over the corners (limits 0.5 to 0.95) |
 
 The function bench also prints the level at the summing node, which the design review
-budgets at 130 to 190 mV peak differential. It reads 104 mV at tt, 114 mV at slow_cold and
-84 mV at fast_hot, below that budget. The limiter still limits hard.
+budgets at 130 to 190 mV peak differential. It reads 105 mV at tt, 116 mV at slow_cold and
+86 mV at fast_hot, below that budget. The limiter still limits hard.
 
 Two sweeps outside CI add to these figures: `make mismatch` (doc/mismatch.rst) and
-`make corners` at the crossed corners (doc/corners.rst). Both records come from earlier
-circuits and were not rerun here. Three crossed-corner misses stand in `signoff/pending`.
+`make corners` at the crossed corners (doc/corners.rst). The crossed-corner record was
+rerun on the circuit of this run (commit 0a17705's cells), and three crossings that miss
+gain_cross stand in `signoff/pending`. The mismatch record comes from an earlier circuit
+and was not rerun.
 
-The trim curves below come from the trim bench at tt of the CI run of commit 45f9c17, read
+The trim curves below come from the trim bench at tt of the CI run of commit f573478, read
 at net sum with one path driven. `make plots` draws them and the datasheet's figures from
 that run's folder.
 
@@ -280,36 +278,36 @@ fails CI.
 ## 6. Run time
 
 CPU time is counted in F, the ngspice CPU time of the function bench's deck at tt in the
-same run, because machines differ by up to a factor of two. The CI run of commit 45f9c17
-(`.ci/run` on a clean clone with an empty HOME, 8 cores) took 34.1 minutes and 245.2
-CPU-minutes by bash's `times`, with F = 52.5 s, or 280 F. The table below gives the ngspice
+same run, because machines differ by up to a factor of two. The CI run of commit f573478
+(`.ci/run` on a clean clone with an empty HOME, 8 cores) took 30.3 minutes and 212.3
+CPU-minutes by bash's `times`, with F = 44.0 s, or 290 F. The table below gives the ngspice
 CPU time of each bench and fault of the macro in that run, as `make runtime` summed it from
-the run's deck logs. The rest, 11.1 CPU-minutes or 13 F, went to the tests, the drawn cells'
-configurations, signoff's own decks and the benches' Python.
+the run's deck logs. The rest, 11.8 CPU-minutes or 16 F, went to the tests, the drawn cells'
+configurations, signoff's own decks and the benches' Python, and to the model decks that a
+bench reruns under one name, whose logs keep only their last run.
 
 | Bench or fault | Decks | CPU-minutes | F |
 |---|---|---|---|
-| sideband, 18 samples | 918 | 171.1 | 195.5 |
-| trim, 3 corners | 9 | 28.9 | 33.0 |
-| vce, 9 conditions | 9 | 10.7 | 12.2 |
-| model, 3 corners | 30 | 9.9 | 11.3 |
-| fault gain_bit_swap (gain_law bench at 3 corners) | 9 | 5.1 | 5.8 |
-| gain_law, 3 corners | 9 | 4.4 | 5.0 |
-| function, 3 corners | 3 | 2.9 | 3.3 |
-| fault lo_q_polarity (function at tt) | 1 | 1.1 | 1.3 |
-| all ngspice runs | 988 | 234.1 | 267.4 |
-| whole CI run | | 245.2 | 280.1 |
+| sideband, 18 samples | 594 | 145.4 | 198.4 |
+| trim, 3 corners | 9 | 22.0 | 30.0 |
+| model, 3 corners | 30 | 10.9 | 14.9 |
+| vce, 9 conditions | 9 | 9.2 | 12.5 |
+| fault gain_bit_swap (gain_law bench at 3 corners) | 9 | 5.1 | 7.0 |
+| gain_law, 3 corners | 9 | 4.7 | 6.5 |
+| function, 3 corners | 3 | 2.1 | 2.9 |
+| fault lo_q_polarity (function at tt) | 1 | 1.0 | 1.4 |
+| all ngspice runs | 664 | 200.5 | 273.6 |
+| whole CI run | | 212.3 | 289.6 |
 
-Each sideband sample now simulates about 53 ns of the whole macro (the stepped run 13 ns,
-I alone 4.8 ns, the agreement codes 9.5 ns, both band points 20 ns and the trim point 5.7
-ns) besides its .ac and model decks, 10.9 F a sample on average. The first CI run of the
-same benches (commit a323cf1, whose configuration judged trim_point_rejection at tt alone)
-took 30.7 minutes and 218.3 CPU-minutes with F = 44.1 s, or 297 F, and every figure of the
-two runs is equal. F is itself one deck's reading under load: the function deck took 34.6
-s on an idle machine, and the trim-point decks of tt, which are the same deck with
-mismatch, took 44 to 60 s in the run of a323cf1 with eight simulations on eight cores. The
-totals stay over the plan's 245 F for this step and over the specification's aim of 30
-minutes, and ci_run_time stands in `signoff/pending` (design note 12.7).
+Each sideband sample now simulates 50 ns of the whole macro (the stepped run 13 ns, I alone
+4.8 ns, the chosen code and the agreement codes in one run 12.2 ns, both band points 20 ns)
+besides its .ac and model decks, 11.0 F a sample on average. The CI run of commit 45f9c17,
+with separate trim-point decks and 52 ns a sample, took 34.1 minutes and 245.2 CPU-minutes,
+but with F = 52.5 s it came to 280 F. F is itself one deck's reading under load, and in
+this run it ran 20 percent cheaper per simulated nanosecond than the model bench's stepped
+deck of tt beside it (7.7 against 8.9 s/ns), while on an idle machine the function deck
+and a sideband deck of the same length take the same time (design note 12.7). The totals
+stay over the plan's 245 F for this step, and ci_run_time stands in `signoff/pending`.
 
 ## 7. Files
 
