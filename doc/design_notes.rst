@@ -1158,7 +1158,11 @@ In the CI run of commit f573478 a sample simulates 50 ns against 52 ns, and the 
 bench took 145.4 CPU-minutes against 171.1 in that of commit 45f9c17. In F it took 198.4
 against 195.5, because F itself fell from 52.5 to 44.0 s. The function deck ran at 7.7 s a
 simulated nanosecond while the model bench's stepped deck of tt ran at 8.9 s beside it, so
-F read the machine lighter loaded than the decks it divides. The chosen codes moved at
+F read the machine lighter loaded than the decks it divides. Run one after another on the
+otherwise idle machine after that run, the function deck of tt took 38.9 to 57.9 s with
+this LO buffer (five runs) and 39.7 to 67.3 s with the earlier one (three runs), so one
+reading of F carries up to about 25 percent of the host's own spread, and the two buffers'
+cost could not be told apart. The chosen codes moved at
 5 of the 18 samples, because the LO buffer of note 12.9 changed in the same run, and
 trim_point_rejection reads 46.6 dB at worst against 46.1 dB.
 
