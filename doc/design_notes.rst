@@ -1160,9 +1160,9 @@ against 195.5, because F itself fell from 52.5 to 44.0 s. The function deck ran 
 simulated nanosecond while the model bench's stepped deck of tt ran at 8.9 s beside it, so
 F read the machine lighter loaded than the decks it divides. Run one after another on the
 otherwise idle machine after that run, the function deck of tt took 38.9 to 57.9 s with
-this LO buffer (five runs) and 39.7 to 67.3 s with the earlier one (three runs), so one
-reading of F carries up to about 25 percent of the host's own spread, and the two buffers'
-cost could not be told apart. The chosen codes moved at
+this LO buffer (five runs) and 39.7 to 67.3 s with the earlier one (three runs). One
+reading of F can thus be off by about a quarter either way, and the two buffers' cost
+could not be told apart. The chosen codes moved at
 5 of the 18 samples, because the LO buffer of note 12.9 changed in the same run, and
 trim_point_rejection reads 46.6 dB at worst against 46.1 dB.
 
