@@ -553,7 +553,8 @@ of commit f573478 reads model_gain_reach at 1.060 dB and the transistors 1.027 d
        gain law and a gain-stepped transient with both paths (about 1.6 F a corner) and
        takes I's rotation from the gain steps. The model bench keeps its two LO-only runs.
      - model_gain_dnl on the gain_law bench, 0.124 to 0.136 LSB over the corners and 2.19
-       to 2.21 LSB with the fault. The gain_law bench and its fault took 5.0 and 5.8 F.
+       to 2.21 LSB with the fault. The gain_law bench and its fault took 5.0 and 5.8 F
+       (6.5 and 7.0 F, 0.126 to 0.137 LSB and 2.20 to 2.21 LSB in the run of f573478).
    * - C3
      - Splitting the both-path image without each path's own rotation puts the
        model's 70 to 100 degree error in R into the gain and phase split.
@@ -564,7 +565,8 @@ of commit f573478 reads model_gain_reach at 1.060 dB and the transistors 1.027 d
        the cross terms but not the image's null (design note 12.2).
      - ``test_the_split_reads_back_gain_and_phase_steps`` (rotations of both signs) and
        ``test_a_rotation_wrong_by_five_degrees_breaks_the_cross_term_budget``.
-       model_agreement reads 0.28 to 1.29 dB.
+       model_agreement reads 0.28 to 1.29 dB, and 0.51 to 1.27 dB in the run of
+       f573478.
    * - C4
      - Agreement candidates shared code sets with the stepped run, where the model would
        be judged on what it was fitted to.
