@@ -111,12 +111,17 @@ def stepped_pins(array, schedule, vdd, edge=50e-12):
     return lines
 
 
+def code_set_pins(schedule, vdd):
+    """Both arrays' trim pins through a schedule of (time, (gain, phase)) code sets."""
+    return (stepped_pins("g", [(time, codes[0]) for time, codes in schedule], vdd)
+            + stepped_pins("p", [(time, codes[1]) for time, codes in schedule], vdd))
+
+
 def stepped_code_sets(code_sets, starts, settle, vdd):
     """Both arrays' trim pins stepped through (gain, phase) code sets, each set reaching
     its pins settle before its window starts; the first set holds from time 0."""
     times = [0.0] + [start - settle for start in starts[1:]]
-    return (stepped_pins("g", [(time, codes[0]) for time, codes in zip(times, code_sets)], vdd)
-            + stepped_pins("p", [(time, codes[1]) for time, codes in zip(times, code_sets)], vdd))
+    return code_set_pins(list(zip(times, code_sets)), vdd)
 
 
 def set_code(source, code, vdd):

@@ -370,12 +370,11 @@ def fit(measured, folder):
                    f"after {CORRECTIONS} corrections")
 
 
-def at_corner(params, measured, temp, vdd, band_gates=None, pcode=deck.DEFAULT_CODE):
-    """The fitted model moved to the corner's temperature and supply by the .ac laws, and
-    with band_gates its LO refitted from the band points' gates."""
+def at_corner(params, measured, temp, vdd, band_gates, pcode):
+    """The fitted model moved to the corner's temperature and supply by the .ac laws, with
+    its LO refitted from the band points' gates at the chosen phase code."""
     corner = (float(temp), float(vdd))
     moved = dict(params)
-    checks = {}
     if corner != TRIM_CONDITION:
         trim_data, corner_data = measured["laws"][TRIM_CONDITION], measured["laws"][corner]
 
@@ -395,8 +394,7 @@ def at_corner(params, measured, temp, vdd, band_gates=None, pcode=deck.DEFAULT_C
         # the IF phase enters the image with the LO's sign
         modelled_if = angle(if_ratio(moved, POINT["fif"])) - angle(if_ratio(params, POINT["fif"]))
         moved["theta_q"] = params["theta_q"] + (corner_deg - trim_deg) - modelled_if
-    if band_gates is not None:
-        checks = lo_at_corner(params, moved, band_gates, pcode, measured["gates"])
+    checks = lo_at_corner(params, moved, band_gates, pcode, measured["gates"])
     return moved, checks
 
 

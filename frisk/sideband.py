@@ -64,8 +64,7 @@ def checked_run(codes, code_sets, folder, header, netlist):
               for index in range(len(code_sets))]
     schedule = [(0.0, codes), (error_on, code_sets[0])]
     schedule += [(start - characterise.SETTLE, code_set) for start, code_set in zip(starts[1:], code_sets[1:])]
-    pins = (deck.stepped_pins("g", [(time, code_set[0]) for time, code_set in schedule], 2.5)
-            + deck.stepped_pins("p", [(time, code_set[1]) for time, code_set in schedule], 2.5))
+    pins = deck.code_set_pins(schedule, 2.5)
     stop = starts[-1] + characterise.RECORD + deck.RECORD_MARGIN
     lines = [".control"] + deck.fingerprint_control(27, 2.5)
     lines += deck.set_code("g", codes[0], 2.5) + deck.set_code("p", codes[1], 2.5)
@@ -172,7 +171,7 @@ def trim_width(params, measured, folder):
     return fit_width(run_model, output, total)
 
 
-def model_band(params, folder, codes, temp, vdd, tag="band"):
+def model_band(params, folder, codes, temp, vdd):
     """The model's rejection at the output and at the sum with the chosen code over the band
     grid, in coherent records.
 
@@ -186,7 +185,7 @@ def model_band(params, folder, codes, temp, vdd, tag="band"):
             point = {"flo": flo, "fif": fif}
             if not spectrum.is_coherent(BAND_RECORD, [flo, fif]):
                 raise spectrum.MeasurementError(f"LO {flo:g} Hz and IF {fif:g} Hz are not coherent in the record")
-            name = f"{tag}_{flo / 1e9:g}_{fif / 1e9:g}"
+            name = f"band_{flo / 1e9:g}_{fif / 1e9:g}"
             (out, total), = fit.rejections(params, folder, name, [codes], point, temp, vdd, record=BAND_RECORD)
             at_output[(flo, fif)], at_sum[(flo, fif)] = out, total
     return at_output, at_sum
@@ -242,7 +241,7 @@ def body():
     corner_params, lo_checks = fit.at_corner(params, measured, temp, vdd, band_gates, codes[1])
     for name, values in (("model_trim_point.json", params), ("model_corner.json", corner_params)):
         (folder / name).write_text(json.dumps({key: float(value) for key, value in values.items()}, indent=1) + "\n")
-    band, band_sum = model_band(corner_params, folder, codes, temp, vdd, "band")
+    band, band_sum = model_band(corner_params, folder, codes, temp, vdd)
     worst = spectrum.worst([low_band, high_band])
     rows = [f"{flo:g},{fif:g},{value:.4f},model" for (flo, fif), value in band.items()]
     rows += [f"{point['flo']:g},{point['fif']:g},{figures['rejection_db']:.4f},transistors"
