@@ -1298,6 +1298,11 @@ table. The figures below are the worst over the locked corners in the CI runs of
      - 0.836
      - 0.834
 
+The phase array's block bench copies lo_buffer's follower by hand, and it kept one finger
+after the change, so its row judged the array on a trim node that the macro no longer
+has. The first CI start on the new buffer was stopped for it, and the bench's follower
+now has two fingers as well (commit f573478).
+
 Every row that met its budget still does, and the reaches gained. The two largest steps,
 the phase step ratio and the fast_hot phase step, which already missed their budgets while
 meeting the locked limits, lost a little more. The mismatch record was not rerun.
