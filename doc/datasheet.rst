@@ -1079,7 +1079,10 @@ supply behaviour, the stimulus's source error held or turned on at its time, and
 The CI run of commit f573478 took 30.3 minutes on 8 cores and 212.3 CPU-minutes, 290 times
 the CPU time of the function bench's deck at tt in the same run, against the aim of 30
 minutes and the plan's 245 of those units for this step. Its verdict was SIGNOFF PASS for
-the macro and for every configuration of a drawn cell.
+the macro and for every configuration of a drawn cell. The CI run of commit d66150c, after
+a refactor of the bench code, read every figure equal with the same verdicts, in 28.4
+minutes and 202.1 CPU-minutes, or 339 of those units, because its function deck ran
+lighter loaded.
 
 The upper-sideband mode and the additive noise floor have not been simulated, and the
 limiter, LO buffers, IF pads and amplifiers have not been drawn.

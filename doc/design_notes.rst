@@ -1162,7 +1162,8 @@ F read the machine lighter loaded than the decks it divides. Run one after anoth
 otherwise idle machine after that run, the function deck of tt took 38.9 to 57.9 s with
 this LO buffer (five runs) and 39.7 to 67.3 s with the earlier one (three runs). One
 reading of F can thus be off by about a quarter either way, and the two buffers' cost
-could not be told apart. The chosen codes moved at
+could not be told apart. The CI run of commit d66150c, with the same decks and every
+figure equal, took 202.1 CPU-minutes and, with F = 35.8 s, 339 F. The chosen codes moved at
 5 of the 18 samples, because the LO buffer of note 12.9 changed in the same run, and
 trim_point_rejection reads 46.6 dB at worst against 46.1 dB.
 

@@ -541,9 +541,9 @@ of commit f573478 reads model_gain_reach at 1.060 dB and the transistors 1.027 d
      - Every CPU figure is a ratio to F, the ngspice CPU time of the function bench's tt
        deck in the same run. ``make runtime`` prints each bench and fault in CPU-minutes
        and in F, and .ci/run adds the whole run's CPU time from bash's ``times``.
-     - README section 6, 280 F in the CI run of commit 45f9c17 and 290 F in that of
-       commit f573478 against 245 F, with ci_run_time pending (design notes 12.7 and
-       12.8). ``tests/test_runtime.py`` (F found, none or
+     - README section 6, 280 F in the CI run of commit 45f9c17, 290 F in that of
+       commit f573478 and 339 F in that of d66150c with fewer CPU-minutes, against 245 F,
+       with ci_run_time pending (design notes 12.7 and 12.8). ``tests/test_runtime.py`` (F found, none or
        two function logs fail, a fault's copy is not F, a garbled ``times`` line fails).
    * - C2
      - A fault bench of the stepped run and .ac costs minutes at every corner, and the

@@ -76,7 +76,8 @@ amplifiers, LO buffers, limiter and bias on the schematic, unless it is marked a
 model's. The routes between blocks carry wire-load estimates, and the pads an estimated
 pad capacitance. The figures come from the CI run (`.ci/run`, which runs `make check`) of
 commit f573478 on a clean clone with an empty HOME on an 8-core machine, whose verdict
-for the macro and for every drawn cell was `SIGNOFF PASS`.
+for the macro and for every drawn cell was `SIGNOFF PASS`. The CI run of commit d66150c,
+whose code differs only by a refactor, read every figure equal and ended the same way.
 
 The table below gives each locked row with the worst value over its corners, temperatures
 and samples.
@@ -278,36 +279,40 @@ fails CI.
 ## 6. Run time
 
 CPU time is counted in F, the ngspice CPU time of the function bench's deck at tt in the
-same run, because machines differ by up to a factor of two. The CI run of commit f573478
-(`.ci/run` on a clean clone with an empty HOME, 8 cores) took 30.3 minutes and 212.3
-CPU-minutes by bash's `times`, with F = 44.0 s, or 290 F. The table below gives the ngspice
-CPU time of each bench and fault of the macro in that run, as `make runtime` summed it from
-the run's deck logs. The rest, 11.8 CPU-minutes or 16 F, went to the tests, the drawn cells'
-configurations, signoff's own decks and the benches' Python, and to the model decks that a
-bench reruns under one name, whose logs keep only their last run.
+same run, because machines differ by up to a factor of two. The last CI run, of commit
+d66150c (`.ci/run` on a clean clone with an empty HOME, 8 cores), took 28.4 minutes and
+202.1 CPU-minutes by bash's `times`, with F = 35.8 s, or 339 F. The table below gives the
+ngspice CPU time of each bench and fault of the macro in that run, as `make runtime` summed
+it from the run's deck logs. The rest, 10.9 CPU-minutes or 18 F, went to the tests, the
+drawn cells' configurations, signoff's own decks and the benches' Python, and to the model
+decks that a bench reruns under one name, whose logs keep only their last run.
 
 | Bench or fault | Decks | CPU-minutes | F |
 |---|---|---|---|
-| sideband, 18 samples | 594 | 145.4 | 198.4 |
-| trim, 3 corners | 9 | 22.0 | 30.0 |
-| model, 3 corners | 30 | 10.9 | 14.9 |
-| vce, 9 conditions | 9 | 9.2 | 12.5 |
-| fault gain_bit_swap (gain_law bench at 3 corners) | 9 | 5.1 | 7.0 |
-| gain_law, 3 corners | 9 | 4.7 | 6.5 |
-| function, 3 corners | 3 | 2.1 | 2.9 |
-| fault lo_q_polarity (function at tt) | 1 | 1.0 | 1.4 |
-| all ngspice runs | 664 | 200.5 | 273.6 |
-| whole CI run | | 212.3 | 289.6 |
+| sideband, 18 samples | 594 | 144.5 | 242.3 |
+| trim, 3 corners | 9 | 19.9 | 33.3 |
+| model, 3 corners | 30 | 9.7 | 16.3 |
+| vce, 9 conditions | 9 | 7.6 | 12.8 |
+| gain_law, 3 corners | 9 | 3.7 | 6.2 |
+| fault gain_bit_swap (gain_law bench at 3 corners) | 9 | 3.2 | 5.4 |
+| function, 3 corners | 3 | 2.0 | 3.3 |
+| fault lo_q_polarity (function at tt) | 1 | 0.6 | 1.0 |
+| all ngspice runs | 664 | 191.2 | 320.7 |
+| whole CI run | | 202.1 | 339.0 |
 
-Each sideband sample now simulates 50 ns of the whole macro (the stepped run 13 ns, I alone
+Each sideband sample simulates 50 ns of the whole macro (the stepped run 13 ns, I alone
 4.8 ns, the chosen code and the agreement codes in one run 12.2 ns, both band points 20 ns)
-besides its .ac and model decks, 11.0 F a sample on average. The CI run of commit 45f9c17,
-with separate trim-point decks and 52 ns a sample, took 34.1 minutes and 245.2 CPU-minutes,
-but with F = 52.5 s it came to 280 F. F is itself one deck's reading under load, and in
-this run it ran 20 percent cheaper per simulated nanosecond than the model bench's stepped
-deck of tt beside it (7.7 against 8.9 s/ns), while on an idle machine the function deck
-and a sideband deck of the same length take the same time (design note 12.7). The totals
-stay over the plan's 245 F for this step, and ci_run_time stands in `signoff/pending`.
+besides its .ac and model decks, 13.5 F a sample on average in this run. The CI run of
+commit f573478, with the same decks and every figure equal, took 30.3 minutes and 212.3
+CPU-minutes with F = 44.0 s, or 290 F and 11.0 F a sample, and that of commit 45f9c17,
+with separate trim-point decks and 52 ns a sample, 34.1 minutes, 245.2 CPU-minutes and
+280 F with F = 52.5 s. The CPU-minutes fell over the three runs while the count in F rose,
+because F is one deck's reading under load: in the run of d66150c the function deck ran at
+6.3 s a simulated nanosecond while a sideband sample took 9.6 s a nanosecond with its
+.ac and model decks counted in, and on the idle
+machine the same function deck took 38.9 to 67.3 s from one run to the next (design note
+12.8). The totals stay over the plan's 245 F for this step, and ci_run_time stands in
+`signoff/pending`.
 
 ## 7. Files
 
