@@ -14,6 +14,7 @@ from . import characterise, deck, model, spectrum, trim
 
 POINT = deck.TRIM_POINT
 WANTED = POINT["flo"] - POINT["fif"]
+IMAGE = POINT["flo"] + POINT["fif"]
 TRIM_CONDITION = characterise.TRIM_CONDITION
 # relative weight of a degree against a dB in the shape fits, as in the image ratio
 DEGREES_PER_DB = 6.6
@@ -268,11 +269,16 @@ def lo_at_corner(params, moved, band_gates, pcode, reference):
 # Model runs that check the fit
 # ============================================================================
 
-def model_phasors(params, folder, name, path, code_sets):
-    """Wanted-tone phasor at the model's sum for one path alone, per code set."""
+def model_tones(params, folder, name, path, code_sets):
+    """Wanted and image phasors at the model's sum for one path alone, per code set."""
     time, _, summed, starts, record = model.stepped(params, name, folder, code_sets, POINT,
                                                     ion=int(path != "q"), qon=int(path != "i"))
-    return [spectrum.tones(time, summed, start, record, [WANTED])[0] for start in starts]
+    return [tuple(spectrum.tones(time, summed, start, record, [WANTED, IMAGE])) for start in starts]
+
+
+def model_phasors(params, folder, name, path, code_sets):
+    """Wanted-tone phasor at the model's sum for one path alone, per code set."""
+    return [wanted for wanted, _ in model_tones(params, folder, name, path, code_sets)]
 
 
 def model_iq(params, folder, tag):
@@ -405,11 +411,12 @@ def at_corner(params, measured, temp, vdd, band_gates, pcode):
 def trim_figures(params, folder):
     """The model's trim figures at the sum, read as the trim bench reads the transistors."""
     codes = trim.ALL_CODES
-    phasors = {}
+    phasors = {tone: {} for tone in trim.TONES}
     for path in ("i", "q"):
         sets = [(code, deck.DEFAULT_CODE) if path == "i" else (deck.DEFAULT_CODE, code) for code in codes]
-        for code, value in zip(codes, model_phasors(params, folder, f"law_{path}", path, sets)):
-            phasors[(path, code)] = value
+        for code, values in zip(codes, model_tones(params, folder, f"law_{path}", path, sets)):
+            for tone, value in zip(trim.TONES, values):
+                phasors[tone][(path, code)] = value
     figures = trim.analyse(phasors, codes)
     gain = [trim.gain_error(phasors, code, deck.DEFAULT_CODE) for code in codes]
     phase = [trim.phase_error(phasors, deck.DEFAULT_CODE, code) for code in codes]

@@ -110,15 +110,22 @@ def test_cross_slope_takes_the_steeper_half_in_both_orders(first, second):
     assert trim.largest_slope(values) == pytest.approx(max(first, second))
 
 
-def known_phasors(gain_slope=-0.17, phase_slope=0.7, gain_cross=0.0, phase_cross=0.0):
+def known_phasors(gain_slope=-0.17, phase_slope=0.7, gain_cross=0.0, phase_cross=0.0, q_if_lag=0.0):
     """I gain falls 0.17 dB a code and Q lags 0.7 degree more a code, both balanced at 7.5,
-    with an optional I phase move per gain code and Q gain move per phase code."""
-    phasors = {}
+    with an optional I phase move per gain code and Q gain move per phase code.
+
+    The LO phase turns both tones of a path alike. A lag of Q's IF turns Q's wanted tone
+    one way and its image the other, and the image of each path alone stands opposite in
+    sign to the other's where the two cancel.
+    """
+    phasors = {"wanted": {}, "image": {}}
     for code in range(16):
-        phasors[("i", code)] = 10 ** (gain_slope * (code - 7.5) / 20) * cmath.exp(
-            1j * math.radians(gain_cross * code))
-        phasors[("q", code)] = 10 ** (phase_cross * code / 20) * cmath.exp(
-            -1j * math.radians(phase_slope * (code - 7.5)))
+        i_path = 10 ** (gain_slope * (code - 7.5) / 20) * cmath.exp(1j * math.radians(gain_cross * code))
+        q_path = 10 ** (phase_cross * code / 20) * cmath.exp(-1j * math.radians(phase_slope * (code - 7.5)))
+        phasors["wanted"][("i", code)] = i_path
+        phasors["image"][("i", code)] = i_path
+        phasors["wanted"][("q", code)] = q_path * cmath.exp(1j * math.radians(q_if_lag))
+        phasors["image"][("q", code)] = -q_path * cmath.exp(-1j * math.radians(q_if_lag))
     return phasors
 
 
@@ -148,6 +155,76 @@ def test_square_reach_loses_the_cross_terms():
     assert crossed["phase_cross_db"] == pytest.approx(0.02)
 
 
+@pytest.mark.parametrize("lag", [0.3, -0.3])
+def test_trim_reads_the_error_that_the_image_sees(lag):
+    # a lag of Q's IF adds to the image's error as a lag of Q's LO does, and turns the
+    # wanted-tone ratio the other way
+    figures = trim.analyse(known_phasors(q_if_lag=lag), list(range(16)))
+    plain = trim.analyse(known_phasors(), list(range(16)))
+    assert figures["phase_at_default_deg"] == pytest.approx(plain["phase_at_default_deg"] + lag)
+    assert figures["phase_range_deg"] == pytest.approx(5.25 - abs(lag))
+    assert figures["phase_step_deg"] == pytest.approx(0.7)
+
+
+def test_image_error_is_minus_i_over_q():
+    phasors = {"image": {("i", 8): 2.0 + 0j, ("q", 8): -1j}}
+    gain, phase = trim.iq_error(phasors, 8, 8)
+    assert gain == pytest.approx(20 * math.log10(2))
+    assert phase == pytest.approx(-90.0)
+
+
+def test_image_cross_terms_are_read_on_their_own_tone():
+    phasors = known_phasors(phase_cross=-0.02)
+    for code in range(16):
+        phasors["image"][("q", code)] *= 10 ** (-0.01 * code / 20)
+    figures = trim.analyse(phasors, list(range(16)))
+    assert figures["phase_cross_db"] == pytest.approx(0.02)
+    assert figures["phase_cross_image_db"] == pytest.approx(0.03)
+
+
+def write_session(path, tones, drift=0.0):
+    """A session at net sum: each window of the trim timeline holds its own (wanted, image)
+    pair, and the whole record sags by drift dB a window."""
+    starts = trim.windows(len(tones))
+    stop = starts[-1] + trim.RECORD + 20e-12
+    time = [index * 1e-12 for index in range(int(stop / 1e-12) + 1)]
+    wanted_freq = trim.POINT["flo"] - trim.POINT["fif"]
+    image_freq = trim.POINT["flo"] + trim.POINT["fif"]
+    lines = []
+    for moment in time:
+        index = sum(moment >= start - trim.SETTLE for start in starts[1:])
+        wanted, image = tones[index]
+        scale = 10 ** (-drift * index / 20)
+        value = scale * (wanted * cmath.exp(2j * math.pi * wanted_freq * moment)
+                         + image * cmath.exp(2j * math.pi * image_freq * moment)).real
+        lines.append(f"{moment:.6e} {value:.9e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_sessions_read_both_tones_drift_corrected(tmp_path):
+    # each path drifts its own way, 0.5 dB a window for I and 1 dB for Q
+    codes = [0, 8]
+    write_session(tmp_path / "sum_ref_i.txt", [(0.1, 0.01), (0.1, 0.01)], drift=0.5)
+    write_session(tmp_path / "sum_i.txt", [(0.1, 0.02), (0.1, 0.01)], drift=0.5)
+    write_session(tmp_path / "sum_ref_q.txt", [(0.1j, -0.01), (0.1j, -0.01)], drift=1.0)
+    write_session(tmp_path / "sum_q.txt", [(0.1j, -0.01j), (0.1j, -0.01)], drift=1.0)
+    phasors = trim.read_phasors(tmp_path, codes)
+    assert abs(phasors["image"][("i", 0)]) == pytest.approx(0.02, rel=1e-3)
+    assert abs(phasors["image"][("i", 8)]) == pytest.approx(0.01, rel=1e-3)
+    assert phasors["image"][("q", 8)] == pytest.approx(-0.01, rel=1e-3, abs=1e-6)
+    assert phasors["wanted"][("q", 8)] == pytest.approx(0.1j, rel=1e-3, abs=1e-5)
+    gain, phase = trim.iq_error(phasors, 0, 8)
+    assert gain == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert phase == pytest.approx(0.0, abs=0.05)
+
+
+def test_a_session_without_its_reference_fails(tmp_path):
+    for name in ("sum_ref_i.txt", "sum_i.txt", "sum_q.txt"):
+        write_session(tmp_path / name, [(0.1, 0.01)])
+    with pytest.raises(trim.spectrum.MeasurementError):
+        trim.read_phasors(tmp_path, [8])
+
+
 def test_stepped_pins_hold_then_switch():
     lines = deck.stepped_pins("g", [(0.0, 8), (5e-9, 7)], 2.5, edge=50e-12)
     assert lines[0] == "VG3 SG3 0 DC 2.5 PWL(0 2.5 5e-09 2.5 5.05e-09 0)"
@@ -159,12 +236,21 @@ def test_sessions_share_one_timeline():
     starts = trim.windows(len(codes))
     assert starts[0] == deck.WINDOW_START
     assert starts[1] - starts[0] == pytest.approx(trim.SETTLE + trim.RECORD)
-    # the reference session holds the gain pins at the default code all along
-    reference = trim.session("ref", codes, 2.5)
-    for line, level in zip(reference[:4], (2.5, 0, 0, 0)):
-        values = line.split("PWL(")[1].rstrip(")").split()[1::2]
-        assert {float(value) for value in values} == {level}
-    assert len(reference) == 8
+    # each reference session holds its own path's pins at the default code all along
+    for path in ("ref_i", "ref_q"):
+        reference = trim.session(path, codes, 2.5)
+        assert reference[0].startswith("VP" if path == "ref_q" else "VG")
+        for line, level in zip(reference[:4], (2.5, 0, 0, 0)):
+            values = line.split("PWL(")[1].rstrip(")").split()[1::2]
+            assert {float(value) for value in values} == {level}
+        assert len(reference) == 8
+
+
+def test_each_session_drives_its_own_path():
+    for path, on in (("i", (1, 0)), ("ref_i", (1, 0)), ("q", (0, 1)), ("ref_q", (0, 1))):
+        text = trim.control(path, [0, 1], 27, 2.5)
+        assert f"alter vion {on[0]}" in text and f"alter vqon {on[1]}" in text
+        assert f"wrdata sum_{path}.txt" in text
 
 
 def test_core_slots_admit_no_more_runs_than_slots(tmp_path, monkeypatch):
