@@ -1307,3 +1307,185 @@ now has two fingers as well (commit f573478).
 Every row that met its budget still does, and the reaches gained. The two largest steps,
 the phase step ratio and the fast_hot phase step, which already missed their budgets while
 meeting the locked limits, lost a little more. The mismatch record was not rerun.
+
+13. Trim read on the image tone
+===============================
+
+The locked limits read the trim rows on the unwanted sideband of each path alone at net
+sum, so that gain, phase, reach and step are those of the I/Q error that the image sees.
+The notes below record what the change of reading found.
+
+13.1 The trim bench read the wanted tone
+----------------------------------------
+
+The trim bench took each path's wanted tone (f_LO - f_IF) at net sum. A phase code also
+turns Q's two sidebands apart, because the trim node's amplitude moves with the code and
+the quads turn gate amplitude into IF-side phase, and the wanted tone then under-reads the
+step that the image sees. On the extracted tt netlist the first phase step read 0.790
+degree on the wanted tone and 0.855 degree on the image (``signoff sim signoff/frisk.toml
+trim --corner tt`` on commit 346041b's bench with one reference session). The bench now
+fits both tones in every window and takes the I/Q error as minus I's image over Q's,
+given as I against Q like the wanted-tone ratio before it. The cross terms keep their
+definition on the wanted tone of each path alone, and the bench prints them on the image
+tone as well. The model bench reads its own trim figures the same way.
+
+Two rows of the project's own, gain_range_slow_hot and phase_range_slow_hot, run the trim
+bench on the extracted arrays at slow_cold's corners with the temperature at 125 C, which
+is ss with every passive and the HBT at wcs, 125 C and 2.375 V. Sign-off had run the trim
+bench only at the three locked corners, and make corners runs that crossing on the
+schematic alone, so neither had seen the gain reach there, 0.970 dB on the image tone.
+
+13.2 One reference session corrected both paths' drift
+------------------------------------------------------
+
+Stepped in one session, the image's first phase step at tt read 0.855 degree, against
+0.830 degree for runs of one code each from rest, which need no drift correction because
+every window opens at the same time. One-off decks on the extracted tt netlist of the run
+of note 13.1, each path stepped through codes 0, 1 and 2, read 0.855, 0.848 and 0.846
+degree with 1, 2 and 4 ns of settling a code, so settling was not the cause. The drift
+correction was. The one reference session drove I alone, and Q's image drifts unlike I's
+(0.082 degree over the first two windows against 0.060). With a reference session of Q
+alone, the stepped session read 0.833 degree at 1 ns and 0.829 at 4 ns, and the wanted
+tone 0.782 against 0.781 from rest. Each path now has its own reference session. The
+trim bench runs four sessions a corner against three, and with the slow, hot crossing of
+note 13.1 its share of a CI run grows by about 19 F, to about 52 F.
+
+13.3 The trim node's amplitude set the first step and the Q gain
+----------------------------------------------------------------
+
+The phase array's block bench, extended by one-off decks to read the array's admittance
+and the trim node's amplitude, showed both faults to come from the node's amplitude. At
+tt the array held 41.0 fF at code 0 and 93.0 fF at code 15, the node's amplitude fell by
+0.87 dB over the codes (1.23 dB at ss, wcs and 125 C), and the steps shrank from 0.789 to
+0.654 degree. A phase that falls behind by omega R C loses amplitude as it goes, and each
+closed switch adds the loss of its on-resistance. The steps shrink with the amplitude, so
+the first step sets the limit while the last steps set the reach. What is left of the
+amplitude change passes the follower and the CML pair and moves the Q gain that the image
+sees, which took the gain reach at ss, 125 C and 2.375 V under 1 dB.
+
+Each open unit hangs its cap on a switch node held by a keeper. The keeper was a long
+device of 11.6 k at tt, so the open unit was nearly lossless. A short keeper (w=0.5u
+l=0.45u, 3.6 k at tt and 5.4 k at ss and 125 C) makes the open unit lossy, so a unit that
+closes takes conductance off the node as it adds capacitance, and gives back about half of
+the amplitude that its capacitance takes. In the block bench the node's amplitude then
+moves 0.38 dB over the codes at tt (0.90 at ss and 125 C) and the steps shrink 1.08 times
+instead of 1.21. The loss lowers the LO swing at the follower bases by 0.36 dB at code
+8 and 0.63 dB at code 0. A still stronger keeper flattens the node further, but the pair then limits less
+and passes more of what is left, so the Q gain per degree of trim rose again.
+
+The attempts below ran on the schematic through the trim bench, the first five with the
+single reference session of note 13.2, on the three conditions that set the rows (largest
+phase step at tt, phase reach over the code square at fast_hot, gain reach over the code
+square at ss, 125 C and 2.375 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Array
+     - Phase step, tt
+     - Phase reach, fast_hot
+     - Gain reach, slow and hot
+   * - Long keeper, 1.97 um units (before)
+     - 0.840 degree
+     - 4.022 degrees
+     - 1.002 dB
+   * - Keeper 0.5u by 0.45u, 2.01 um units
+     - 0.744 degree
+     - 3.829 degrees
+     - 1.027 dB
+   * - Switch in two fingers, keeper 0.5u by 0.45u, 1.93 um units
+     - 0.719 degree
+     - 3.792 degrees
+     - not run
+   * - Switch in two fingers, keeper 0.8u by 0.45u, 2.17 um units
+     - not run
+     - 4.114 degrees
+     - 1.019 dB
+   * - Keeper 0.8u by 0.45u, 2.2 um units
+     - not run
+     - 3.972 degrees
+     - 1.009 dB
+   * - Keeper 1u by 0.45u, 2.3 um units
+     - not run
+     - 3.899 degrees
+     - 1.003 dB
+   * - Keeper 0.5u by 0.45u, 2.05 um units, 1.7 um half pair (kept, two references)
+     - 0.763 degree
+     - 4.207 degrees
+     - 1.011 dB
+
+The phase reach over the code square is set at GTRIM 0 on one side and GTRIM 15 on the
+other, because a gain code turns the I phase that the image sees by about 0.09 degree a
+code at fast_hot on the schematic, more towards GTRIM 0 than towards 15. With the steps
+now nearly even, the half pair that puts balance between codes 7 and 8 left the short
+side 0.36 degree shorter than the other in the second attempt. The half unit's two cells
+are therefore 1.7 um where the units are 2.05 um, which moves balance towards code 8 by
+about 0.3 LSB and evens the two sides. The switch in two fingers, which halves its drain
+junction, gave the least Q gain per degree (0.0225 dB against 0.0245) but the widest
+spread of the step over the corners, and it would have meant a new drawing of every unit,
+so the switch keeps one finger.
+
+The kept array's units were then trimmed from 2.05 to 2.03 um, so that the extracted
+step keeps half of the schematic's margin under the plan's 0.78 degree. On the extracted
+arrays (``signoff sim signoff/frisk.toml trim`` on the working tree of this note) it reads
+a largest phase step of 0.775 degree at tt, a phase reach over the code square of 4.396
+degrees at fast_hot and a gain reach over the code square of 0.994 dB at ss, 125 C and
+2.375 V, against 0.833 degree (0.855 with one reference session), 4.259 degrees and 0.970
+dB before. On the schematic its phase reach at fast_hot reads 4.118 degrees. The extracted
+switch nodes carry 1.6 fF of wiring each, which the schematic does not, and the Q gain per
+degree of trim at ss, 125 C and 2.375 V is 0.030 dB there against 0.025 on the schematic.
+Note 12.9 found about a third of that cross term at slow_cold to be the Q LO's timing
+through the shared summing node, which no change of the array removes.
+gain_range_slow_hot therefore stays in the pending list with its best figure, 0.994 dB,
+after the attempts above.
+
+The trim budgets of the plan add up only together, so the kept array was read against
+the whole table. The figures below are extracted and read on the image tone, before the
+change from the runs of note 13.1 with one reference session (the phase step from the
+decks of note 13.2 with two), and after it from the runs named above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Budget
+     - Plan
+     - Before
+     - After
+   * - Gain reach over the code square, one path driven, ss at 125 C and 2.375 V
+     - at least 1.03 dB
+     - 0.970 dB
+     - 0.994 dB
+   * - Phase reach over the code square, fast_hot
+     - at least 4.1 degrees
+     - 4.259 degrees
+     - 4.396 degrees
+   * - Largest gain step at tt
+     - at most 0.19 dB
+     - 0.196 dB
+     - 0.195 dB
+   * - Largest phase step at tt
+     - at most 0.78 degree
+     - 0.833 degree
+     - 0.775 degree
+   * - I phase per gain code, wanted tone, tt and fast_hot
+     - at most 0.04 degree
+     - 0.026 degree
+     - 0.026 degree
+   * - Q gain per phase code, wanted tone, ss at 125 C and 2.375 V
+     - at most 0.02 dB
+     - 0.022 dB
+     - 0.019 dB
+   * - Largest over smallest step at tt, gain and phase
+     - 1.35 and 1.1
+     - 1.269 and 1.252
+     - 1.268 and 1.094
+   * - Mean phase step at fast_hot over tt
+     - at least 0.88
+     - 0.822
+     - 0.858
+
+The largest phase step, the phase step ratio and the phase reach now meet their budgets.
+The gain reach at the slow, hot crossing, the largest gain step, which the phase array
+does not touch, and the mean step at fast_hot still miss theirs.
