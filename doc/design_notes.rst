@@ -1363,15 +1363,16 @@ the first step sets the limit while the last steps set the reach. What is left o
 amplitude change passes the follower and the CML pair and moves the Q gain that the image
 sees, which took the gain reach at ss, 125 C and 2.375 V under 1 dB.
 
-Each open unit hangs its cap on a switch node held by a keeper. The keeper was a long
-device of 11.6 k at tt, so the open unit was nearly lossless. A short keeper (w=0.5u
-l=0.45u, 3.6 k at tt and 5.4 k at ss and 125 C) makes the open unit lossy, so a unit that
-closes takes conductance off the node as it adds capacitance, and gives back about half of
-the amplitude that its capacitance takes. In the block bench the node's amplitude then
-moves 0.38 dB over the codes at tt (0.90 at ss and 125 C) and the steps shrink 1.08 times
-instead of 1.21. The loss lowers the LO swing at the follower bases by 0.36 dB at code
-8 and 0.63 dB at code 0. A still stronger keeper flattens the node further, but the pair then limits less
-and passes more of what is left, so the Q gain per degree of trim rose again.
+Each open unit hangs its cap on a switch node held by a keeper. The keeper is a long
+device of 11.6 k at tt, so the open unit is nearly lossless. The attempts tried a short
+keeper (w=0.5u l=0.45u, 3.6 k at tt and 5.4 k at ss and 125 C), which makes the open unit
+lossy, so that a unit that closes takes conductance off the node as it adds capacitance
+and gives back about half of the amplitude that its capacitance takes. In the block bench
+the node's amplitude then moved 0.38 dB over the codes at tt (0.90 at ss and 125 C) and
+the steps shrank 1.08 times instead of 1.21. The loss lowered the LO swing at the follower
+bases by 0.36 dB at code 8 and 0.63 dB at code 0. A still stronger keeper flattened the
+node further, but the pair then limited less and passed more of what was left, so the Q
+gain per degree of trim rose again.
 
 The attempts below ran on the schematic through the trim bench, the first five with the
 single reference session of note 13.2, on the three conditions that set the rows (largest
@@ -1410,7 +1411,7 @@ square at ss, 125 C and 2.375 V).
      - not run
      - 3.899 degrees
      - 1.003 dB
-   * - Keeper 0.5u by 0.45u, 2.05 um units, 1.7 um half pair (kept, two references)
+   * - Keeper 0.5u by 0.45u, 2.05 um units, 1.7 um half pair (two references)
      - 0.763 degree
      - 4.207 degrees
      - 1.011 dB
@@ -1419,31 +1420,27 @@ The phase reach over the code square is set at GTRIM 0 on one side and GTRIM 15 
 other, because a gain code turns the I phase that the image sees by about 0.09 degree a
 code at fast_hot on the schematic, more towards GTRIM 0 than towards 15. With the steps
 now nearly even, the half pair that puts balance between codes 7 and 8 left the short
-side 0.36 degree shorter than the other in the second attempt. The half unit's two cells
-are therefore 1.7 um where the units are 2.05 um, which moves balance towards code 8 by
-about 0.3 LSB and evens the two sides. The switch in two fingers, which halves its drain
-junction, gave the least Q gain per degree (0.0225 dB against 0.0245) but the widest
-spread of the step over the corners, and it would have meant a new drawing of every unit,
-so the switch keeps one finger.
+side 0.36 degree shorter than the other in the second attempt. The last attempt therefore
+drew the half unit's two cells at 1.7 um where the units were 2.05 um, which moved balance
+towards code 8 by about 0.3 LSB and evened the two sides. The switch in two fingers, which
+halves its drain junction, gave the least Q gain per degree (0.0225 dB against 0.0245) but
+the widest spread of the step over the corners, and it would have meant a new drawing of
+every unit, so the last attempt kept one finger.
 
-The kept array's units were then trimmed from 2.05 to 2.03 um, so that the extracted
-step keeps half of the schematic's margin under the plan's 0.78 degree. On the extracted
-arrays (``signoff sim signoff/frisk.toml trim`` on the working tree of this note) it reads
-a largest phase step of 0.775 degree at tt, a phase reach over the code square of 4.396
+The attempt's units were then trimmed from 2.05 to 2.03 um, so that the extracted step
+keeps half of the schematic's margin under the plan's 0.78 degree. On the extracted arrays
+(``signoff sim signoff/frisk.toml trim`` on the working tree of commit 643a1a7) it read a
+largest phase step of 0.775 degree at tt, a phase reach over the code square of 4.396
 degrees at fast_hot and a gain reach over the code square of 0.994 dB at ss, 125 C and
 2.375 V, against 0.833 degree (0.855 with one reference session), 4.259 degrees and 0.970
-dB before. On the schematic its phase reach at fast_hot reads 4.118 degrees. The extracted
-switch nodes carry 1.6 fF of wiring each, which the schematic does not, and the Q gain per
-degree of trim at ss, 125 C and 2.375 V is 0.030 dB there against 0.025 on the schematic.
-Note 12.9 found about a third of that cross term at slow_cold to be the Q LO's timing
-through the shared summing node, which no change of the array removes.
-gain_range_slow_hot therefore stays in the pending list with its best figure, 0.994 dB,
-after the attempts above.
+dB for the array of note 9.2. On the schematic its phase reach at fast_hot read 4.118
+degrees. The extracted switch nodes carry 1.6 fF of wiring each, which the schematic does
+not, and the Q gain per degree of trim at ss, 125 C and 2.375 V was 0.030 dB there against
+0.025 on the schematic.
 
-The trim budgets of the plan add up only together, so the kept array was read against
-the whole table. The figures below are extracted and read on the image tone, before the
-change from the runs of note 13.1 with one reference session (the phase step from the
-decks of note 13.2 with two), and after it from the runs named above.
+Read against the whole budget table of the plan, the attempt gave the figures below,
+extracted and on the image tone. The figures before it come from the runs of note 13.1
+with one reference session (the phase step from the decks of note 13.2 with two).
 
 .. list-table::
    :header-rows: 1
@@ -1451,8 +1448,8 @@ decks of note 13.2 with two), and after it from the runs named above.
 
    * - Budget
      - Plan
-     - Before
-     - After
+     - Array of note 9.2
+     - Attempt
    * - Gain reach over the code square, one path driven, ss at 125 C and 2.375 V
      - at least 1.03 dB
      - 0.970 dB
@@ -1486,6 +1483,23 @@ decks of note 13.2 with two), and after it from the runs named above.
      - 0.822
      - 0.858
 
-The largest phase step, the phase step ratio and the phase reach now meet their budgets.
-The gain reach at the slow, hot crossing, the largest gain step, which the phase array
-does not touch, and the mean step at fast_hot still miss theirs.
+Two runs then showed the attempt to break rows that the array of note 9.2 meets. make
+corners on its schematic read the phase reach over the code square at 3.41 degrees at
+fast_cold (ff with every passive at bcs, 2.625 V, -40 C), where the record of note 12.9
+read at least 4.26 degrees at every crossing, and a one-off run of the trim bench at the
+supply and temperature crossings that make corners leaves out read 3.54 degrees at ff,
+bcs, 2.375 V and -40 C and 3.99 degrees at tt, 2.625 V and -40 C. The short keeper
+conducts most when fast and cold (2.5 k at ff and -40 C, against 3.6 k at tt and 5.4 k
+at ss and 125 C), and there it takes the most capacitance from each unit. In the block
+bench the mean step at ff and -40 C fell from 0.679 to 0.594 degree, and the node's
+amplitude rose over the codes instead of falling. The sideband bench on its extracted
+core at tt (``signoff sim signoff/frisk.toml sideband --corner tt --samples 2``, with the
+2.05 um units) read trim_point_rejection at 44.8 dB for sample 2, under the own row's
+45 dB, against 46.6 dB in the CI run of commit f573478. That miss was not traced.
+
+The attempt was therefore left out, and the array of note 9.2 stays. phase_trim_step
+and gain_range_slow_hot stand in the pending list with that array's figures, 0.833 degree
+and 0.970 dB, after the attempts above. A loss that offsets the node's amplitude must not
+grow when fast and cold, which a MOS keeper's does, and note 12.9 found about a third of
+the Q gain's cross term at slow_cold to be the Q LO's timing through the shared summing
+node, which no change of the array removes.

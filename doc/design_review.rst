@@ -513,17 +513,17 @@ and the background trim, and stand as planned, none of them built yet.
 7. Review of the sign-off cost plan and of the first cost build
 ================================================================
 
-The plan's cut of the sideband bench was read against the code and the per-deck CPU
-times of a clean-clone repeat of the CI run of commit ae8314c, and the build after the
-first cost issue was tried on mismatch draws that the project's seeds never gave. The
-table below holds findings C1 to C5, H1 and H2 and what became of them. Figures come
-from the CI run of commit 45f9c17 unless a line names another run. The build found one
-more fault, which no reader had named. With both paths running the trims are less
-orthogonal than the single-path trim rows show, and the gain reach over the code square
-falls under 1 dB at slow_cold (design note 12.3). The LO follower at two fingers and the
-CML pair at six pass less of the trim node's amplitude change to the quads, and the CI run
-of commit f573478 reads model_gain_reach at 1.060 dB and the transistors 1.027 dB there
-(design note 12.9).
+The plan's cut of the sideband bench was read against the code and the per-deck CPU times
+of a clean-clone repeat of the CI run of commit ae8314c, and the build after the first
+cost issue was tried on mismatch draws that the project's seeds never gave. The table
+below holds findings C1 to C5, H1 and H2 and what became of them, and T1, from the trim
+rows read on the image tone. Figures come from the CI run of commit 45f9c17 unless a line
+names another run. The build found one more fault, which no reader had named. With both
+paths running the trims are less orthogonal than the single-path trim rows show, and the
+gain reach over the code square falls under 1 dB at slow_cold (design note 12.3). The LO
+follower at two fingers and the CML pair at six pass less of the trim node's amplitude
+change to the quads, and the CI run of commit f573478 reads model_gain_reach at 1.060 dB
+and the transistors 1.027 dB there (design note 12.9).
 
 .. list-table::
    :header-rows: 1
@@ -610,3 +610,9 @@ of commit f573478 reads model_gain_reach at 1.060 dB and the transistors 1.027 d
        7/8 and reads 61.2 dB at the trim point and 69.9 and 61.7 dB at the band points.
        trim_point_rejection reads 46.1 dB or more at every CI sample of commit 45f9c17,
        where the earlier fit's codes read 43.6 dB at worst (design note 12.6).
+   * - T1
+     - The image tone read a 0.833 degree phase step at tt and 0.970 dB gain reach slow
+       and hot.
+     - medium
+     - Image-tone bench, a reference per path. Lossy keepers tried, left out.
+     - Both rows pending, design note 13.

@@ -74,10 +74,6 @@ def drawn_as_asked(layout, cell, name, params):
     return abs(box.width() - width) < 1e-6 and abs(box.height() - length) < 1e-6
 
 
-def on_grid(*values):
-    return all(abs(value / 0.005 - round(value / 0.005)) < 1e-6 for value in values)
-
-
 def new_layout():
     VARIANTS.clear()
     layout = db.Layout()
@@ -337,42 +333,21 @@ def gain_trim(folder):
 # Phase unit of pitch 3.8: switch and keeper side by side, the cap straight
 # over them. Every other unit is flipped about PHASE_GLIDE_Y, so that each
 # cap's bottom plate, the switch node, has the empty half of the next column
-# beside it. Side by side, two plates would be 0.55 um apart, and a unit's
-# weight would then depend on whether its neighbours are switched. Flipped, a
-# switch node couples 0.04 fF to the nodes two columns away.
+# beside it. Two such plates 0.63 um apart couple 0.3 fF, and a unit's weight
+# then depends on whether its neighbours are switched.
 PHASE_PITCH = 3.8
 PHASE_SWITCH_W = 4.0
-PHASE_KEEPER_W = 0.5
-PHASE_KEEPER_L = 0.45
-PHASE_CAP_SIDE = 2.03
-PHASE_HALF_CAP_SIDE = 1.7
 PHASE_SWITCH_Y = 5.3
 PHASE_TOP = PHASE_SWITCH_Y + PHASE_SWITCH_W
 PHASE_GATE_Y = PHASE_SWITCH_Y - 0.22
-PHASE_NODE_Y = PHASE_TOP - 0.2
+PHASE_KEEPER_Y = PHASE_TOP - 0.35
+PHASE_NODE_Y = PHASE_KEEPER_Y + 0.15
 PHASE_GLIDE_Y = PHASE_TOP + 0.5
+PHASE_CAP_Y = PHASE_GLIDE_Y - 2.57
 PHASE_MHP_Y = PHASE_GLIDE_Y + 0.6
 PHASE_HEIGHT = 2 * PHASE_GLIDE_Y
 PHASE_MARGIN = 4.4
 PHASE_CENTRE = 1.64
-
-# keeper beside the switch, tops aligned; gate and source from the PCell's columns
-PHASE_KEEPER_X = 1.9
-PHASE_KEEPER_Y = PHASE_TOP - PHASE_KEEPER_W
-PHASE_KEEPER_GATE_X = PHASE_KEEPER_X + 0.34 + PHASE_KEEPER_L / 2
-PHASE_KEEPER_SOURCE_X = PHASE_KEEPER_X + 0.53 + PHASE_KEEPER_L
-
-# MIM centre: a unit's bottom plate, 0.6 um wider than the MIM, ends on the
-# glide line. The half unit's smaller MIMs share that centre, so their squares
-# and the AP bar sit as in every unit.
-PHASE_MIM_X = 1.885
-PHASE_MIM_Y = PHASE_GLIDE_Y - 0.6 - PHASE_CAP_SIDE / 2
-
-# TopMetal1 square over each MIM, and the AP bar's half height that overlaps
-# the squares by 0.055 um. A larger cap widens the bar rather than pushing its
-# plate over the glide line, where it would run beside the next unit's plate.
-PHASE_SQUARE = 1.64
-PHASE_BAR_HALF = PHASE_GLIDE_Y - (PHASE_MIM_Y + PHASE_SQUARE / 2) + 0.055
 
 # VDD runs nearest the devices, and every gate strap crosses the lines down to H
 PHASE_BUS_Y = {"H": 1.35, "B0": 1.95, "B1": 2.55, "B2": 3.15, "B3": 3.75, "VDD": 4.35}
@@ -380,16 +355,6 @@ PHASE_BUS_Y = {"H": 1.35, "B0": 1.95, "B1": 2.55, "B2": 3.15, "B3": 3.75, "VDD":
 # Unit order from the outer end: every bit centred on bit 0, the half unit
 # out at the end, where its MHP top plate stays clear of the AP bar
 PHASE_ORDER = ["D", "HB", "HA", 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
-
-
-def square(pen, top):
-    """TopMetal1 from the square over the MIM up to top."""
-    half = PHASE_SQUARE / 2
-    pen.box(TM1, PHASE_MIM_X - half, PHASE_MIM_Y - half, PHASE_MIM_X + half, top)
-
-
-def cap_side(role):
-    return PHASE_HALF_CAP_SIDE if role in ("HA", "HB") else PHASE_CAP_SIDE
 
 
 def phase_unit(pen, role):
@@ -411,43 +376,36 @@ def phase_unit(pen, role):
             stub(pen, 0.45, PHASE_SWITCH_Y, None)
 
     # keeper
-    pen.device("nmosHV", PHASE_KEEPER_X, PHASE_KEEPER_Y,
-               w=f"{PHASE_KEEPER_W:g}u", l=f"{PHASE_KEEPER_L:g}u", ng=1)
-    pen.via(GATPOLY, M1, PHASE_KEEPER_GATE_X, PHASE_KEEPER_Y - 0.22)
-    stub(pen, PHASE_KEEPER_GATE_X, PHASE_KEEPER_Y - 0.3, None if dummy else PHASE_BUS_Y["VDD"])
-    stub(pen, PHASE_KEEPER_SOURCE_X, PHASE_KEEPER_Y, None)
+    pen.device("nmosHV", 1.9, PHASE_KEEPER_Y, w="0.35u", l="1u", ng=1)
+    pen.via(GATPOLY, M1, 2.74, PHASE_KEEPER_Y - 0.22)
+    stub(pen, 2.74, PHASE_KEEPER_Y - 0.3, None if dummy else PHASE_BUS_Y["VDD"])
+    stub(pen, 3.43, PHASE_KEEPER_Y, None)
 
     # cap
-    side = cap_side(role)
-    cap_y = PHASE_MIM_Y - side / 2
-    pen.device("cmim", PHASE_MIM_X - side / 2, cap_y, w=f"{side:g}u", l=f"{side:g}u")
-    square(pen, PHASE_MIM_Y + PHASE_SQUARE / 2)
+    pen.device("cmim", 0.9, PHASE_CAP_Y, w="1.97u", l="1.97u")
+    pen.box(TM1, 1.065, PHASE_CAP_Y + 0.165, 2.705, PHASE_CAP_Y + 1.805)
 
     if role == "HB":
         # MHP from the keeper drain past the plate's edge up to the top
         # plate, VSS from the keeper source up to the bottom plate
         pen.box(M1, 1.97, PHASE_KEEPER_Y, 2.13, PHASE_MHP_Y)
-        pen.via(M1, M5, PHASE_MIM_X, PHASE_MHP_Y, columns=2, rows=2)
-        pen.via(M5, TM1, PHASE_MIM_X, PHASE_MHP_Y)
-        square(pen, PHASE_MHP_Y + PHASE_SQUARE / 2)
-        pen.via(M1, M5, PHASE_KEEPER_SOURCE_X, cap_y, rows=3)
+        pen.via(M1, M5, 1.885, PHASE_MHP_Y, columns=2, rows=2)
+        pen.via(M5, TM1, 1.885, PHASE_MHP_Y)
+        pen.box(TM1, 1.065, PHASE_CAP_Y + 0.165, 2.705, PHASE_MHP_Y + 0.82)
+        pen.via(M1, M5, 3.43, PHASE_CAP_Y, rows=3)
         return
 
     # unit node: switch drain, keeper drain, cap bottom plate
-    pen.box(M1, 1.2, PHASE_NODE_Y - 0.15, 2.13, PHASE_NODE_Y + 0.15)
+    pen.box(M1, 1.2, PHASE_KEEPER_Y, 2.13, PHASE_NODE_Y + 0.15)
     pen.via(M1, M5, 1.665, PHASE_NODE_Y, columns=3)
     if dummy:
         # node and top plate on VSS
         pen.box(M1, 0.37, PHASE_NODE_Y - 0.15, 1.36, PHASE_TOP + 0.25)
-        pen.via(M5, TM1, PHASE_MIM_X, PHASE_GLIDE_Y + 0.2)
-        square(pen, PHASE_GLIDE_Y + 0.2 + PHASE_SQUARE / 2)
+        pen.via(M5, TM1, 1.885, PHASE_GLIDE_Y + 0.2)
+        pen.box(TM1, 1.065, PHASE_CAP_Y + 0.165, 2.705, PHASE_GLIDE_Y + 1.02)
 
 
 def phase_trim(folder):
-    # The squares and the keeper gate vias are centred, so half sizes must be on grid
-    corners = (PHASE_MIM_X - size / 2 for size in (PHASE_CAP_SIDE, PHASE_HALF_CAP_SIDE))
-    if not on_grid(*corners, PHASE_MIM_Y - PHASE_SQUARE / 2, PHASE_KEEPER_GATE_X):
-        raise SystemExit("phase unit off the 5 nm grid: give the cap sides and keeper length in 10 nm steps")
     layout = new_layout()
     top = layout.create_cell("phase_trim")
     pen = Pen(layout, top)
@@ -462,17 +420,16 @@ def phase_trim(folder):
             phase_unit(side.moved(x, PHASE_HEIGHT, flip) if index % 2 else side.moved(x), role)
 
         # half unit link: HA source across to the MHP stack of the flipped HB
-        half_unit_x = PHASE_MARGIN + PHASE_ORDER.index("HA") * PHASE_PITCH
-        link_x = half_unit_x + 0.45
-        stack_x = PHASE_MARGIN + PHASE_ORDER.index("HB") * PHASE_PITCH + PHASE_MIM_X
+        link_x = PHASE_MARGIN + PHASE_ORDER.index("HA") * PHASE_PITCH + 0.45
+        stack_x = PHASE_MARGIN + PHASE_ORDER.index("HB") * PHASE_PITCH + 1.885
         side.box(M2, stack_x, PHASE_NODE_Y - 0.15, link_x + 0.15, PHASE_NODE_Y + 0.15)
 
         # AP bar on the glide line over the top plates' inner edges. The
         # centre gap keeps the AP and AN bar ends one TopMetal1 space apart
         # while each bar still covers its last plate like the others.
-        first = half_unit_x + PHASE_MIM_X - PHASE_SQUARE / 2
+        first = link_x + 0.615
         last = half - PHASE_CENTRE / 2 - 0.015
-        side.box(TM1, first, PHASE_GLIDE_Y - PHASE_BAR_HALF, last, PHASE_GLIDE_Y + PHASE_BAR_HALF)
+        side.box(TM1, first, PHASE_GLIDE_Y - 0.82, last, PHASE_GLIDE_Y + 0.82)
         side.label(TM1, name, first + 1.0, PHASE_GLIDE_Y)
 
         # lower and upper select lines joined past the dummy, VSS strips likewise

@@ -107,10 +107,16 @@ sum moved by at most 0.004 dB (circuit of commit 1df1b04, benches of commit 714e
 design note 5.5). The trimmed band points were found converged to 0.03 dB by the design
 review's runs, so the benches keep 1 ps.
 
-The trim ranges are the shortest reach over the code square: the gain reach at phase codes
-0, 8 and 15, and the phase reach at gain codes 0, 8 and 15. The phase reach at fast_hot
-meets the locked 4 degrees but not the 4.1 degrees that architecture section 5 budgets
-(design note 6.9).
+The trim rows are read on the image tone of each path alone at net sum, so that gain,
+phase, reach and step are those of the I/Q error that the image sees. Each path's session
+is divided by a reference session of its own path, which holds both codes at the default,
+to remove the drift of the macro as it warms (design notes 13.1 and 13.2). The trim ranges
+are the shortest reach over the code square: the gain reach at phase codes 0, 8 and 15,
+and the phase reach at gain codes 0, 8 and 15. Two rows of the project's own read both
+reaches at ss with every passive and the HBT at wcs, 125 C and 2.375 V, where the phase
+code moves the Q gain most. On the image tone the largest phase step at tt and the gain
+reach at that crossing miss their limits and stand in `signoff/pending`. The attempts to
+mend the phase array are recorded in design note 13.3, and none was kept.
 
 The sideband rows follow production for each of 6 mismatch samples at each corner. Inside
 the sample's whole-macro deck the bench reads the trim laws by .ac at the attenuator node
