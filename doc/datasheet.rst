@@ -320,32 +320,34 @@ specification.
      - CI f573478
    * - gain_trim_range
      - Gain trim reach on each side of I/Q balance
-     - shortest over PTRIM 0, 8 and 15, read at net sum with one path driven, each corner
+     - shortest over PTRIM 0, 8 and 15, image tone of each path alone at net sum, each
+       corner
      - at least 1 dB
-     - 1.194 dB
+     - 1.161 dB
      - extracted
-     - CI f573478
+     - CI 6f4f4f8
    * - phase_trim_range
      - Phase trim reach on each side of quadrature
-     - shortest over GTRIM 0, 8 and 15, read at net sum with one path driven, each corner
+     - shortest over GTRIM 0, 8 and 15, image tone of each path alone at net sum, each
+       corner
      - at least 4 deg
-     - 4.08 deg
+     - 4.26 deg
      - extracted
-     - CI f573478
+     - CI 6f4f4f8
    * - gain_trim_step
      - Largest gain change between adjacent codes
-     - PTRIM 8, read at net sum, tt
+     - PTRIM 8, image tone of each path alone at net sum, tt
      - at most 0.2 dB
-     - 0.193 dB
+     - 0.195 dB
      - extracted
-     - CI f573478
+     - CI 6f4f4f8
    * - phase_trim_step
      - Largest phase change between adjacent codes
-     - GTRIM 8, read at net sum, tt
+     - GTRIM 8, image tone of each path alone at net sum, tt
      - at most 0.8 deg
-     - 0.791 deg
+     - 0.833 deg (pending)
      - extracted
-     - CI f573478
+     - CI 6f4f4f8
    * - if_s11
      - IF input reflection
      - worst over GTRIM 0 to 15 from 0.5 to 1.5 GHz, each corner
@@ -420,18 +422,34 @@ model fitted without mismatch. They are listed below.
      - CI f573478
    * - gain_cross
      - I phase moved by one gain code
-     - larger slope over GTRIM 0 to 8 and 8 to 15, read at net sum, each corner
+     - larger slope over GTRIM 0 to 8 and 8 to 15, wanted tone of I alone at net sum,
+       each corner
      - at most 0.04 deg
      - 0.036 deg
      - extracted
-     - CI f573478
+     - CI 6f4f4f8
    * - phase_cross
      - Q gain moved by one phase code
-     - larger slope over PTRIM 0 to 8 and 8 to 15, read at net sum, each corner
+     - larger slope over PTRIM 0 to 8 and 8 to 15, wanted tone of Q alone at net sum,
+       each corner
      - at most 0.02 dB
      - 0.008 dB
      - extracted
-     - CI f573478
+     - CI 6f4f4f8
+   * - gain_range_slow_hot
+     - Gain trim reach on each side of I/Q balance
+     - as gain_trim_range, at ss with passives and HBT at wcs, 125 C and 2.375 V
+     - at least 1 dB
+     - 0.971 dB (pending)
+     - extracted
+     - CI 6f4f4f8
+   * - phase_range_slow_hot
+     - Phase trim reach on each side of quadrature
+     - as phase_trim_range, at ss with passives and HBT at wcs, 125 C and 2.375 V
+     - at least 4 deg
+     - 4.37 deg
+     - extracted
+     - CI 6f4f4f8
    * - trim_point_rejection
      - Unwanted-sideband rejection at the output with the chosen code
      - trim point at 27 C and 2.5 V, both paths, code chosen on the sample's model, 6 mismatch
@@ -454,21 +472,21 @@ model fitted without mismatch. They are listed below.
      - at most 0.5 LSB
      - 0.109 LSB
      - model
-     - CI f573478
+     - CI 6f4f4f8
    * - model_gain_reach
      - Gain trim reach on each side of balance over the code square
      - model fitted at the trim point, each process corner
      - at least 1 dB
      - 1.060 dB
      - model
-     - CI f573478
+     - CI 6f4f4f8
    * - model_phase_reach
      - Phase trim reach on each side of quadrature over the code square
      - model fitted at the trim point, each process corner
      - at least 4 deg
-     - 4.76 deg
+     - 4.82 deg
      - model
-     - CI f573478
+     - CI 6f4f4f8
    * - model_rejection
      - Unwanted-sideband rejection at the output
      - model fitted at the trim point, default code, each process corner
@@ -564,11 +582,12 @@ pin is at VDD. Raising GTRIM shunts more of the I attenuator node and lowers the
 Raising PTRIM adds capacitance on the Q follower bases and delays the Q LO. The fixed
 codes and half-LSB cells of section 2 place I/Q gain balance at GTRIM 7, where both sides
 reach equally in dB, and I/Q phase balance between PTRIM 7 and 8. The default code is 8 on
-both arrays. At tt the mean step is 0.172 dB a gain code and 0.700 degree a
-phase code, read at net sum on the extracted core in the CI run of commit f573478.
+both arrays. At tt the mean step is 0.174 dB a gain code and 0.754 degree a
+phase code, read on the image tone of each path alone at net sum on the extracted core in
+the CI run of commit 6f4f4f8.
 
-The figure below gives the trim curves at tt, one path driven at a time and read at net sum
-on the extracted core. It was drawn by ``python3 -m frisk.plots trim`` from the trim bench
+The figure below gives the trim curves at tt, read on the image tone of each path alone at
+net sum on the extracted core. It was drawn by ``python3 -m frisk.plots trim`` from the trim bench
 of the CI run of commit f573478.
 
 .. image:: trim_tt.png
@@ -1008,10 +1027,12 @@ cell. The macro's benches are listed below.
      - 3 process corners
      - model_gain_dnl
    * - trim
-     - whole macro, one path driven at a time, read at net sum, extracted core
-     - all 16 codes at tt, codes 0, 8 and 15 at the other corners
+     - whole macro, one path driven at a time, both tones read at net sum, a reference
+       session for each path, extracted core
+     - all 16 codes at tt, codes 0, 8 and 15 at the other corners and at slow_cold at
+       125 C
      - gain_trim_range, phase_trim_range, gain_trim_step, phase_trim_step, gain_cross,
-       phase_cross
+       phase_cross, gain_range_slow_hot, phase_range_slow_hot
    * - vce
      - whole macro at the high band point, extracted core
      - each corner at 2.625 V and -40, 27 and 125 C
@@ -1030,7 +1051,8 @@ The mismatch samples use fixed seeds. Two sweeps run outside CI and keep their r
 mismatch alone. ``make corners`` runs the function, trim, vce, edge and s11 benches at seven
 crossed corners (fast and hot at low supply, slow and hot, fast and cold, MOS against
 passives both ways, and IBIAS at 90 and 110 uA).
-The crossed-corner record, rerun with the LO buffer of design note 12.9, lists one row
+The crossed-corner record, rerun with the LO buffer of design note 12.9 and with the trim
+rows then read on the wanted tone, lists one row
 missed at three crossings on the schematic: gain_cross with MOS ff against passives at wcs
 (0.085 degree), at slow_hot (0.043 degree) and with IBIAS at 110 uA (0.0404 degree),
 against 0.04. They are explained in the FRISK design notes, sections 8.3 and 12.9, and
@@ -1079,10 +1101,13 @@ supply behaviour, the stimulus's source error held or turned on at its time, and
 The CI run of commit f573478 took 30.3 minutes on 8 cores and 212.3 CPU-minutes, 290 times
 the CPU time of the function bench's deck at tt in the same run, against the aim of 30
 minutes and the plan's 245 of those units for this step. Its verdict was SIGNOFF PASS for
-the macro and for every configuration of a drawn cell. The CI run of commit d66150c, after
-a refactor of the bench code, read every figure equal with the same verdicts, in 28.4
-minutes and 202.1 CPU-minutes, or 339 of those units, because its function deck ran
-lighter loaded.
+the macro and for every configuration of a drawn cell. The CI run of commit 6f4f4f8, with
+the trim rows read on the image tone and the same circuit, took 58.9 minutes and 427.6
+CPU-minutes, or 249 of those units, on a machine that ran the same decks about twice as
+slowly. Its verdict was SIGNOFF OPEN for the macro, with phase_trim_step (0.833 degree
+against 0.8) and gain_range_slow_hot (0.971 dB against 1 dB) in the pending list, and
+SIGNOFF PASS for every drawn cell. The FRISK design notes, section 13, record the attempts
+to mend the phase array.
 
 The upper-sideband mode and the additive noise floor have not been simulated, and the
 limiter, LO buffers, IF pads and amplifiers have not been drawn.

@@ -1323,7 +1323,7 @@ turns Q's two sidebands apart, because the trim node's amplitude moves with the 
 the quads turn gate amplitude into IF-side phase, and the wanted tone then under-reads the
 step that the image sees. On the extracted tt netlist the first phase step read 0.790
 degree on the wanted tone and 0.855 degree on the image (``signoff sim signoff/frisk.toml
-trim --corner tt`` on commit 346041b's bench with one reference session). The bench now
+trim --corner tt`` with the image reading and the single reference session of note 13.2). The bench now
 fits both tones in every window and takes the I/Q error as minus I's image over Q's,
 given as I against Q like the wanted-tone ratio before it. The cross terms keep their
 definition on the wanted tone of each path alone, and the bench prints them on the image
@@ -1333,7 +1333,8 @@ Two rows of the project's own, gain_range_slow_hot and phase_range_slow_hot, run
 bench on the extracted arrays at slow_cold's corners with the temperature at 125 C, which
 is ss with every passive and the HBT at wcs, 125 C and 2.375 V. Sign-off had run the trim
 bench only at the three locked corners, and make corners runs that crossing on the
-schematic alone, so neither had seen the gain reach there, 0.970 dB on the image tone.
+schematic alone, so neither had seen the gain reach there, 0.971 dB on the image tone in
+the CI run of commit 6f4f4f8.
 
 13.2 One reference session corrected both paths' drift
 ------------------------------------------------------
@@ -1432,15 +1433,15 @@ keeps half of the schematic's margin under the plan's 0.78 degree. On the extrac
 (``signoff sim signoff/frisk.toml trim`` on the working tree of commit 643a1a7) it read a
 largest phase step of 0.775 degree at tt, a phase reach over the code square of 4.396
 degrees at fast_hot and a gain reach over the code square of 0.994 dB at ss, 125 C and
-2.375 V, against 0.833 degree (0.855 with one reference session), 4.259 degrees and 0.970
-dB for the array of note 9.2. On the schematic its phase reach at fast_hot read 4.118
+2.375 V, against 0.833 degree (0.855 with one reference session), 4.259 degrees and 0.971
+dB for the array of note 9.2 in the CI run of commit 6f4f4f8. On the schematic its phase reach at fast_hot read 4.118
 degrees. The extracted switch nodes carry 1.6 fF of wiring each, which the schematic does
 not, and the Q gain per degree of trim at ss, 125 C and 2.375 V was 0.030 dB there against
 0.025 on the schematic.
 
 Read against the whole budget table of the plan, the attempt gave the figures below,
-extracted and on the image tone. The figures before it come from the runs of note 13.1
-with one reference session (the phase step from the decks of note 13.2 with two).
+extracted and on the image tone. The array of note 9.2 is read in the CI run of commit
+6f4f4f8, and the attempt in the runs named above.
 
 .. list-table::
    :header-rows: 1
@@ -1452,7 +1453,7 @@ with one reference session (the phase step from the decks of note 13.2 with two)
      - Attempt
    * - Gain reach over the code square, one path driven, ss at 125 C and 2.375 V
      - at least 1.03 dB
-     - 0.970 dB
+     - 0.971 dB
      - 0.994 dB
    * - Phase reach over the code square, fast_hot
      - at least 4.1 degrees
@@ -1460,7 +1461,7 @@ with one reference session (the phase step from the decks of note 13.2 with two)
      - 4.396 degrees
    * - Largest gain step at tt
      - at most 0.19 dB
-     - 0.196 dB
+     - 0.195 dB
      - 0.195 dB
    * - Largest phase step at tt
      - at most 0.78 degree
@@ -1476,7 +1477,7 @@ with one reference session (the phase step from the decks of note 13.2 with two)
      - 0.019 dB
    * - Largest over smallest step at tt, gain and phase
      - 1.35 and 1.1
-     - 1.269 and 1.252
+     - 1.269 and 1.219
      - 1.268 and 1.094
    * - Mean phase step at fast_hot over tt
      - at least 0.88
@@ -1499,7 +1500,7 @@ core at tt (``signoff sim signoff/frisk.toml sideband --corner tt --samples 2``,
 
 The attempt was therefore left out, and the array of note 9.2 stays. phase_trim_step
 and gain_range_slow_hot stand in the pending list with that array's figures, 0.833 degree
-and 0.970 dB, after the attempts above. A loss that offsets the node's amplitude must not
+and 0.971 dB, after the attempts above. A loss that offsets the node's amplitude must not
 grow when fast and cold, which a MOS keeper's does, and note 12.9 found about a third of
 the Q gain's cross term at slow_cold to be the Q LO's timing through the shared summing
 node, which no change of the array removes.

@@ -611,7 +611,7 @@ and the transistors 1.027 dB there (design note 12.9).
        trim_point_rejection reads 46.1 dB or more at every CI sample of commit 45f9c17,
        where the earlier fit's codes read 43.6 dB at worst (design note 12.6).
    * - T1
-     - The image tone read a 0.833 degree phase step at tt and 0.970 dB gain reach slow
+     - The image tone read a 0.833 degree phase step at tt and 0.971 dB gain reach slow
        and hot.
      - medium
      - Image-tone bench, a reference per path. Lossy keepers tried, left out.

@@ -120,7 +120,8 @@ def mismatch_rst():
            "Mismatch record", "---------------", "",
            f"These figures come from make mismatch on the schematic, cells digest {cells_digest()}, "
            "with fixed seeds. Each sample is the whole macro at the trim point (27 C, 2.5 V, LO 9.6 GHz, "
-           "IF 1.2 GHz) and the default code, each path driven alone and read at net sum. The reach "
+           "IF 1.2 GHz) and the default code, each path driven alone and read on its image tone at net "
+           "sum. The reach "
            "and step come from the trim bench of the signed-off configuration in the same make run, on the "
            "extracted mixer and arrays, at the corner's own temperature and supply. "
            f"The check takes the mean plus {SIGMAS} sigma on each axis, removes what the reach over the "

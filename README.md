@@ -77,7 +77,11 @@ model's. The routes between blocks carry wire-load estimates, and the pads an es
 pad capacitance. The figures come from the CI run (`.ci/run`, which runs `make check`) of
 commit f573478 on a clean clone with an empty HOME on an 8-core machine, whose verdict
 for the macro and for every drawn cell was `SIGNOFF PASS`. The CI run of commit d66150c,
-whose code differs only by a refactor, read every figure equal and ended the same way.
+whose code differs only by a refactor, read every figure equal and ended the same way. The
+trim rows, read on the image tone since commit 346041b, and the model's trim rows come from
+the CI run of commit 6f4f4f8 on the same circuit, which read every other figure equal. Its
+verdict for the macro was `SIGNOFF OPEN`, with phase_trim_step and gain_range_slow_hot in
+`signoff/pending`, and `SIGNOFF PASS` for every drawn cell.
 
 The table below gives each locked row with the worst value over its corners, temperatures
 and samples.
@@ -87,10 +91,10 @@ and samples.
 | function_tt | at least 30 dB | 47.3 dB | tt | met |
 | function_corners | at least 30 dB | 46.2 dB | fast_hot | met |
 | power | at most 150 mW | 132.6 mW | tt | met |
-| gain_trim_range | at least 1 dB | 1.194 dB | fast_hot | met |
-| phase_trim_range | at least 4 deg | 4.08 deg | fast_hot | met |
-| gain_trim_step | at most 0.2 dB | 0.193 dB | tt | met |
-| phase_trim_step | at most 0.8 deg | 0.791 deg | tt | met |
+| gain_trim_range | at least 1 dB | 1.161 dB | fast_hot | met |
+| phase_trim_range | at least 4 deg | 4.26 deg | fast_hot | met |
+| gain_trim_step | at most 0.2 dB | 0.195 dB | tt | met |
+| phase_trim_step | at most 0.8 deg | 0.833 deg | tt | missed, pending |
 | if_s11 | at most -10 dB | -14.8 dB | slow_cold | met |
 | limiter_rise | at most 20 ps | 14.7 ps | slow_cold, 125 C | met |
 | hbt_vce | at most 1.5 V | 1.301 V | slow_cold, 2.625 V, -40 C | met |
@@ -166,7 +170,8 @@ stood -1.8 to +2.6 dB away wherever it was under 60 dB, and at the worst sample 
 corner by at most 0.6 dB.
 
 The project adds rows of its own, on budgets of its design review and on the model fitted
-without mismatch at each process corner. The same run met all of them.
+without mismatch at each process corner. The same runs met all of them but
+gain_range_slow_hot, which stands in `signoff/pending`.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
@@ -174,13 +179,15 @@ without mismatch at each process corner. The same run met all of them.
 | lv_terminal_high_supply | at most 1.5 V between any two sg13_lv terminals at 2.625 V | 1.392 V | slow_cold, -40 C |
 | hbt_forward_vbc | at most 0.3 V forward base-collector bias | 0.268 V | slow_cold |
 | hbt_vce_budget | at most 1.35 V collector-emitter at 2.625 V | 1.301 V | slow_cold, -40 C |
-| gain_cross | at most 0.04 degree of I phase per gain code | 0.036 deg | slow_cold |
-| phase_cross | at most 0.02 dB of Q gain per phase code | 0.008 dB | fast_hot |
+| gain_cross | at most 0.04 degree of I phase per gain code, wanted tone | 0.036 deg | slow_cold |
+| phase_cross | at most 0.02 dB of Q gain per phase code, wanted tone | 0.008 dB | fast_hot |
+| gain_range_slow_hot | at least 1 dB of gain reach at ss, wcs, 125 C, 2.375 V | 0.971 dB, missed | slow_cold, 125 C |
+| phase_range_slow_hot | at least 4 deg of phase reach at ss, wcs, 125 C, 2.375 V | 4.37 deg | slow_cold, 125 C |
 | trim_point_rejection | at least 45 dB with the chosen code at the trim point, each sample | 46.6 dB | tt, sample 2 |
 | model_gain_dnl | at most 0.5 LSB, gain_law bench (model) | 0.137 LSB | fast_hot |
 | model_phase_dnl | at most 0.5 LSB (model) | 0.109 LSB | slow_cold |
 | model_gain_reach | at least 1 dB (model) | 1.060 dB | slow_cold |
-| model_phase_reach | at least 4 deg (model) | 4.76 deg | fast_hot |
+| model_phase_reach | at least 4 deg (model) | 4.82 deg | fast_hot |
 | model_rejection | at least 30 dB at the trim point, default code (model) | 47.2 dB | tt |
 
 The model's trim rows come from a model fitted to the I/Q error that the image sees with
@@ -190,7 +197,7 @@ trim node's amplitude change reaches the quads. With the LO follower at two fing
 CML pair at six, the gain reach over the code square with both paths reads 1.027 dB on the
 transistors at slow_cold without mismatch, against 0.938 dB before, and 1.060 dB in the
 model (design notes 12.3 and 12.9). The pair's larger size raised the largest phase step
-at tt from 0.783 to 0.791 degree.
+at tt, then read on the wanted tone, from 0.783 to 0.791 degree.
 
 Two planted circuit faults ran in the same run. The Q LO pins swapped in the top cell moved
 function_tt to -42.8 dB. One gain unit strapped to the wrong bit in the drawn gain array
@@ -212,13 +219,13 @@ budgets at 130 to 190 mV peak differential. It reads 105 mV at tt, 116 mV at slo
 
 Two sweeps outside CI add to these figures: `make mismatch` (doc/mismatch.rst) and
 `make corners` at the crossed corners (doc/corners.rst). The crossed-corner record was
-rerun on the circuit of this run (commit 0a17705's cells), and three crossings that miss
-gain_cross stand in `signoff/pending`. The mismatch record comes from an earlier circuit
-and was not rerun.
+rerun on the circuit of this run (commit 0a17705's cells) with the trim rows read on the
+wanted tone, and three crossings that miss gain_cross stand in `signoff/pending`. The
+mismatch record comes from an earlier circuit, read on the wanted tone, and was not rerun.
 
-The trim curves below come from the trim bench at tt of the CI run of commit f573478, read
-at net sum with one path driven. `make plots` draws them and the datasheet's figures from
-that run's folder.
+The trim curves below come from the trim bench at tt of the CI run of commit 6f4f4f8, read
+on the image tone of each path alone at net sum. `make plots` draws them and the
+datasheet's figures from that run's folder.
 
 ![Gain and phase trim at tt](doc/trim_tt.png)
 
@@ -285,40 +292,41 @@ fails CI.
 ## 6. Run time
 
 CPU time is counted in F, the ngspice CPU time of the function bench's deck at tt in the
-same run, because machines differ by up to a factor of two. The last CI run, of commit
-d66150c (`.ci/run` on a clean clone with an empty HOME, 8 cores), took 28.4 minutes and
-202.1 CPU-minutes by bash's `times`, with F = 35.8 s, or 339 F. The table below gives the
-ngspice CPU time of each bench and fault of the macro in that run, as `make runtime` summed
-it from the run's deck logs. The rest, 10.9 CPU-minutes or 18 F, went to the tests, the
-drawn cells' configurations, signoff's own decks and the benches' Python, and to the model
-decks that a bench reruns under one name, whose logs keep only their last run.
+same run, because machines differ by a factor of two and more. The last CI run, of
+commit 6f4f4f8 (`.ci/run` on a clean clone with an empty HOME, 8 cores), took 58.9 minutes
+and 427.6 CPU-minutes by bash's `times`, with F = 103.0 s, or 249 F. The table below gives
+the ngspice CPU time of each bench and fault of the macro in that run, as `make runtime`
+summed it from the run's deck logs. The rest, 20.1 CPU-minutes or 11.7 F, went to the
+tests, the drawn cells' configurations, signoff's own decks and the benches' Python, and
+to the model decks that a bench reruns under one name, whose logs keep only their last
+run.
 
 | Bench or fault | Decks | CPU-minutes | F |
 |---|---|---|---|
-| sideband, 18 samples | 594 | 144.5 | 242.3 |
-| trim, 3 corners | 9 | 19.9 | 33.3 |
-| model, 3 corners | 30 | 9.7 | 16.3 |
-| vce, 9 conditions | 9 | 7.6 | 12.8 |
-| gain_law, 3 corners | 9 | 3.7 | 6.2 |
-| fault gain_bit_swap (gain_law bench at 3 corners) | 9 | 3.2 | 5.4 |
-| function, 3 corners | 3 | 2.0 | 3.3 |
-| fault lo_q_polarity (function at tt) | 1 | 0.6 | 1.0 |
-| all ngspice runs | 664 | 191.2 | 320.7 |
-| whole CI run | | 202.1 | 339.0 |
+| sideband, 18 samples | 594 | 275.4 | 160.5 |
+| trim, 3 corners and slow_cold at 125 C | 16 | 71.2 | 41.5 |
+| model, 3 corners | 30 | 20.2 | 11.8 |
+| vce, 9 conditions | 9 | 18.5 | 10.8 |
+| gain_law, 3 corners | 9 | 8.9 | 5.2 |
+| fault gain_bit_swap (gain_law bench at 3 corners) | 9 | 6.9 | 4.0 |
+| function, 3 corners | 3 | 5.1 | 3.0 |
+| fault lo_q_polarity (function at tt) | 1 | 1.3 | 0.8 |
+| all ngspice runs | 671 | 407.5 | 237.5 |
+| whole CI run | | 427.6 | 249.2 |
 
 Each sideband sample simulates 50 ns of the whole macro (the stepped run 13 ns, I alone
 4.8 ns, the chosen code and the agreement codes in one run 12.2 ns, both band points 20 ns)
-besides its .ac and model decks, 13.5 F a sample on average in this run. The CI run of
-commit f573478, with the same decks and every figure equal, took 30.3 minutes and 212.3
-CPU-minutes with F = 44.0 s, or 290 F and 11.0 F a sample, and that of commit 45f9c17,
-with separate trim-point decks and 52 ns a sample, 34.1 minutes, 245.2 CPU-minutes and
-280 F with F = 52.5 s. The CPU-minutes fell over the three runs while the count in F rose,
-because F is one deck's reading under load: in the run of d66150c the function deck ran at
-6.3 s a simulated nanosecond while a sideband sample took 9.6 s a nanosecond with its
-.ac and model decks counted in, and on the idle
-machine the same function deck took 38.9 to 67.3 s from one run to the next (design note
-12.8). The totals stay over the plan's 245 F for this step, and ci_run_time stands in
-`signoff/pending`.
+besides its .ac and model decks, 8.9 F a sample on average in this run. The trim bench
+runs four sessions a condition since commit 346041b, a stepped one and a reference for
+each path (design note 13.2), and its new condition, slow_cold at 125 C, adds a fourth
+run. It took 41.5 F against 33.3 F in the CI run of commit d66150c. That run, with the
+same sideband decks, took 28.4 minutes and 202.1 CPU-minutes with F = 35.8 s, or 339 F.
+This run took about twice the CPU time for nearly the same decks, and its F was 2.9 times
+larger, because F is one deck's reading under load. In the run of d66150c the function
+deck ran at 6.3 s a simulated nanosecond, and on the idle machine the same deck took 38.9
+to 67.3 s from one run to the next (design note 12.8), so a run's count in F moves with
+its F. The total of 249 F is still over the plan's 245 F for this step, and ci_run_time
+stands in `signoff/pending`.
 
 ## 7. Files
 
