@@ -411,12 +411,12 @@ def at_corner(params, measured, temp, vdd, band_gates, pcode):
 def trim_figures(params, folder):
     """The model's trim figures at the sum, read as the trim bench reads the transistors."""
     codes = trim.ALL_CODES
-    phasors = {tone: {} for tone in trim.TONES}
+    readings = {}
     for path in ("i", "q"):
         sets = [(code, deck.DEFAULT_CODE) if path == "i" else (deck.DEFAULT_CODE, code) for code in codes]
         for code, values in zip(codes, model_tones(params, folder, f"law_{path}", path, sets)):
-            for tone, value in zip(trim.TONES, values):
-                phasors[tone][(path, code)] = value
+            readings[(path, code)] = values
+    phasors = trim.by_tone(readings)
     figures = trim.analyse(phasors, codes)
     gain = [trim.gain_error(phasors, code, deck.DEFAULT_CODE) for code in codes]
     phase = [trim.phase_error(phasors, deck.DEFAULT_CODE, code) for code in codes]

@@ -52,11 +52,8 @@ def body(keep):
         results = {path: job.result() for path, job in jobs.items()}
     deck.compare_fingerprints({path: deck.fingerprint(values, f"mismatch_{path}") for path, values in results.items()})
 
-    phasors = {tone: {} for tone in trim.TONES}
-    for path in ("i", "q"):
-        values = trim.window_phasors(Path(folder) / f"sum_{path}.txt", 1)[0]
-        for tone, value in zip(trim.TONES, values):
-            phasors[tone][(path, deck.DEFAULT_CODE)] = value
+    phasors = trim.by_tone({(path, deck.DEFAULT_CODE): trim.window_phasors(Path(folder) / f"sum_{path}.txt", 1)[0]
+                            for path in ("i", "q")})
     return {"gain_error_db": trim.gain_error(phasors, deck.DEFAULT_CODE, deck.DEFAULT_CODE),
             "phase_error_deg": trim.phase_error(phasors, deck.DEFAULT_CODE, deck.DEFAULT_CODE)}
 

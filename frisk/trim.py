@@ -67,13 +67,17 @@ def read_phasors(folder, codes):
     divided, tone by tone, by the window at the same time of its own path's reference session,
     which holds both codes at the default.
     """
-    phasors = {tone: {} for tone in TONES}
+    readings = {}
     for path in ("i", "q"):
         reference = window_phasors(folder / f"sum_ref_{path}.txt", len(codes))
         for code, values, held in zip(codes, window_phasors(folder / f"sum_{path}.txt", len(codes)), reference):
-            for index, tone in enumerate(TONES):
-                phasors[tone][(path, code)] = values[index] * reference[0][index] / held[index]
-    return phasors
+            readings[(path, code)] = [value * first / now for value, first, now in zip(values, reference[0], held)]
+    return by_tone(readings)
+
+
+def by_tone(readings):
+    """{(path, code): (wanted, image)} as {tone: {(path, code): phasor}}."""
+    return {tone: {key: values[index] for key, values in readings.items()} for index, tone in enumerate(TONES)}
 
 
 # ============================================================================
