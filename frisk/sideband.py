@@ -138,23 +138,25 @@ def fit_width(run_model, transistor_output, transistor_sum, width_range=VLIM_RAN
     return math.exp(log_width), min(found.fun, misses[best])
 
 
-def judge_agreement(run_model, transistor_output, transistor_sum, width_range=VLIM_RANGE):
+def judge_agreement(run_model, transistor_output, transistor_sum, width, width_range=VLIM_RANGE):
     """The model's output rejection against the transistors' at the agreement codes.
 
     run_model(width) gives the model's (output, sum) rejection per code with that limiter
-    width, or with its default width for None. The width is fitted to the transistors'
-    compression from net sum to the output, and nothing is fitted to the output rejections
-    that are then compared.
+    width. The judged model is the one fixed before the agreement run, with width, the
+    model that the procedure ran on. A width fitted to these runs' own compression from
+    net sum to the output is printed beside it and judges nothing.
     """
-    width, compression_miss = fit_width(run_model, transistor_output, transistor_sum, width_range)
-    unfitted = run_model(None)
-    modelled = run_model(width)
+    def error(modelled):
+        return max(abs(out - target) for (out, _), target in zip(modelled, transistor_output))
+
+    judged = run_model(width)
+    fitted_width, compression_miss = fit_width(run_model, transistor_output, transistor_sum, width_range)
     return {
-        "vlim": width,
+        "error_db": error(judged),
+        "model": judged,
+        "fitted_vlim": fitted_width,
+        "fitted_error_db": error(run_model(fitted_width)),
         "compression_miss_db": compression_miss,
-        "error_db": max(abs(out - target) for (out, _), target in zip(modelled, transistor_output)),
-        "unfitted_error_db": max(abs(out - target) for (out, _), target in zip(unfitted, transistor_output)),
-        "model": modelled,
     }
 
 
@@ -204,13 +206,13 @@ def body():
     measured = characterise.measure(folder, header, netlist, temp, vdd)
     params, checks = fit.fit(measured, folder)
 
-    # production trim on the model, as a tester would run it, with the limiter width of the
-    # stepped run's code steps
-    code_sets = agreement_codes(params, folder)
+    # the limiter width of the stepped run's code steps completes the model, which then
+    # draws the agreement codes and trims as a tester would, before any later run
     trim_vlim, trim_vlim_miss = trim_width(params, measured, folder)
+    params["vlim"] = trim_vlim
+    code_sets = agreement_codes(params, folder)
     trim_folder = folder / "procedure"
-    codes = procedure.run(tester.measure_with(dict(params, vlim=trim_vlim), trim_folder), trim_folder,
-                          folder / "code.txt")
+    codes = procedure.run(tester.measure_with(dict(params), trim_folder), trim_folder, folder / "code.txt")
 
     # on transistors: the chosen code at the trim point, then the agreement codes with the
     # known source error, and the chosen code at both band points at the corner's conditions
@@ -225,14 +227,11 @@ def body():
     transistor, transistor_sum = checked["output"], checked["sum"]
     check_agreement(transistor)
 
-    # the limiter's compression from sum to output is fitted to the agreement runs, and
-    # the output rejections are compared with no fit
+    # the model that the procedure ran on is compared with the transistors' output
     def run_model(width):
-        trial = params if width is None else dict(params, vlim=width)
-        return fit.rejections(trial, folder, "agreement_model", code_sets, **SOURCE_ERROR)
+        return fit.rejections(dict(params, vlim=width), folder, "agreement_model", code_sets, **SOURCE_ERROR)
 
-    agreement = judge_agreement(run_model, transistor, transistor_sum)
-    params["vlim"] = agreement["vlim"]
+    agreement = judge_agreement(run_model, transistor, transistor_sum, params["vlim"])
     (model_untrimmed, _), = fit.output_rejection(params, folder, "model_default", [characterise.DEFAULT])
     trim_point = checked["trim_point"]
 
@@ -254,7 +253,7 @@ def body():
         "lo_leakage_dbc": worst["lo_dbc"],
         "model_band_db": min(band.values()),
         "model_error_db": agreement["error_db"],
-        "model_error_unfitted_db": agreement["unfitted_error_db"],
+        "model_error_fitted_width_db": agreement["fitted_error_db"],
         "compression_miss_db": agreement["compression_miss_db"],
         "untrimmed_db": measured["untrimmed"]["rejection_db"],
         "untrimmed_lo_dbc": measured["untrimmed"]["lo_dbc"],
@@ -279,7 +278,7 @@ def body():
         "low_settle_db": low_band["settle_db"],
         "high_settle_db": high_band["settle_db"],
         "vlim_mv": 1e3 * params["vlim"],
-        "trim_vlim_mv": 1e3 * trim_vlim,
+        "fitted_vlim_mv": 1e3 * agreement["fitted_vlim"],
         "trim_compression_miss_db": trim_vlim_miss,
         "fingerprint_amp_i_uv": measured["fingerprints"]["stepped"]["fp_amp_i"],
     }

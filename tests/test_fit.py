@@ -222,35 +222,41 @@ def transistors():
 def model_with(image_db):
     """A model whose image at the sum stands image_db (per code) larger than the transistors'."""
     def run(width):
-        width = DEFAULT_WIDTH if width is None else width
         return [(total - error + compression_db(width, total - error), total - error)
                 for total, error in zip(TRANSISTOR_SUM, image_db)]
     return run
 
 
-def test_a_true_model_agrees_after_the_compression_fit():
-    found = sideband.judge_agreement(model_with([0, 0, 0]), *transistors())
-    assert found["vlim"] == pytest.approx(TRUE_WIDTH, rel=0.02)
+def test_a_true_model_agrees_at_its_own_width():
+    found = sideband.judge_agreement(model_with([0, 0, 0]), *transistors(), TRUE_WIDTH)
     assert found["error_db"] < 0.01
-    assert found["unfitted_error_db"] > 0.5
+    assert found["fitted_vlim"] == pytest.approx(TRUE_WIDTH, rel=0.02)
+
+
+def test_a_limiter_width_fixed_before_the_run_is_judged_as_it_is():
+    # the width fitted to the judged runs' compression would read near zero
+    found = sideband.judge_agreement(model_with([0, 0, 0]), *transistors(), DEFAULT_WIDTH)
+    assert found["error_db"] > 0.5
+    assert found["fitted_error_db"] < 0.01
+    assert [out for out, _ in found["model"]] == [out for out, _ in model_with([0, 0, 0])(DEFAULT_WIDTH)]
 
 
 def test_an_image_too_large_at_every_code_is_not_fitted_away():
     # a width fitted to the output rejections would add this error's worth of compression
     # and read near zero
-    found = sideband.judge_agreement(model_with([1.6, 1.6, 1.6]), *transistors())
+    found = sideband.judge_agreement(model_with([1.6, 1.6, 1.6]), *transistors(), TRUE_WIDTH)
     assert found["error_db"] == pytest.approx(1.6, abs=0.02)
-    assert found["vlim"] == pytest.approx(TRUE_WIDTH, rel=0.05)
+    assert found["fitted_error_db"] == pytest.approx(1.6, abs=0.05)
 
 
 def test_an_image_beyond_the_row_fails_it():
-    found = sideband.judge_agreement(model_with([2.5, 2.5, 2.5]), *transistors())
+    found = sideband.judge_agreement(model_with([2.5, 2.5, 2.5]), *transistors(), TRUE_WIDTH)
     assert found["error_db"] > 2.0
 
 
 @pytest.mark.parametrize("errors", [[0.3, -1.2, 0.1], [0.1, -1.2, 0.3], [-1.2, 0.3, 0.1]])
 def test_agreement_takes_the_worst_code_in_any_order(errors):
-    found = sideband.judge_agreement(model_with(errors), *transistors())
+    found = sideband.judge_agreement(model_with(errors), *transistors(), TRUE_WIDTH)
     assert found["error_db"] == pytest.approx(1.2, abs=0.05)
 
 
