@@ -662,16 +662,23 @@ bit that differs from code 8 moves the time constant of the I all-pass by its xg
 The Q path's gain is gain_q times a gain in dB of xp0 to xp3 for each phase bit that
 differs from code 8.
 
-Each LO path limits its differential input with a tanh of width vlo, passes two poles of
-tau_lo, a trim all-pass and a fixed all-pass. The trim all-pass of the I path is held at
-code 8, and that of the Q path has a time constant of tau_t plus wp0 to wp3 for each phase
-bit that is set. The Q LO is then turned ahead by theta_q degrees by adding a share of the
-I LO, which moves it by the same angle at any LO frequency.
+Each LO path limits its differential input with a tanh of width vlo, passes four poles of
+tau_lo, a trim all-pass and a fixed all-pass. The four poles leave the LO nearly
+sinusoidal where it is trimmed, as the follower bases are, so that the all-passes move it
+as a delay would. The trim all-pass of the I path is held at code 8, and that of the Q
+path has a time constant of tau_t plus wp0 to wp3 for each phase bit that is set. The Q
+LO is then turned ahead by theta_q degrees by adding a share of the I LO.
 
-The mixer multiplies each IF path by its LO path, scales the sum by gmix, adds the LO
-feedthrough leak_i and leak_q, and passes a pole of tau_s to the summing node. The limiter
-is a tanh of width vlim followed by a pole of tau_o. Each output is a source of resistance
-rout whose high level is vdrop below VDD and whose single-ended swing is vse.
+Each quad switches where its LO crosses zero, a tanh of width vsw on the LO, so the
+switching carries the third harmonic of a square wave, and a delay or an advance of the
+LO moves each harmonic of the switching by its own multiple of it. The mixer multiplies
+each IF path by its quad's switching, scales the sum by gmix, adds the LO feedthrough
+leak_i and leak_q, and passes two poles, tau_s and tau_s2, to the summing node. The
+limiter passes an input pole of tau_li, a tanh of width vlim and an output pole of tau_o.
+Because it limits hard, it also turns the quads' third-harmonic band at 3 f_LO - f_IF into
+image, through the second harmonic of the wanted tone in its gain. Each output is a source
+of resistance rout whose high level is vdrop below VDD and whose single-ended swing is
+vse.
 
 The parameters and their defaults in the source are listed below. The defaults are starting
 values of the fit and describe no particular sample.
@@ -761,9 +768,9 @@ values of the fit and describe no particular sample.
      - LO limiter width
      - fixed
    * - tau_lo
-     - 10e-12
+     - 20e-12
      - s
-     - LO poles, two a path
+     - LO poles, four a path
      - fixed
    * - tau_l_i
      - 6e-12
@@ -795,6 +802,11 @@ values of the fit and describe no particular sample.
      - degree
      - Q LO advance
      - offsets at code 8
+   * - vsw
+     - 50e-3
+     - 1
+     - quad switching width on the LO
+     - fixed
    * - gmix
      - 1
      - 1/V
@@ -805,21 +817,26 @@ values of the fit and describe no particular sample.
      - V
      - I and Q LO feedthrough
      - leak_i from the LO tone at net sum, leak_q fixed
-   * - tau_s
-     - 10e-12
+   * - tau_s, tau_s2
+     - 11e-12, 11e-12
      - s
-     - summing node pole
-     - tilt between I's sidebands alone at code 8
-   * - vlim
-     - 10e-3
-     - V
-     - limiter width
-     - compression from net sum to the output in the agreement runs, sideband bench only
-   * - tau_o
+     - poles between the quads and the limiter input
+     - tilt between I's sidebands alone at code 8, and the third-harmonic band at net sum
+   * - tau_li
      - 6e-12
      - s
-     - limiter pole
-     - fixed
+     - limiter input pole
+     - limiter alone
+   * - vlim
+     - 5e-3
+     - V
+     - limiter width
+     - limiter alone
+   * - tau_o
+     - 4.3e-12
+     - s
+     - limiter output pole
+     - limiter alone
    * - rout, vdrop, vse
      - 50, 0.87, 0.37
      - ohm, V, V
@@ -831,6 +848,7 @@ deck, with the extracted core and the same kit instances in the same order. The 
 each instance's mismatch in netlist order from one stream, so a deck of one block alone
 would draw other mismatch. Every deck of the sample prints the DC offsets of both
 amplifiers and both LO buffers at 27 C, and the fit fails when two decks disagree. The
+limiter's own deck is the one exception, and it draws mismatch of its own. The
 measurements are the following:
 
 * Both paths at the trim point, first at code 8/8 for two IF periods and then at codes
@@ -845,6 +863,12 @@ measurements are the following:
   at the trim point's.
 * On the model bench only, the LO alone at 8.5 and 11 GHz, read at the mixer gates. The
   sideband bench reads the gates in its band-point runs instead.
+* The limiter alone with its bias cell and detector load at the trim point's temperature
+  and supply, each input driven about the quads' channel bias through 175 ohm, the source
+  resistance of net sum. ``.ac`` gives its small-signal gain at f_LO - f_IF. One transient
+  then holds the wanted tone at about 100 mV peak differential, alone, then with the image
+  15, 20, 25 and 30 dB under it, then with a tone at 3 f_LO - f_IF 20 and 30 dB under it,
+  one IF period a window.
 
 With both paths running, the image over the wanted tone at net sum is R (1 - s) / (1 + s),
 where R is I's own ratio and s is Q over I as the image cancels it. Dividing by the
@@ -856,8 +880,16 @@ attenuator node, and gexp and gcurve scale it to that error's change at gain cod
 bent to the error's change at phase codes 0 and 15, which also gives xp0 to xp3. The IF
 shape sets the Q pole and all-pass from the ``.ac`` ratio of the paths over the band. The
 LO shape starts at its default. gain_i and theta_q then give the I/Q error at code 8,
-gmix and leak_i the wanted and LO tones at net sum, and tau_s the tilt between I's
-sidebands alone. The model is run through the same code steps with both paths and its
+gmix and leak_i the wanted and LO tones at net sum. tau_s and tau_s2 give the tilt
+between I's sidebands alone and what the sum keeps of the quads' third-harmonic band,
+3 f_LO + f_IF against the wanted tone in the stepped run's first window; where even two
+equal poles keep too much, they are made equal and the miss is printed as
+fit_third_miss_db. The fit reads the model's phase at each phase code and LO frequency
+where its quads switch, from the model's own LO equations over one LO period. The
+limiter's width is pi/4 of its limited wanted tone over its small-signal gain, and its
+input and output poles are fitted to its gain in rejection with the image 15 to 30 dB
+down and to the image that the third-band tone becomes; the largest miss is printed as
+limiter_miss_db. The model is run through the same code steps with both paths and its
 own I alone, its error is split in the same way, and the two offsets are corrected up to
 three times. The fit fails unless the model lands within 0.01 dB and 0.05 degree of the
 I/Q error at code 8. How far the laws miss at the stepped codes, in units of 3 percent of
@@ -865,17 +897,14 @@ each figure (0.03 dB or 0.1 degree where that is larger), is printed as fit_law_
 stops nothing, and the all-pass's largest miss against its .ac targets is printed as
 fit_phase_law_miss_deg.
 
-Before any transistor run after the characterisation, the procedure trims the model. Its
-vlim is fitted so that the model's gain in rejection from its sum to its output matches
-the transistors' at the four stepped codes, the only output reading the characterisation
-gives. One transistor run then reads the chosen code at the trim point for two IF periods,
+The model is complete before any transistor run after the characterisation. It draws the
+agreement codes, and the procedure trims it. One transistor run then reads the chosen code at the trim point for two IF periods,
 in the same window as the stepped run's default code, turns on the known source error
 over 1 ns with the first agreement code, and after 1 ns more reads the three agreement
 codes. These are drawn from gain and phase codes 0, 4, 12 and 15 so that none is a code
-of the stepped run, and their image stands 15 to 30 dB down. For the judged model, vlim is
-refitted to the compression of the agreement codes themselves, and the output rejections
-that model_agreement compares are fitted to nothing. The bench also prints the comparison
-with the default vlim, before any fit, and the model's own rejection at 8/8 beside the
+of the stepped run, and their image stands 15 to 30 dB down. model_agreement compares
+that model's output rejection at those codes with the transistors', with nothing of the
+model fitted to them. The bench also prints the model's own rejection at 8/8 beside the
 transistors' untrimmed figure. The band-point runs read the mixer gates, and the model's
 LO shape and its quadrature at 9.6 GHz are refitted from them against the gates of the
 stepped run. The model is then moved to the corner's temperature and supply by the
@@ -902,7 +931,7 @@ parameters of a fitted sample take their place.
 ::
 
    .model frisk_sample frisk
-   + gain_i=1 gain_q=1 theta_q=0 gmix=1 vlim=10m
+   + gain_i=1 gain_q=1 theta_q=0 gmix=1 vlim=5m
    NFRISK IFI IFQ LOIP LOIN LOQP LOQN GTRIM3 GTRIM2 GTRIM1 GTRIM0
    + PTRIM3 PTRIM2 PTRIM1 PTRIM0 IBIAS OUTP OUTN VDD VSS frisk_sample
 

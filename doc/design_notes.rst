@@ -1504,3 +1504,117 @@ and 0.971 dB, after the attempts above. A loss that offsets the node's amplitude
 grow when fast and cold, which a MOS keeper's does, and note 12.9 found about a third of
 the Q gain's cross term at slow_cold to be the Q LO's timing through the shared summing
 node, which no change of the array removes.
+
+14. Model agreement with the model fixed before the run
+=======================================================
+
+model_agreement compared the model's output rejection with the transistors' at three
+agreement codes after fitting the model's limiter width to the transistors' compression
+from net sum to the output at those same codes, so the limiter's share of the judged
+figure came from the judged run. The row now judges the model that the procedure runs
+on, with every parameter fixed before the agreement run, and an own row,
+model_agreement_fixed, states that condition.
+
+14.1 The width of the stepped run did not hold at the agreement codes
+---------------------------------------------------------------------
+
+With the width fitted to the stepped run's four code steps, the model that the procedure
+ran on missed the transistors by up to 2.07 dB at tt and 2.98 dB at fast_hot, recomputed
+from the saved records of ``signoff sim signoff/frisk.toml sideband`` at each corner on
+commit e624f77 (one-off script), and by up to 1.39 dB at slow_cold in the bench itself on
+commit 2fe376f. Design note 12.8 put the cause in the shape of the model's limiter, a
+single tanh width that does not hold from 25 dB of image down to 15 dB.
+
+14.2 The limiter limits hard; the quads' third-harmonic band set the compression
+---------------------------------------------------------------------------------
+
+The limiter alone, driven from 175 ohm a side with the wanted tone at 100 mV peak
+differential and the image 10 to 35 dB under it, gained 6.0 to 6.4 dB of rejection at every
+level (one-off deck with the header of fast_hot sample 5), as a hard limiter does, while in
+the macro it gained 4.2 to 4.5 dB at 23 to 28 dB of image at the sum (stepped run of the
+same sample). Driven with the macro's own sum waveform, recorded in the stepped run, the
+limiter alone gained 4.5 to 4.7 dB, so what set the compression rode on the sum.
+
+Net sum carries the quads' third-harmonic band: 3 f_LO + f_IF at about 20 dB under the
+wanted tone, and its image 3 f_LO - f_IF, which cancels with the I/Q error at the third
+harmonic as the image does at the fundamental, at 36 dB under it for a phase code of 0 or
+15 and 44 dB for a gain code of 0 or 15. The limiter's gain pulses at each zero crossing
+of the wanted tone, so it mixes 3 f_LO - f_IF down to f_LO + f_IF as strongly as it passes
+the image itself. Resynthesised from the record's spectrum, the wanted tone and image alone
+gained 6.3 dB; with 3 f_LO - f_IF added, 4.5 dB at a phase code, and at a gain code
+f_LO - 3 f_IF and the rest of the third-harmonic band took it to 4.6 dB. A phase code moves
+the third-harmonic error three times as far as the fundamental's, as a delay does (the Q
+gate's third harmonic turned 16.7 degrees from PTRIM 8 to 0 against 5.65 degrees at
+the fundamental), so the gain in rejection depends on the code and on the error's kind, not
+on the image's level.
+
+The model's LO passed its trim all-pass as a rounded square, which moved the switching's
+third harmonic about as far as its fundamental, and its sum kept 3 f_LO + f_IF 7 dB under
+the transistors'. A soft limiter width made up for that on average. At the follower
+bases, where the trim acts, the transistors' LO is nearly sinusoidal, its third harmonic
+40 dB under the fundamental at tt, slow_cold and fast_hot (one-off LO deck of sample 1).
+
+14.3 The model's quads, sum and limiter
+---------------------------------------
+
+The model now carries what the transistors do. Its LO passes four poles of 20 ps, which
+put the trim node's third harmonic 40.7 dB down, so the all-passes move it as a delay would.
+Each quad switches where its LO crosses zero, and the Q advance turns the LO before it
+switches. Two poles between the quads and the limiter input are fitted to the tilt between
+I's sidebands and to 3 f_LO + f_IF against the wanted tone in the stepped run's first
+window. The limiter takes its width, input pole and output pole from a deck of the limiter
+alone (datasheet section 7), which adds a 3 f_LO - f_IF tone to the image windows. The
+fit reads the model's phase at each code where its quads switch, from the model's own LO
+equations over one period in Python, and a test holds the compiled model to it within 0.05
+degree. The stepped-run width fit and the width fitted to the agreement runs were removed.
+
+Six attempts are recorded. Figures marked offline were recomputed from the saved
+transistor records of the runs of note 14.1 at their agreement codes, the model refitted
+to each sample's saved characterisation.
+
+1. A hard limiter of 1 to 5 mV, as the limiter alone reads, on the old sum: up to 1.92 dB
+   at tt and 2.22 dB at fast_hot, offline. The limiter's shape was not the cause.
+2. Quads that switch and two sum poles, with the LO's two poles of 10 ps: 0.98, 1.54 and
+   1.45 dB at tt, fast_hot and slow_cold offline, but the fit still read the all-pass's
+   phase, and the model's phase law missed the stepped codes by up to 14 times its
+   allowance. Reading the phase where the quads switch brought that to 3.7, and the
+   agreement to 0.93, 1.69 and 1.23 dB.
+3. The all-pass on a square-ish LO is no delay. With tau_t at 15 ps, the change of
+   quadrature from 8.5 to 11 GHz, which passes zero where tau_l_q equals tau_l_i, rose
+   again beyond it, to 2.3 degrees at 8 ps and 8.2 at 10 ps, so the LO shape fit had two
+   roots. Four poles of 20 ps made it monotonic.
+4. With those, a 1 ps time step moved a phase code's turn of the switching by up to 0.11
+   degree against the fit's reading (0.18 with a switching width of 20 mV), 0.04 at 0.5 ps
+   and 0.001 at 0.25 ps. Model runs now step 0.25 ps.
+5. With the Q advance applied after the switching, the procedure on the model landed two
+   gain codes from the sum's best in 2 of the 10 cases of its test. Applied before, on the
+   sinusoidal LO, it lands within one code in all 10, and fast_hot offline went from 1.93
+   to 1.73 dB.
+6. The sideband bench at fast_hot on that model read 1.50 to 2.82 dB at five samples, and
+   at sample 2 the agreement codes it drew put the transistors at 30.6 dB, outside the
+   window, so the sample gave no figure. At codes 12/0 its gain in rejection was 2.5 dB
+   against 4.7 (sample 1). The limiter alone turned a 3 f_LO - f_IF tone 20 dB down into an image 29.2
+   dB down, the model's limiter 26.3 dB: the limiter's first stage passes less at 27.6 GHz
+   than at 10.8. The limiter's input pole, fitted to that reading, is kept.
+
+On the kept model, ``signoff sim signoff/frisk.toml sideband`` at each corner on the
+working tree committed with this note read model_agreement at 0.56 to 1.08 dB at tt, 0.61
+to 0.83 dB at slow_cold and 0.83 to 1.38 dB at fast_hot, against 0.96, 0.81 and 1.27 dB
+with the width fitted to the judged runs in the CI run of commit f573478. The limiter deck
+read a gain in rejection of 6.24 to 6.51 dB, and the model's limiter met its readings
+within 0.04 dB at every sample, with widths of 4.8 to 5.5 mV, input poles of 4.5 to 8.6 ps
+and output poles of 3.4 to 4.4 ps.
+It draws mismatch of its own; six draws at fast_hot spread its gain in rejection by 0.03
+dB and its third-band reading by 0.3 dB. The model bench (``signoff sim signoff/frisk.toml
+model gain_law``) read model_gain_dnl at 0.135 LSB and model_rejection at 46.5 dB, against
+0.137 LSB and 47.2 dB in the CI run of commit f573478, and model_phase_dnl at 0.100 LSB,
+model_gain_reach at 1.060 dB and model_phase_reach at 4.83 degrees, against 0.109 LSB,
+1.060 dB and 4.82 degrees in that of commit 6f4f4f8.
+
+The model chose other codes at 4 of the 6 samples at tt and at fast_hot. The worst
+trim_point_rejection read 46.58 dB at tt as before, 47.07 dB at slow_cold against 47.1,
+and 46.13 dB at fast_hot against 47.96 (sample 2, now 6/8 against 5/8), over the own row's
+45 dB. The worst model_band read 50.9, 51.7 and 49.9 dB.
+
+A sample's sideband run now takes about 11 percent more ngspice CPU time, 6 s of it for
+the limiter deck and about 23 s for the model runs at the finer step.

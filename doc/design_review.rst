@@ -616,3 +616,9 @@ and the transistors 1.027 dB there (design note 12.9).
      - medium
      - Image-tone bench, a reference per path. Lossy keepers tried, left out.
      - Both rows pending, design note 13.
+   * - M1
+     - model_agreement fitted the limiter width to the runs it judged.
+     - medium
+     - Judged on the procedure's model. The quads now switch, the sum has two poles, the
+       limiter comes from its own deck.
+     - Own row, design note 14.

@@ -31,6 +31,19 @@ GATE_NETS = {"i": ("xdut.mip", "xdut.min"), "q": ("xdut.mqp", "xdut.mqn")}
 ATTENUATOR_NET = "xdut.ti"
 TRIM_NODE_NETS = ("xdut.aqp", "xdut.aqn")
 TRIM_CONDITION = (27.0, 2.5)
+THIRD = 3 * POINT["flo"] + POINT["fif"]
+THIRD_FLOOR = 1e-3
+# The limiter alone: the wanted tone at net sum's level from the sum node's source
+# resistance, alone, then with the image 15 to 30 dB under it, then with a tone of the
+# quads' third-harmonic band, 3 f_LO - f_IF, 20 and 30 dB under it, each window one IF
+# period after LIMITER_SETTLE. The small-signal gain comes from .ac at the wanted tone.
+LIMITER_EMF = 0.115
+LIMITER_SOURCE = 175.0
+LIMITER_IMAGES_DB = (15.0, 20.0, 25.0, 30.0)
+LIMITER_THIRDS_DB = (20.0, 30.0)
+THIRD_IMAGE = 3 * POINT["flo"] - POINT["fif"]
+LIMITER_START = 3e-9
+LIMITER_SETTLE = 0.5e-9
 
 
 def conditions(temp, vdd):
@@ -137,6 +150,92 @@ def ac_deck(header, netlist, temp, vdd, paths=True, phase=True):
     return deck.circuit(header, netlist, POINT, *TRIM_CONDITION) + "\n".join(sources + lines) + "\n"
 
 
+def limiter_windows():
+    """Start of the wanted-only window, of each image window and of each third-band window
+    of the limiter deck."""
+    count = 1 + len(LIMITER_IMAGES_DB) + len(LIMITER_THIRDS_DB)
+    return [LIMITER_START + index * (LIMITER_SETTLE + RECORD) for index in range(count)]
+
+
+def amplitude_steps(starts, levels):
+    """PWL points of a tone that is off until its first window and then stands at each
+    level under LIMITER_EMF, each from LIMITER_SETTLE before its window."""
+    points = [(0.0, 0.0)]
+    for start, level in zip(starts, levels):
+        amplitude = 0.0 if level is None else LIMITER_EMF * 10 ** (-level / 20)
+        points += [(start - LIMITER_SETTLE, points[-1][1]), (start - LIMITER_SETTLE + 50e-12, amplitude)]
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def limiter_deck(header, netlist):
+    """The limiter alone with its bias cell and detector load, at the trim point's condition.
+
+    Each side of net sum is driven from the sum node's source resistance, about two quad
+    branches of a 100 ohm summing resistor, a 200 ohm switch and the follower in parallel,
+    about the bias cell's VCH as the quads hold it. The limiter draws its own mismatch here,
+    not the macro's.
+    """
+    temp, vdd = TRIM_CONDITION
+    starts = limiter_windows()
+    image_levels = list(LIMITER_IMAGES_DB) + [None] * len(LIMITER_THIRDS_DB)
+    third_levels = [None] * len(LIMITER_IMAGES_DB) + list(LIMITER_THIRDS_DB)
+    image = POINT["flo"] + POINT["fif"]
+    tones = (f"{LIMITER_EMF:g}*sin(2*pi*{WANTED:g}*time) + v(ai)*sin(2*pi*{image:g}*time)"
+             f" + v(at)*sin(2*pi*{THIRD_IMAGE:g}*time)")
+    stop = starts[-1] + RECORD + deck.RECORD_MARGIN
+    lines = [f"FRISK limiter alone at {temp:g} C and {vdd:g} V", deck.header(header, temp, vdd).rstrip(),
+             f".include {netlist}", f".include {deck.ROOT / 'benches' / 'detector.inc'}",
+             f"Vdd VDD 0 {vdd:g}", f"Vdet VDET 0 {vdd:g}", "Ibias VDD IBIAS 100u",
+             "XBIAS IBIAS NB VCH VG VDD 0 bias",
+             f"VAI AI 0 PWL({amplitude_steps(starts[1:], image_levels)})",
+             f"VAT AT 0 PWL({amplitude_steps(starts[1:], third_levels)})",
+             f"BSP SSP VCH V = 0.5*({tones})", f"BSN SSN VCH V = -0.5*({tones})",
+             "VACP ASP SSP DC 0 AC 0.5", "VACN ASN SSN DC 0 AC 0.5 180",
+             f"RSP ASP SUMP {LIMITER_SOURCE:g}", f"RSN ASN SUMN {LIMITER_SOURCE:g}",
+             "XWSP SUMP 0 cparasitic c=10f", "XWSN SUMN 0 cparasitic c=10f",
+             "XWOP OUTP 0 cparasitic c=5f", "XWON OUTN 0 cparasitic c=5f", "XWNB NB 0 cparasitic c=50f",
+             "XLIM SUMP SUMN OUTP OUTN NB VDD 0 limiter", "XDET OUTP OUTN VDET 0 detector",
+             ".control", "save v(sump) v(sumn) v(outp) v(outn)",
+             f"ac lin 1 {WANTED:g} {WANTED:g}", "let gain = (v(outp) - v(outn))/(v(sump) - v(sumn))"]
+    lines += phasor_lines("limiter_gain", "gain")
+    lines += ["alter @vacp[acmag] = 0", "alter @vacn[acmag] = 0", deck.transient(stop),
+              "let vin = v(sump) - v(sumn)", "let vout = v(outp) - v(outn)",
+              "wrdata limiter.txt vin vout", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_limiter(values, folder):
+    """The limiter deck's small-signal gain and limited wanted tone, its gain in rejection
+    in each image window and how far under the wanted tone each third-band tone lands as
+    image, with the input tones of each window."""
+    gain = abs(phasor(values, "limiter_gain", "limiter"))
+    time, (vin, vout) = spectrum.read_wave(folder / "limiter.txt", 2)
+    image = POINT["flo"] + POINT["fif"]
+    starts = limiter_windows()
+    windows = []
+    for start in starts:
+        into = spectrum.tones(time, vin, start, RECORD, [WANTED, image, THIRD_IMAGE])
+        out = spectrum.tones(time, vout, start, RECORD, [WANTED, image])
+        if min(abs(into[0]), abs(out[0])) == 0:
+            raise spectrum.MeasurementError("limiter: no wanted tone")
+        windows.append((into, out))
+    if gain <= 0:
+        raise spectrum.MeasurementError("limiter: no small-signal gain")
+
+    def ratio(first, second):
+        return spectrum.db(abs(first) / abs(second))
+
+    count = len(LIMITER_IMAGES_DB)
+    return {
+        "gain": gain,
+        "limited": windows[0][1][0],
+        "images": [((into[0], into[1]), ratio(*out) - ratio(into[0], into[1]))
+                   for into, out in windows[1:1 + count]],
+        "thirds": [((into[0], into[2]), ratio(*out) - ratio(into[0], into[2]))
+                   for into, out in windows[1 + count:]],
+    }
+
+
 def phasor_lines(name, expression):
     return [f"let {name}_re = real({expression})", f"let {name}_im = imag({expression})",
             f"print {name}_re", f"print {name}_im"]
@@ -193,7 +292,12 @@ def read_stepped(folder, steps=STEPS, gates=True, name="stepped"):
     for codes, (start, length) in zip(steps, windows):
         wanted, image, _ = sum_tones(time, waves[0], start, length)
         outputs[codes] = spectrum.db(abs(wanted) / abs(image))
-    result = {"untrimmed": untrimmed, "sums": sums, "outputs": outputs}
+    wanted, third = spectrum.tones(time, waves[1], *windows[0], [WANTED, THIRD])
+    # the quads' third harmonic puts it about 20 dB under the wanted tone
+    if abs(third) < THIRD_FLOOR * abs(wanted):
+        raise spectrum.MeasurementError(f"{name}: no third-harmonic band at the sum")
+    result = {"untrimmed": untrimmed, "sums": sums, "outputs": outputs,
+              "third_db": spectrum.db(abs(third) / abs(wanted))}
     if gates:
         result["gates"] = gate_ratio(time, waves[2], waves[3], POINT["flo"], *windows[0], name)
     return result
@@ -279,12 +383,13 @@ def iq_errors(sums, rotation):
 # One sample
 # ============================================================================
 
-def run_decks(jobs, folder):
-    """Each deck in its own ngspice, side by side, with their fingerprints compared."""
+def run_decks(jobs, folder, blocks=()):
+    """Each deck in its own ngspice, side by side, with the fingerprints of the whole-macro
+    decks compared; the decks named in blocks hold one block and print none."""
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         running = {name: pool.submit(deck.run, name, text, folder) for name, text in jobs.items()}
         values = {name: job.result() for name, job in running.items()}
-    prints = {name: deck.fingerprint(found, name) for name, found in values.items()}
+    prints = {name: deck.fingerprint(found, name) for name, found in values.items() if name not in blocks}
     deck.compare_fingerprints(prints)
     return values, prints
 
@@ -293,11 +398,11 @@ def measure(folder, header, netlist, temp, vdd, lo_runs=False):
     """Every block measurement of one sample at the trim point, with the .ac laws at the
     corner's conditions too; lo_runs adds the LO alone at both ends of the band."""
     jobs = {"stepped": stepped_deck(header, netlist), "alone_i": alone_deck(header, netlist),
-            "ac": ac_deck(header, netlist, temp, vdd)}
+            "ac": ac_deck(header, netlist, temp, vdd), "limiter": limiter_deck(header, netlist)}
     if lo_runs:
         for flo in LO_FREQS:
             jobs[f"lo_{flo / 1e9:g}"] = lo_deck(header, netlist, flo, *TRIM_CONDITION, f"lo_{flo / 1e9:g}")
-    values, prints = run_decks(jobs, folder)
+    values, prints = run_decks(jobs, folder, blocks=("limiter",))
 
     stepped = read_stepped(folder)
     alone = read_alone(folder)
@@ -310,6 +415,8 @@ def measure(folder, header, netlist, temp, vdd, lo_runs=False):
         "sum_wanted": default[0],
         "sum_lo": default[2],
         "tilt_db": spectrum.db(abs(alone[0]) / abs(alone[1])),
+        "third_db": stepped["third_db"],
+        "limiter": read_limiter(values["limiter"], folder),
         "iq": iq_errors(stepped["sums"], rotation),
         "gates": stepped["gates"],
         "laws": read_ac(values["ac"], temp, vdd),

@@ -5,6 +5,7 @@ import cmath
 import math
 import os
 from concurrent.futures import ThreadPoolExecutor
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ from . import characterise, deck, model, spectrum, trim
 POINT = deck.TRIM_POINT
 WANTED = POINT["flo"] - POINT["fif"]
 IMAGE = POINT["flo"] + POINT["fif"]
+THIRD_IMAGE = 3 * POINT["flo"] - POINT["fif"]
 TRIM_CONDITION = characterise.TRIM_CONDITION
 # relative weight of a degree against a dB in the shape fits, as in the image ratio
 DEGREES_PER_DB = 6.6
@@ -51,6 +53,66 @@ def allpass_slope(freq, tau):
     return -2 * omega / (1 + (omega * tau) ** 2)
 
 
+# ============================================================================
+# The model's LO at the quads
+# ============================================================================
+
+# the stimulus's LO, 0.3 V a side of the differential pins with 20 ps 20-80 % edges, from
+# 50 ohm (benches/stimulus.inc)
+LO_AMPLITUDE = 0.3
+LO_EDGE = 20e-12 / 0.6
+LO_SOURCE = 50.0
+LO_POLES = 4
+# samples of one LO period, enough for switching edges of a few tenths of a picosecond
+LO_SAMPLES = 4096
+
+
+@lru_cache(maxsize=64)
+def lo_before_trim(freq, vlo, tau_lo, clo):
+    """Spectrum of one period of the model's LO after its input limiter and four poles, and
+    the Laplace variable of each harmonic."""
+    period = 1 / freq
+    time = np.arange(LO_SAMPLES) * period / LO_SAMPLES
+    knots = [0, LO_EDGE / 2, period / 2 - LO_EDGE / 2, period / 2 + LO_EDGE / 2, period - LO_EDGE / 2, period]
+    levels = [0, LO_AMPLITUDE, LO_AMPLITUDE, -LO_AMPLITUDE, -LO_AMPLITUDE, 0]
+    s = 2j * np.pi * np.fft.rfftfreq(LO_SAMPLES, period / LO_SAMPLES)
+    # each pin charges clo through its 50 ohm
+    pins = np.fft.irfft(np.fft.rfft(np.interp(time, knots, levels)) / (1 + s * LO_SOURCE * clo), LO_SAMPLES)
+    return np.fft.rfft(np.tanh(pins / vlo)) / (1 + s * tau_lo) ** LO_POLES, s
+
+
+def quad_switching(params, code, freq):
+    """Spectra of one period of the I and Q quads' switching at a phase code, before the Q
+    advance.
+
+    The model's LO passes its trim all-pass and its shape all-pass and then switches the
+    quads where it crosses zero, so the switching's phase is that of the crossings, not
+    the all-passes' phase at the fundamental.
+    """
+    before, s = lo_before_trim(float(freq), params["vlo"], params["tau_lo"], params["clo"])
+
+    def allpass_of(tau):
+        return (1 - s * tau) / (1 + s * tau)
+
+    tau_i = params["tau_t"] + params["wp3"]
+    tau_q = params["tau_t"] + sum(params[f"wp{bit}"] * level for bit, level in enumerate(bits(code)))
+    # the Q pins wait a quarter period
+    lo_i = before * allpass_of(tau_i) * allpass_of(params["tau_l_i"])
+    lo_q = before * np.exp(-s / (4 * freq)) * allpass_of(tau_q) * allpass_of(params["tau_l_q"])
+    return tuple(np.fft.rfft(np.tanh(np.fft.irfft(lo, LO_SAMPLES) / params["vsw"])) for lo in (lo_i, lo_q))
+
+
+def quad_fundamentals(params, code, freq):
+    """Fundamentals of the I and Q quads' switching at a phase code, before the Q advance."""
+    return tuple(switching[1] for switching in quad_switching(params, code, freq))
+
+
+def quad_third(params):
+    """Third harmonic over the fundamental of the I quad's switching at the trim point."""
+    switching, _ = quad_switching(params, deck.DEFAULT_CODE, POINT["flo"])
+    return abs(switching[3] / switching[1])
+
+
 def if_ratio(params, freq):
     """Q over I IF path of the model, trim terms at code 8 and gains left out."""
     return (lowpass(freq, params["tau_p_q"]) * allpass(freq, params["tau_a_q"])
@@ -58,8 +120,10 @@ def if_ratio(params, freq):
 
 
 def lo_advance(params, freq):
-    """Phase of the model's Q LO over its I LO less the ideal 90 degrees, code 8 and no advance."""
-    return math.degrees(cmath.phase(allpass(freq, params["tau_l_q"]) / allpass(freq, params["tau_l_i"])))
+    """Phase of the model's Q quad switching over its I quad's less the ideal 90 degrees,
+    code 8 and no advance."""
+    first_i, first_q = quad_fundamentals(params, deck.DEFAULT_CODE, freq)
+    return angle(first_q / first_i) + 90
 
 
 def offsets(code):
@@ -127,14 +191,105 @@ def gain_law(params, gain, i_steps):
     params.update({f"xg{bit}": delays[bit] for bit in range(4)})
 
 
-def sum_pole(tilt_db, point=POINT):
-    """Time constant of a pole that passes the wanted sideband tilt_db above the image."""
-    ratio = 10 ** (-tilt_db / 20)
-    wanted, image = (2 * math.pi * (point["flo"] + sign * point["fif"]) for sign in (-1, 1))
+def pole_db(freq, tau):
+    return 10 * math.log10(1 + (2 * math.pi * freq * tau) ** 2)
+
+
+def sum_pole(tilt_db, second=0.0, point=POINT):
+    """Time constant of the first of two poles that pass the wanted sideband tilt_db above
+    the image, the second given."""
+    wanted, image = (point["flo"] + sign * point["fif"] for sign in (-1, 1))
+    left = tilt_db - (pole_db(image, second) - pole_db(wanted, second))
+    ratio = 10 ** (-left / 20)
+    wanted, image = 2 * math.pi * wanted, 2 * math.pi * image
     spread = ratio ** 2 * image ** 2 - wanted ** 2
     if not 0 < ratio < 1 or spread <= 0:
         raise FitError(f"a sideband tilt of {tilt_db:.3f} dB fits no pole at the sum")
     return math.sqrt((1 - ratio ** 2) / spread)
+
+
+def sum_poles(tilt_db, third_db, switching_db, point=POINT):
+    """Two poles between the quads and the limiter input from two readings at the sum.
+
+    The first holds the tilt between the sidebands. The second sets what the quads'
+    third-harmonic band, 3 f_LO + f_IF, keeps against the wanted tone, third_db, of the
+    switching's own third harmonic, switching_db. Two equal poles roll off most for a
+    given tilt, so where even they keep too much the poles are made equal; the miss of
+    the third band is returned in dB.
+    """
+    wanted, third = point["flo"] - point["fif"], 3 * point["flo"] + point["fif"]
+
+    def kept(second):
+        first = sum_pole(tilt_db, second, point) if second < top else top
+        return switching_db - sum(pole_db(third, tau) - pole_db(wanted, tau) for tau in (first, second))
+
+    # the second pole at most equal to the first
+    top = brentq(lambda tau: 2 * (pole_db(point["flo"] + point["fif"], tau) - pole_db(wanted, tau)) - tilt_db,
+                 0.0, sum_pole(tilt_db, 0.0, point), xtol=1e-16)
+    if kept(0.0) <= third_db:
+        second = 0.0
+    elif kept(top) >= third_db:
+        second = top
+    else:
+        second = brentq(lambda tau: kept(tau) - third_db, 0.0, top, xtol=1e-16)
+    first = sum_pole(tilt_db, second, point) if second < top else top
+    return first, second, kept(second) - third_db
+
+
+LIMITER_SAMPLES = 16384
+LIMITER_POLE_RANGE = (0.0, 30e-12)
+
+
+def limiter_output(vlim, tau_li, tau_o, tones):
+    """Wanted and image phasors at the output of the model's limiter, an input pole of
+    tau_li, a tanh of width vlim and an output pole of tau_o, for (frequency, phasor) tones
+    at its input that repeat in one IF period."""
+    period = 1 / POINT["fif"]
+    time = np.arange(LIMITER_SAMPLES) * period / LIMITER_SAMPLES
+    wave = sum((value / (1 + 2j * np.pi * freq * tau_li) * np.exp(2j * np.pi * freq * time)).real
+               for freq, value in tones)
+    spectrum_out = np.fft.rfft(np.tanh(wave / vlim))
+    return [spectrum_out[int(round(freq * period))] / (1 + 2j * np.pi * freq * tau_o) for freq in (WANTED, IMAGE)]
+
+
+def limiter_compression(vlim, tau_li, tau_o, wanted, image):
+    """Gain in rejection of the model's limiter for the wanted and image phasors at its input, in dB."""
+    out = limiter_output(vlim, tau_li, tau_o, [(WANTED, wanted), (IMAGE, image)])
+    return spectrum.db(abs(out[0]) / abs(out[1])) - spectrum.db(abs(wanted) / abs(image))
+
+
+def limiter_conversion(vlim, tau_li, tau_o, wanted, third):
+    """How far under the wanted tone the model's limiter puts the image that a tone of the
+    third-harmonic band, 3 f_LO - f_IF, becomes, against that tone at its input, in dB."""
+    out = limiter_output(vlim, tau_li, tau_o, [(WANTED, wanted), (THIRD_IMAGE, third)])
+    return spectrum.db(abs(out[0]) / abs(out[1])) - spectrum.db(abs(wanted) / abs(third))
+
+
+def limiter(params, reading):
+    """Limiter width and poles from the limiter alone.
+
+    Full drive limits the wanted tone to 4/pi of the tanh's swing, and the small-signal
+    gain is the swing over the width, so the width is pi/4 of the limited tone over the
+    gain. The input and output poles are fitted together to the limiter's gain in
+    rejection with the image 15 to 30 dB under the wanted tone, and to the image that a
+    third-harmonic-band tone becomes. Returns the width, the poles and the largest miss.
+    """
+    limited = reading["limited"]
+    params["vlim"] = float(math.pi / 4 * abs(limited) / reading["gain"])
+    targets = [(limiter_compression, into, gained) for into, gained in reading["images"]]
+    targets += [(limiter_conversion, into, gained) for into, gained in reading["thirds"]]
+
+    def misses(taus):
+        return [function(params["vlim"], taus[0], taus[1], *into) - gained for function, into, gained in targets]
+
+    low, high = (value * 1e12 for value in LIMITER_POLE_RANGE)
+    found = least_squares(lambda x: misses(x * 1e-12), [params["tau_li"] * 1e12, params["tau_o"] * 1e12],
+                          bounds=([low, low], [high, high]))
+    params["tau_li"], params["tau_o"] = (float(value) * 1e-12 for value in found.x)
+    return {"limiter_vlim_mv": 1e3 * params["vlim"], "limiter_input_pole_ps": 1e12 * params["tau_li"],
+            "limiter_pole_ps": 1e12 * params["tau_o"],
+            "limiter_compression_db": float(np.mean([gained for _, gained in reading["images"]])),
+            "limiter_miss_db": float(max(abs(value) for value in misses([params["tau_li"], params["tau_o"]])))}
 
 
 def drive_compression(slope, amplitude):
@@ -152,9 +307,9 @@ def drive_compression(slope, amplitude):
 
 
 def trim_phase(params, code, freq=POINT["flo"]):
-    """Phase of the model's phase-trim all-pass at a code, in degrees."""
-    tau = params["tau_t"] + sum(params[f"wp{bit}"] * level for bit, level in enumerate(bits(code)))
-    return math.degrees(cmath.phase(allpass(freq, tau)))
+    """Phase of the model's Q quad switching against the I quad's at a code, in degrees."""
+    first_i, first_q = quad_fundamentals(params, code, freq)
+    return angle(first_q / first_i)
 
 
 def phase_law(params, phase_ac, q_steps):
@@ -238,7 +393,8 @@ def lo_shape(params, advance):
         trial = dict(params, tau_l_q=tau)
         return lo_advance(trial, high) - lo_advance(trial, low) - target
 
-    # the change is monotonic in the time constant up to 1/sqrt(w_low w_high), about 16.5 ps
+    # the all-pass's change is monotonic in the time constant up to 1/sqrt(w_low w_high),
+    # about 16.5 ps, and the switching follows it on the nearly sinusoidal LO
     lowest, highest = 0.05e-12, 1 / (2 * math.pi * math.sqrt(low * high))
     if miss(lowest) * miss(highest) > 0:
         raise FitError(f"the LO paths change quadrature by {target:.3f} degree from 8.5 to 11 GHz, "
@@ -356,8 +512,11 @@ def fit(measured, folder):
     params["gain_i"] = abs(error) * abs(if_ratio(params, POINT["fif"]))
     params["theta_q"] = -angle(if_ratio(params, POINT["fif"])) - angle(error) - lo_advance(params, POINT["flo"])
 
-    # sum pole from the tilt between the sidebands, then conversion gain and LO leak
-    params["tau_s"] = sum_pole(measured["tilt_db"])
+    # sum poles from the tilt between the sidebands and the third-harmonic band, then
+    # conversion gain and LO leak
+    params["tau_s"], params["tau_s2"], checks["fit_third_miss_db"] = sum_poles(
+        measured["tilt_db"], measured["third_db"], spectrum.db(quad_third(params)))
+    checks.update(limiter(params, measured["limiter"]))
     params["leak_i"] = LEAK_TEST
     found, sums = model_iq(params, folder, "scale")
     params["gmix"] *= abs(measured["sum_wanted"]) / abs(sums[0])

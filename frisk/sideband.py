@@ -2,12 +2,8 @@
 # sideband.py  Sideband bench: model fit, trim and trimmed rejection
 # ----------------------------------------------------------------------------
 import json
-import math
 import os
 from concurrent.futures import ThreadPoolExecutor
-
-import numpy as np
-from scipy.optimize import minimize_scalar
 
 from . import characterise, deck, fit, procedure, spectrum, tester
 
@@ -25,7 +21,6 @@ AGREEMENT_CANDIDATES = [(gain, phase) for gain in AGREEMENT_CODES for phase in A
 BAND_LO = [8.5e9, 9.0e9, 9.5e9, 10.0e9, 10.5e9, 11.0e9]
 BAND_IF = [0.95e9, 1.2e9, 1.45e9]
 BAND_RECORD = 20e-9
-VLIM_RANGE = (1e-4, 0.3)
 
 
 # ============================================================================
@@ -117,60 +112,10 @@ def check_agreement(transistor):
             f"({', '.join(f'{value:.1f}' for value in transistor)} dB)")
 
 
-def fit_width(run_model, transistor_output, transistor_sum, width_range=VLIM_RANGE):
-    """The limiter width whose compression from net sum to the output matches the
-    transistors' at the same codes, and the largest miss left.
-
-    run_model(width) gives the model's (output, sum) rejection per code with that width.
-    """
-    compression = [out - total for out, total in zip(transistor_output, transistor_sum)]
-
-    def miss(log_width):
-        found = run_model(math.exp(log_width))
-        return max(abs((out - total) - target) for (out, total), target in zip(found, compression))
-
-    grid = np.linspace(math.log(width_range[0]), math.log(width_range[1]), 12)
-    misses = [miss(point) for point in grid]
-    best = int(np.argmin(misses))
-    lower, upper = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
-    found = minimize_scalar(miss, bounds=(lower, upper), method="bounded", options={"maxiter": 12})
-    log_width = found.x if found.fun <= misses[best] else grid[best]
-    return math.exp(log_width), min(found.fun, misses[best])
-
-
-def judge_agreement(run_model, transistor_output, transistor_sum, width, width_range=VLIM_RANGE):
-    """The model's output rejection against the transistors' at the agreement codes.
-
-    run_model(width) gives the model's (output, sum) rejection per code with that limiter
-    width. The judged model is the one fixed before the agreement run, with width, the
-    model that the procedure ran on. A width fitted to these runs' own compression from
-    net sum to the output is printed beside it and judges nothing.
-    """
-    def error(modelled):
-        return max(abs(out - target) for (out, _), target in zip(modelled, transistor_output))
-
-    judged = run_model(width)
-    fitted_width, compression_miss = fit_width(run_model, transistor_output, transistor_sum, width_range)
-    return {
-        "error_db": error(judged),
-        "model": judged,
-        "fitted_vlim": fitted_width,
-        "fitted_error_db": error(run_model(fitted_width)),
-        "compression_miss_db": compression_miss,
-    }
-
-
-def trim_width(params, measured, folder):
-    """The limiter width that the trim runs with, fitted to the compression of the stepped
-    run's code steps, the only output reading before the trim."""
-    steps = characterise.STEPS[1:]
-
-    def run_model(width):
-        return fit.rejections(dict(params, vlim=width), folder, "trim_width", steps)
-
-    output = [measured["outputs"][codes] for codes in steps]
-    total = [spectrum.db(abs(wanted) / abs(image)) for wanted, image, _ in (measured["sums"][codes] for codes in steps)]
-    return fit_width(run_model, output, total)
+def judge_agreement(modelled, transistor_output):
+    """The largest difference of the model's output rejection from the transistors' at the
+    agreement codes; modelled holds the model's (output, sum) rejection per code."""
+    return max(abs(out - target) for (out, _), target in zip(modelled, transistor_output))
 
 
 def model_band(params, folder, codes, temp, vdd):
@@ -206,10 +151,8 @@ def body():
     measured = characterise.measure(folder, header, netlist, temp, vdd)
     params, checks = fit.fit(measured, folder)
 
-    # the limiter width of the stepped run's code steps completes the model, which then
-    # draws the agreement codes and trims as a tester would, before any later run
-    trim_vlim, trim_vlim_miss = trim_width(params, measured, folder)
-    params["vlim"] = trim_vlim
+    # the model, complete before any later run, draws the agreement codes and trims as a
+    # tester would
     code_sets = agreement_codes(params, folder)
     trim_folder = folder / "procedure"
     codes = procedure.run(tester.measure_with(dict(params), trim_folder), trim_folder, folder / "code.txt")
@@ -228,10 +171,7 @@ def body():
     check_agreement(transistor)
 
     # the model that the procedure ran on is compared with the transistors' output
-    def run_model(width):
-        return fit.rejections(dict(params, vlim=width), folder, "agreement_model", code_sets, **SOURCE_ERROR)
-
-    agreement = judge_agreement(run_model, transistor, transistor_sum, params["vlim"])
+    modelled = fit.rejections(params, folder, "agreement_model", code_sets, **SOURCE_ERROR)
     (model_untrimmed, _), = fit.output_rejection(params, folder, "model_default", [characterise.DEFAULT])
     trim_point = checked["trim_point"]
 
@@ -252,9 +192,7 @@ def body():
         "rejection_db": worst["rejection_db"],
         "lo_leakage_dbc": worst["lo_dbc"],
         "model_band_db": min(band.values()),
-        "model_error_db": agreement["error_db"],
-        "model_error_fitted_width_db": agreement["fitted_error_db"],
-        "compression_miss_db": agreement["compression_miss_db"],
+        "model_error_db": judge_agreement(modelled, transistor),
         "untrimmed_db": measured["untrimmed"]["rejection_db"],
         "untrimmed_lo_dbc": measured["untrimmed"]["lo_dbc"],
         "model_untrimmed_db": model_untrimmed,
@@ -277,13 +215,10 @@ def body():
         "high_lo_dbc": high_band["lo_dbc"],
         "low_settle_db": low_band["settle_db"],
         "high_settle_db": high_band["settle_db"],
-        "vlim_mv": 1e3 * params["vlim"],
-        "fitted_vlim_mv": 1e3 * agreement["fitted_vlim"],
-        "trim_compression_miss_db": trim_vlim_miss,
         "fingerprint_amp_i_uv": measured["fingerprints"]["stepped"]["fp_amp_i"],
     }
     for index, (codes_set, value, total, (model_value, model_total)) in enumerate(
-            zip(code_sets, transistor, transistor_sum, agreement["model"]), 1):
+            zip(code_sets, transistor, transistor_sum, modelled), 1):
         figures.update({f"agreement{index}_gtrim": codes_set[0], f"agreement{index}_ptrim": codes_set[1],
                         f"agreement{index}_transistor_db": value, f"agreement{index}_model_db": model_value,
                         f"agreement{index}_sum_transistor_db": total, f"agreement{index}_sum_model_db": model_total})

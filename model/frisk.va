@@ -22,11 +22,11 @@ electrical dc_i, band_i, delay_i;
 electrical dc_q, band_q, delay_q;
 
 // LO sections
-electrical lo_first_i, lo_second_i, lo_trim_i, lo_delay_i;
-electrical lo_first_q, lo_second_q, lo_trim_q, lo_delay_q;
+electrical lo_first_i, lo_second_i, lo_third_i, lo_fourth_i, lo_trim_i, lo_delay_i;
+electrical lo_first_q, lo_second_q, lo_third_q, lo_fourth_q, lo_trim_q, lo_delay_q;
 
 // sum and limiter
-electrical summed, limited;
+electrical summed_first, summed, limiter_input, limited;
 
 // ============================================================================
 // Parameters
@@ -66,7 +66,7 @@ parameter real xg3     = 0;                      // I delay of gain bit 3 (s)
 
 // LO paths
 parameter real vlo     = 50e-3    from (0:inf);  // LO limiter width (V)
-parameter real tau_lo  = 10e-12;                 // LO poles, two per path (s)
+parameter real tau_lo  = 20e-12;                 // LO poles, four per path (s)
 parameter real tau_l_i = 6e-12;                  // I LO all-pass (s)
 parameter real tau_l_q = 6e-12;                  // Q LO all-pass (s)
 parameter real tau_t   = 6e-12;                  // phase trim all-pass at code 0 (s)
@@ -82,15 +82,18 @@ parameter real xp1     = 0;                      // Q gain of phase bit 1 (dB)
 parameter real xp2     = 0;                      // Q gain of phase bit 2 (dB)
 parameter real xp3     = 0;                      // Q gain of phase bit 3 (dB)
 
-// mixer and sum
+// quads, mixer and sum
+parameter real vsw     = 50e-3    from (0:inf);  // quad switching width on the filtered LO (1)
 parameter real gmix    = 1;                      // conversion gain (1/V)
 parameter real leak_i  = 0;                      // I LO feedthrough (V)
 parameter real leak_q  = 0;                      // Q LO feedthrough (V)
-parameter real tau_s   = 10e-12;                 // sum pole (s)
+parameter real tau_s   = 11e-12;                 // sum pole (s)
+parameter real tau_s2  = 11e-12;                 // second sum pole (s)
 
 // limiter and followers
-parameter real vlim    = 10e-3    from (0:inf);  // limiter width (V)
-parameter real tau_o   = 6e-12;                  // limiter pole (s)
+parameter real tau_li  = 6e-12;                  // limiter input pole (s)
+parameter real vlim    = 5e-3     from (0:inf);  // limiter width (V)
+parameter real tau_o   = 4.3e-12;                // limiter output pole (s)
 parameter real rout    = 50       from (0:inf);  // follower resistance (ohm)
 parameter real vdrop   = 0.87;                   // high level below VDD (V)
 parameter real vse     = 0.37;                   // single-ended swing (V)
@@ -108,7 +111,7 @@ endfunction
 real supply;
 real bg3, bg2, bg1, bg0, bp3, bp2, bp1, bp0, dg3, dg2, dg1, dg0, dp3, dp2, dp1, dp0;
 real u_i, u_q, high_i, high_q, tau_i, tau_q, loss_i, if_i, if_q;
-real w_i, w_q, tau_trim_i, tau_trim_q, trim_i, trim_q, lo_i, lo_q, lo_q_raw, theta;
+real w_i, w_q, tau_trim_i, tau_trim_q, trim_i, trim_q, lo_i, lo_q, lo_q_advanced, sw_i, sw_q, theta;
 real mix, drive_norm, drive_i, drive_q;
 
 analog begin
@@ -178,12 +181,16 @@ analog begin
            *(2*V(delay_q) - V(band_q));
 
     // LO I path
+    // Four poles leave the trim node nearly sinusoidal, as the follower bases are, so the
+    // all-passes move where the quads switch as a delay would.
     w_i = tanh(V(LOIP, LOIN)/vlo);
     `LOWPASS(lo_first_i, w_i, tau_lo)
     `LOWPASS(lo_second_i, V(lo_first_i), tau_lo)
+    `LOWPASS(lo_third_i, V(lo_second_i), tau_lo)
+    `LOWPASS(lo_fourth_i, V(lo_third_i), tau_lo)
     tau_trim_i = tau_t + wp3;
-    `LOWPASS(lo_trim_i, V(lo_second_i), tau_trim_i)
-    trim_i = 2*V(lo_trim_i) - V(lo_second_i);
+    `LOWPASS(lo_trim_i, V(lo_fourth_i), tau_trim_i)
+    trim_i = 2*V(lo_trim_i) - V(lo_fourth_i);
     `LOWPASS(lo_delay_i, trim_i, tau_l_i)
     lo_i = 2*V(lo_delay_i) - trim_i;
 
@@ -191,23 +198,34 @@ analog begin
     w_q = tanh(V(LOQP, LOQN)/vlo);
     `LOWPASS(lo_first_q, w_q, tau_lo)
     `LOWPASS(lo_second_q, V(lo_first_q), tau_lo)
+    `LOWPASS(lo_third_q, V(lo_second_q), tau_lo)
+    `LOWPASS(lo_fourth_q, V(lo_third_q), tau_lo)
     tau_trim_q = tau_t + wp3*bp3 + wp2*bp2 + wp1*bp1 + wp0*bp0;
-    `LOWPASS(lo_trim_q, V(lo_second_q), tau_trim_q)
-    trim_q = 2*V(lo_trim_q) - V(lo_second_q);
+    `LOWPASS(lo_trim_q, V(lo_fourth_q), tau_trim_q)
+    trim_q = 2*V(lo_trim_q) - V(lo_fourth_q);
     `LOWPASS(lo_delay_q, trim_q, tau_l_q)
-    lo_q_raw = 2*V(lo_delay_q) - trim_q;
+    lo_q = 2*V(lo_delay_q) - trim_q;
 
     // Q LO advance
-    // Q lags I by 90 degrees, so adding sin(theta) of I turns Q by theta at any LO frequency.
+    // Q lags I by 90 degrees, so adding sin(theta) of I turns Q by theta at any LO
+    // frequency.
     theta = theta_q*`M_PI/180;
-    lo_q = cos(theta)*lo_q_raw + sin(theta)*lo_i;
+    lo_q_advanced = cos(theta)*lo_q + sin(theta)*lo_i;
 
-    // mixer and sum
-    mix = gmix*(if_i*lo_i + if_q*lo_q) + leak_i*lo_i + leak_q*lo_q;
-    `LOWPASS(summed, mix, tau_s)
+    // quads
+    // Each quad switches where its nearly sinusoidal LO crosses zero, so a delay or an
+    // advance of the LO moves every harmonic of the switching by its own multiple of it.
+    sw_i = tanh(lo_i/vsw);
+    sw_q = tanh(lo_q_advanced/vsw);
+
+    // mixer and sum, two poles between the quads and the limiter input
+    mix = gmix*(if_i*sw_i + if_q*sw_q) + leak_i*lo_i + leak_q*lo_q;
+    `LOWPASS(summed_first, mix, tau_s)
+    `LOWPASS(summed, V(summed_first), tau_s2)
 
     // limiter
-    `LOWPASS(limited, tanh(V(summed)/vlim), tau_o)
+    `LOWPASS(limiter_input, V(summed), tau_li)
+    `LOWPASS(limited, tanh(V(limiter_input)/vlim), tau_o)
 
     // emitter followers
     I(OUTP, VSS) <+ (V(OUTP, VSS) - (supply - vdrop - 0.5*vse*(1 - V(limited))))/rout;

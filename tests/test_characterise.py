@@ -96,15 +96,16 @@ def test_no_agreement_candidate_is_a_code_set_of_the_stepped_run():
 # Records that must fail
 # ============================================================================
 
-def write_stepped(folder, gate_level=0.3, columns=4):
+def write_stepped(folder, gate_level=0.3, columns=4, third_band=True):
     point = deck.TRIM_POINT
     start, length = characterise.step_windows(len(characterise.STEPS))[-1]
     time = np.arange(0, start + length + 1e-11, 1e-12)
     wanted = np.sin(2 * np.pi * (point["flo"] - point["fif"]) * time)
     image = 0.01 * np.sin(2 * np.pi * (point["flo"] + point["fif"]) * time)
+    third = 0.1 * np.sin(2 * np.pi * (3 * point["flo"] + point["fif"]) * time) if third_band else 0 * time
     gate_i = gate_level * np.sin(2 * np.pi * point["flo"] * time)
     gate_q = gate_level * np.sin(2 * np.pi * point["flo"] * time - math.pi / 2)
-    waves = [wanted + image, 0.1 * (wanted + image), gate_i, gate_q][:columns]
+    waves = [wanted + image, 0.1 * (wanted + image + third), gate_i, gate_q][:columns]
     np.savetxt(folder / "stepped.txt", np.column_stack([value for wave in waves for value in (time, wave)]))
 
 
@@ -115,6 +116,13 @@ def test_a_stepped_record_reads_its_gates_in_quadrature(tmp_path):
     assert found["untrimmed"]["rejection_db"] == pytest.approx(40, abs=0.05)
     for rejection in found["outputs"].values():
         assert rejection == pytest.approx(40, abs=0.05)
+    assert found["third_db"] == pytest.approx(-20, abs=0.01)
+
+
+def test_a_stepped_record_without_the_third_harmonic_band_fails(tmp_path):
+    write_stepped(tmp_path, third_band=False)
+    with pytest.raises(spectrum.MeasurementError):
+        characterise.read_stepped(tmp_path)
 
 
 def test_a_missing_stepped_record_fails(tmp_path):

@@ -205,59 +205,25 @@ def test_agreement_needs_three_runs_in_the_window():
 # Agreement of the model's output with the transistors'
 # ============================================================================
 
-TRANSISTOR_SUM = [17.0, 21.0, 25.0]
-TRUE_WIDTH = 0.02
-DEFAULT_WIDTH = 0.01
-
-
-def compression_db(width, rejection):
-    """A limiter's gain in rejection from sum to output, nearly 6 dB when hard."""
-    return (6.0 - 0.01 * rejection) / (1 + (width / 0.03) ** 2)
-
-
-def transistors():
-    return [total + compression_db(TRUE_WIDTH, total) for total in TRANSISTOR_SUM], TRANSISTOR_SUM
-
-
-def model_with(image_db):
-    """A model whose image at the sum stands image_db (per code) larger than the transistors'."""
-    def run(width):
-        return [(total - error + compression_db(width, total - error), total - error)
-                for total, error in zip(TRANSISTOR_SUM, image_db)]
-    return run
-
-
-def test_a_true_model_agrees_at_its_own_width():
-    found = sideband.judge_agreement(model_with([0, 0, 0]), *transistors(), TRUE_WIDTH)
-    assert found["error_db"] < 0.01
-    assert found["fitted_vlim"] == pytest.approx(TRUE_WIDTH, rel=0.02)
-
-
-def test_a_limiter_width_fixed_before_the_run_is_judged_as_it_is():
-    # the width fitted to the judged runs' compression would read near zero
-    found = sideband.judge_agreement(model_with([0, 0, 0]), *transistors(), DEFAULT_WIDTH)
-    assert found["error_db"] > 0.5
-    assert found["fitted_error_db"] < 0.01
-    assert [out for out, _ in found["model"]] == [out for out, _ in model_with([0, 0, 0])(DEFAULT_WIDTH)]
-
-
 def test_an_image_too_large_at_every_code_is_not_fitted_away():
-    # a width fitted to the output rejections would add this error's worth of compression
-    # and read near zero
-    found = sideband.judge_agreement(model_with([1.6, 1.6, 1.6]), *transistors(), TRUE_WIDTH)
-    assert found["error_db"] == pytest.approx(1.6, abs=0.02)
-    assert found["fitted_error_db"] == pytest.approx(1.6, abs=0.05)
+    # the judged model is the one the procedure ran on, so an image 1.6 dB too large at
+    # the sum reads as 1.6 dB at the output
+    transistor = [18.0, 22.0, 26.0]
+    modelled = [(value - 1.6, value - 6.0) for value in transistor]
+    assert sideband.judge_agreement(modelled, transistor) == pytest.approx(1.6)
 
 
 def test_an_image_beyond_the_row_fails_it():
-    found = sideband.judge_agreement(model_with([2.5, 2.5, 2.5]), *transistors(), TRUE_WIDTH)
-    assert found["error_db"] > 2.0
+    transistor = [18.0, 22.0, 26.0]
+    modelled = [(value - 2.5, value - 6.0) for value in transistor]
+    assert sideband.judge_agreement(modelled, transistor) > 2.0
 
 
 @pytest.mark.parametrize("errors", [[0.3, -1.2, 0.1], [0.1, -1.2, 0.3], [-1.2, 0.3, 0.1]])
 def test_agreement_takes_the_worst_code_in_any_order(errors):
-    found = sideband.judge_agreement(model_with(errors), *transistors(), TRUE_WIDTH)
-    assert found["error_db"] == pytest.approx(1.2, abs=0.05)
+    transistor = [18.0, 22.0, 26.0]
+    modelled = [(value + error, value - 5.0) for value, error in zip(transistor, errors)]
+    assert sideband.judge_agreement(modelled, transistor) == pytest.approx(1.2)
 
 
 @pytest.mark.parametrize("slope", [0.88, 0.95])
@@ -292,6 +258,67 @@ def test_sum_pole_reads_back_the_tilt_of_a_known_pole(tau):
 def test_a_tilt_towards_the_image_fits_no_pole(tilt):
     with pytest.raises(fit.FitError):
         fit.sum_pole(tilt)
+
+
+def two_pole_readings(first, second, switching_db=-10.0):
+    point = deck.TRIM_POINT
+    wanted, image, third = (point["flo"] - point["fif"], point["flo"] + point["fif"],
+                            3 * point["flo"] + point["fif"])
+    tilt = sum(fit.pole_db(image, tau) - fit.pole_db(wanted, tau) for tau in (first, second))
+    kept = switching_db - sum(fit.pole_db(third, tau) - fit.pole_db(wanted, tau) for tau in (first, second))
+    return tilt, kept
+
+
+@pytest.mark.parametrize("first, second", [(16e-12, 5e-12), (12e-12, 0.5e-12)])
+def test_sum_poles_read_back_two_known_poles(first, second):
+    tilt, kept = two_pole_readings(first, second)
+    found_first, found_second, miss = fit.sum_poles(tilt, kept, -10.0)
+    assert found_first == pytest.approx(first, rel=1e-6)
+    assert found_second == pytest.approx(second, rel=1e-5)
+    assert miss == pytest.approx(0.0, abs=1e-4)
+
+
+def test_a_third_band_beyond_two_equal_poles_makes_them_equal():
+    tilt, kept = two_pole_readings(11e-12, 11e-12)
+    first, second, miss = fit.sum_poles(tilt, kept - 1.0, -10.0)
+    assert first == pytest.approx(11e-12, rel=1e-6) and second == pytest.approx(11e-12, rel=1e-6)
+    assert miss == pytest.approx(1.0, abs=1e-4)
+
+
+def limiter_reading(vlim, tau_in, tau_out, gain=60.0, amplitude=0.1):
+    """The limiter deck's readings of a model limiter with swing gain vlim."""
+    swing = gain * vlim
+    phase = np.linspace(0, 2 * np.pi, 8192, endpoint=False)
+    limited = 2 * np.mean(swing * np.tanh(amplitude * np.sin(phase) / vlim) * np.sin(phase))
+    images, thirds = [], []
+    for level in characterise.LIMITER_IMAGES_DB:
+        into = (complex(amplitude), amplitude * 10 ** (-level / 20) * cmath.exp(0.7j))
+        images.append((into, fit.limiter_compression(vlim, tau_in, tau_out, *into)))
+    for level in characterise.LIMITER_THIRDS_DB:
+        into = (complex(amplitude), amplitude * 10 ** (-level / 20) * cmath.exp(-0.4j))
+        thirds.append((into, fit.limiter_conversion(vlim, tau_in, tau_out, *into)))
+    return {"gain": gain, "limited": limited, "images": images, "thirds": thirds}
+
+
+def test_limiter_width_and_poles_come_back_from_the_limiter_alone():
+    params = dict(DEFAULTS)
+    found = fit.limiter(params, limiter_reading(5e-3, 6e-12, 4e-12))
+    # full drive is not quite hard at 20 widths, so the width reads a little low
+    assert params["vlim"] == pytest.approx(5e-3, rel=0.05)
+    assert params["tau_li"] == pytest.approx(6e-12, rel=0.05)
+    assert params["tau_o"] == pytest.approx(4e-12, rel=0.05)
+    assert found["limiter_miss_db"] < 0.02
+
+
+def test_a_hard_limiter_gains_about_6_db_of_rejection():
+    assert fit.limiter_compression(1e-4, 0.0, 0.0, 0.1 + 0j, 0.01 + 0j) == pytest.approx(6.0, abs=0.1)
+
+
+def test_a_hard_limiter_turns_a_third_band_tone_into_image():
+    # a hard limiter's gain pulses at each zero crossing, so its harmonics at twice the
+    # wanted tone are as strong as its mean, and 3 f_LO - f_IF lands on f_LO + f_IF as
+    # strongly as the image itself passes
+    assert fit.limiter_conversion(1e-4, 0.0, 0.0, 0.1 + 0j, 0.01 + 0j) == pytest.approx(6.0, abs=0.1)
 
 
 def write_alone(folder, image_db):

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_model.py  Behavioural model under the whole-macro stimulus
 # ----------------------------------------------------------------------------
+import cmath
 import math
 import os
 import subprocess
@@ -8,7 +9,7 @@ import time
 
 import pytest
 
-from frisk import deck, function, model, spectrum
+from frisk import deck, fit, function, model, spectrum
 
 POINT = deck.TRIM_POINT
 VDD = 2.5
@@ -80,7 +81,7 @@ def test_q_gain_error_follows_the_formula(tmp_path):
     family = [round(f, -3) for f in spectrum.near_tones(POINT["flo"], POINT["fif"])]
     wanted, unwanted = (at_output[family.index(round(f, -3))] for f in tones)
     sum_rejection = spectrum.db(at_sum[0] / at_sum[1])
-    assert sum_rejection == pytest.approx(spectrum.rejection_db(1, 0) + tilt_db(DEFAULTS["tau_s"]), abs=0.1)
+    assert sum_rejection == pytest.approx(spectrum.rejection_db(1, 0) + tilt_db(DEFAULTS["tau_s"], DEFAULTS["tau_s2"]), abs=0.1)
     # the limiter strips the amplitude half of the image, about 6 dB
     assert 5 < spectrum.db(wanted / unwanted) - sum_rejection < 7
 
@@ -136,3 +137,24 @@ def test_source_error_holds_from_the_start_or_turns_on_at_its_time(tmp_path):
     gain, phase = switched[0]
     assert gain == pytest.approx(0, abs=0.01)
     assert phase == pytest.approx(-90, abs=0.05)
+
+
+def test_the_fit_reads_the_models_own_phase_law(tmp_path):
+    # the fit reads the phase of each code where the model's quads switch, from its own
+    # LO chain in Python, and the compiled model must move Q's wanted tone by the same
+    params = dict(DEFAULTS, tau_t=8e-12)
+    phasors = fit.model_phasors(params, tmp_path, "q_law", "q", [(8, code) for code in (0, 8, 15)])
+    for code, value in ((0, phasors[0]), (15, phasors[2])):
+        moved = math.degrees(cmath.phase(value / phasors[1]))
+        assert moved == pytest.approx(fit.trim_phase(params, code) - fit.trim_phase(params, 8), abs=0.05)
+
+
+def test_the_third_harmonic_band_follows_the_switching_and_the_poles(tmp_path):
+    params = dict(DEFAULTS, tau_s=14e-12, tau_s2=6e-12)
+    time, _, summed, starts, record = model.stepped(params, "third", tmp_path, [(8, 8)], POINT)
+    wanted, third = spectrum.tones(time, summed, starts[0], record,
+                                   [POINT["flo"] - POINT["fif"], 3 * POINT["flo"] + POINT["fif"]])
+    poles = sum(fit.pole_db(3 * POINT["flo"] + POINT["fif"], tau) - fit.pole_db(POINT["flo"] - POINT["fif"], tau)
+                for tau in (params["tau_s"], params["tau_s2"]))
+    expected = spectrum.db(fit.quad_third(dict(DEFAULTS, **params))) - poles
+    assert spectrum.db(abs(third) / abs(wanted)) == pytest.approx(expected, abs=0.2)

@@ -128,12 +128,12 @@ and at the Q follower bases, and runs both paths at the trim point, first at cod
 then at gain codes 0 and 15 and phase codes 0 and 15, with one window of I alone. The image
 over the wanted tone at net sum, divided by that of I alone, gives the I/Q error that the
 image sees at each code, which sets the model's error at code 8 and the full-drive scale
-and cross terms of both laws. The trim procedure then runs on the model at the trim point,
-with the model's limiter width fitted to the transistors' compression from net sum to the
-output at the stepped codes. One transistor run reads the chosen code at the trim point,
-then turns on a known source error (Q IF 2 dB low and 10 degrees late) and steps through
-three agreement codes. The model's width is refitted to the compression at those codes,
-and its output rejection is compared with the transistors' there. The chosen code is also
+and cross terms of both laws. A deck of the limiter alone gives the model's limiter its
+width and poles, and the sum's third-harmonic band in the stepped run gives the model's
+second sum pole. The trim procedure then runs on the model, complete, at the trim point.
+One transistor run reads the chosen code at the trim point, then turns on a known source
+error (Q IF 2 dB low and 10 degrees late) and steps through three agreement codes, where
+the same model's output rejection is compared with the transistors'. The chosen code is also
 simulated at both band points at the corner's temperature and supply. The band points
 read the mixer gates, from which the model's LO shape is refitted before it is swept over
 the band with the same code. The table below gives the worst sample at each corner.
@@ -152,12 +152,14 @@ the band with the same code. The table below gives the worst sample at each corn
 The fit matches the I/Q error that the image sees with both paths running. The earlier fit
 matched the error of the two wanted tones, each path alone, carried twice its IF phase
 difference into the image, and cost balanced samples up to 23 dB at the trim point (design
-notes 12.1 and 12.6). model_agreement compares the model's output rejection with the
-transistors' with nothing of the model fitted to it, at agreement codes drawn from gain
-and phase codes 0, 4, 12 and 15, which the characterisation never visits (design note
-12.5). The procedure runs on the model with the limiter width fitted to the stepped run's
-compression, 39 to 51 mV, and the judged model with the width fitted to the agreement
-codes' own, 24 to 37 mV (design note 12.8).
+notes 12.1 and 12.6). model_agreement compares the output rejection of the model that the
+procedure ran on, every parameter fixed before the agreement run, with the transistors',
+at agreement codes drawn from gain and phase codes 0, 4, 12 and 15, which the
+characterisation never visits (design note 12.5), and the own row model_agreement_fixed
+states that condition. The limiter limits hard, and it also turns the quads'
+third-harmonic band at net sum into image; the model's quads switch on a nearly sinusoidal
+LO so that a phase code moves that band three times as far as the fundamental, as the
+transistors' do (design note 14).
 
 The band runs also read net sum and the mixer gates. After trim the transistors' image at
 the sum stands 40.7 to 72.0 dB down at the 36 band points and the model's 43.9 to 58.8 dB
