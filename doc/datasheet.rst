@@ -286,38 +286,38 @@ specification.
      - at least 30 dB
      - 45.8 dB
      - extracted
-     - CI f573478
+     - CI 26e93a5
    * - lo_leakage
      - LO tone against the wanted tone at the output after trim
      - as rejection_trimmed
      - at most -30 dBc
      - -40.3 dBc
      - extracted
-     - CI f573478
+     - CI 26e93a5
    * - rejection_untrimmed
      - Unwanted-sideband rejection at the output before trim
      - default code, trim point, 6 mismatch samples a corner
      - printed only
      - 37.1 dB
      - extracted
-     - CI f573478
+     - CI 26e93a5
    * - model_agreement
      - Largest rejection difference between model and transistors
      - Q IF 2 dB low and 10 degrees late, three codes where the transistors give 15 to
        30 dB, trim point, 6 mismatch samples a corner
      - at most 2 dB
-     - 1.27 dB
+     - 1.38 dB
      - model against extracted
-     - CI f573478
+     - CI 26e93a5
    * - model_band
      - Worst rejection of the model over the band
      - chosen code, LO 8.5 to 11 GHz in 0.5 GHz steps, IF 0.95, 1.2 and 1.45 GHz, each
        point in a coherent 20 ns record, each corner's temperature and supply, 6 mismatch
        samples a corner
      - at least 30 dB
-     - 49.2 dB
+     - 49.9 dB
      - model
-     - CI f573478
+     - CI 26e93a5
    * - gain_trim_range
      - Gain trim reach on each side of I/Q balance
      - shortest over PTRIM 0, 8 and 15, image tone of each path alone at net sum, each
@@ -455,45 +455,53 @@ model fitted without mismatch. They are listed below.
      - trim point at 27 C and 2.5 V, both paths, code chosen on the sample's model, 6 mismatch
        samples a corner
      - at least 45 dB
-     - 46.6 dB
+     - 46.1 dB
      - extracted
-     - CI f573478
+     - CI 26e93a5
+   * - model_agreement_fixed
+     - Largest rejection difference between model and transistors
+     - as model_agreement, the model that the procedure ran on, every parameter fixed
+       before the agreement run
+     - at most 2 dB
+     - 1.38 dB
+     - model against extracted
+     - CI 26e93a5
    * - model_gain_dnl
      - Largest departure of a gain step from the mean step
      - the model's gain law from .ac at the attenuator node and a gain-stepped run with both
        paths (gain_law bench), each process corner
      - at most 0.5 LSB
-     - 0.137 LSB
+     - 0.135 LSB
      - model
-     - CI f573478
+     - CI 26e93a5
    * - model_phase_dnl
      - Largest departure of a phase step from the mean step
      - model fitted at the trim point, each process corner
      - at most 0.5 LSB
-     - 0.109 LSB
+     - 0.100 LSB
      - model
-     - CI 6f4f4f8
+     - CI 26e93a5
    * - model_gain_reach
      - Gain trim reach on each side of balance over the code square
      - model fitted at the trim point, each process corner
      - at least 1 dB
      - 1.060 dB
      - model
-     - CI 6f4f4f8
+     - CI 26e93a5
    * - model_phase_reach
      - Phase trim reach on each side of quadrature over the code square
      - model fitted at the trim point, each process corner
      - at least 4 deg
-     - 4.82 deg
+     - 4.83 deg
      - model
-     - CI 6f4f4f8
+     - CI 26e93a5
    * - model_rejection
      - Unwanted-sideband rejection at the output
      - model fitted at the trim point, default code, each process corner
      - at least 30 dB
-     - 47.2 dB
+     - 46.5 dB
      - model
-     - CI f573478
+     - CI 26e93a5
 
 The model's rows describe a model fitted to the I/Q error that the image sees with both
 paths running. There the phase code moves the Q gain by 0.027 dB a code at slow_cold in the
@@ -512,23 +520,24 @@ core.
 
 The rejection of the model over the band with each sample's chosen code is shown below,
 with the transistor results at both band points. It was drawn by ``make plots`` from the
-sideband bench of the CI run of commit f573478. The lines come from the model and the crosses from the
+sideband bench of the CI run of commit 26e93a5. The lines come from the model and the crosses from the
 extracted core.
 
 .. image:: band_model.png
    :alt: Model rejection over the band per corner, with the extracted band points
 
 After trim, the extracted core stands 45.8 dB or more down at every band point, and the
-model and the extracted core differ there by -17.9 to +9.7 dB over the 36 band points of
-the run. The band runs also read net sum. There the transistors' image stands 40.7 to 72.0
-dB down and the model's 43.9 to 58.8 dB down, within 3 dB of each other at 21 of the
-points, more than 3 dB deeper in the model at 10 and shallower at 5. After trim the
-unwanted tone is set partly by the limiter's load on the sum and by limiter and LO
-products, which the model does not carry. The model is held to the transistors where the
+model's rejection stands 11.2 dB under to 18.4 dB over the extracted core's there over the
+36 band points of the CI run of commit 26e93a5. The band runs also read net sum. There the
+transistors' image stands 40.7 to 72.0 dB down and the model's 43.9 to 58.9 dB down, within
+3 dB of each other at 22 of the points, more than 3 dB deeper in the model at 5 and
+shallower at 9. After trim the unwanted tone is set partly by the limiter's load on the sum
+and by products that the model does not carry; the model carries the limiter's conversion
+of the quads' third-harmonic band. The model is held to the transistors where the
 I/Q error dominates, at 15 to 30 dB (model_agreement), and its band figure bounds the I/Q
 part over the band with the chosen code rather than predicting the transistors' figure
 beyond about 45 dB. Read at the trim point with the chosen code, both paths running, the
-extracted core stands 46.6 dB or more down at every sample (trim_point_rejection).
+extracted core stands 46.1 dB or more down at every sample (trim_point_rejection).
 
 The output rejection at the trim point carries a time-step error of up to about 0.8 dB.
 With a 0.5 ps step in place of 1 ps the function bench read 47.05 dB at tt against 47.84
@@ -912,7 +921,7 @@ stepped run. The model is then moved to the corner's temperature and supply by t
 
 The model's trim curves at each process corner are shown below, with the trim bench's I/Q
 error at code 8 on the extracted core as markers. The figure was drawn by ``make plots``
-from the model and trim benches of the CI run of commit f573478.
+from the model and trim benches of the CI run of commit 26e93a5.
 
 .. image:: trim_corners.png
    :alt: Model trim curves per process corner, with extracted markers at code 8
@@ -1041,11 +1050,12 @@ cell. The macro's benches are listed below.
      - 3 corners
      - function_tt, function_corners, power, lv_terminal, hbt_forward_vbc
    * - sideband
-     - whole macro, extracted core, one mismatch sample, model fit, trim, the trim point
-       and both band points with the chosen code, and the model over the band
+     - whole macro, extracted core, one mismatch sample, the limiter alone, model fit,
+       trim, the trim point and both band points with the chosen code, and the model over
+       the band
      - 6 samples at each of 3 corners
      - rejection_trimmed, rejection_untrimmed, lo_leakage, model_agreement, model_band,
-       trim_point_rejection
+       trim_point_rejection, model_agreement_fixed
    * - model
      - model fitted at the trim point without mismatch
      - 3 process corners
@@ -1125,7 +1135,9 @@ its fingerprints, the split of the image into the I/Q error with known rotations
 the agreement codes, missing and garbled gate and ``.ac`` records, the model fit with known
 laws and shapes, the CPU-time table, the trim procedure against a synthetic tester and on the model with known
 gain and phase errors of both signs, an unreadable power log, the model's sideband and
-supply behaviour, the stimulus's source error held or turned on at its time, and the plot script that draws the figures of this datasheet.
+supply behaviour, the fit's reading of the model's own phase law and third-harmonic band
+against the compiled model, the limiter and sum-pole fits with known answers, the
+stimulus's source error held or turned on at its time, and the plot script that draws the figures of this datasheet.
 
 The CI run of commit f573478 took 30.3 minutes on 8 cores and 212.3 CPU-minutes, 290 times
 the CPU time of the function bench's deck at tt in the same run, against the aim of 30
@@ -1136,7 +1148,9 @@ CPU-minutes, or 249 of those units, on a machine that ran the same decks about t
 slowly. Its verdict was SIGNOFF OPEN for the macro, with phase_trim_step (0.833 degree
 against 0.8) and gain_range_slow_hot (0.971 dB against 1 dB) in the pending list, and
 SIGNOFF PASS for every drawn cell. The FRISK design notes, section 13, record the attempts
-to mend the phase array.
+to mend the phase array. The CI run of commit 26e93a5, with the model of design notes
+section 14, took 22.7 minutes and 156.3 CPU-minutes, or 286 of those units, and ended the
+same way, with model_agreement at 1.38 dB at worst.
 
 The upper-sideband mode and the additive noise floor have not been simulated, and the
 limiter, LO buffers, IF pads and amplifiers have not been drawn.

@@ -1617,4 +1617,7 @@ and 46.13 dB at fast_hot against 47.96 (sample 2, now 6/8 against 5/8), over the
 45 dB. The worst model_band read 50.9, 51.7 and 49.9 dB.
 
 A sample's sideband run now takes about 11 percent more ngspice CPU time, 6 s of it for
-the limiter deck and about 23 s for the model runs at the finer step.
+the limiter deck and about 23 s for the model runs at the finer step: the 18 samples took
+110.1 CPU-minutes against 98.9, run one after another on the same machine, about 20 F at
+the F of the CI run of commit 26e93a5 (32.7 s). That run read every figure above equal,
+and its sideband bench took 192.7 F and its model bench 13.5 F.

@@ -81,7 +81,9 @@ whose code differs only by a refactor, read every figure equal and ended the sam
 trim rows, read on the image tone since commit 346041b, and the model's trim rows come from
 the CI run of commit 6f4f4f8 on the same circuit, which read every other figure equal. Its
 verdict for the macro was `SIGNOFF OPEN`, with phase_trim_step and gain_range_slow_hot in
-`signoff/pending`, and `SIGNOFF PASS` for every drawn cell.
+`signoff/pending`, and `SIGNOFF PASS` for every drawn cell. The sideband rows and the
+model's rows come from the CI run of commit 26e93a5, whose model changed (design note 14);
+it read every other row of the tables below equal and ended the same way.
 
 The table below gives each locked row with the worst value over its corners, temperatures
 and samples.
@@ -100,8 +102,8 @@ and samples.
 | hbt_vce | at most 1.5 V | 1.301 V | slow_cold, 2.625 V, -40 C | met |
 | rejection_trimmed | at least 30 dB | 45.8 dB | slow_cold, sample 2 | met |
 | lo_leakage | at most -30 dBc | -40.3 dBc | slow_cold, sample 3 | met |
-| model_agreement | at most 2 dB | 1.27 dB | fast_hot, sample 2 | met |
-| model_band | at least 30 dB (model) | 49.2 dB | slow_cold, sample 2 | met |
+| model_agreement | at most 2 dB | 1.38 dB | fast_hot, sample 6 | met |
+| model_band | at least 30 dB (model) | 49.9 dB | fast_hot, sample 6 | met |
 | rejection_untrimmed | printed only | 37.1 dB | fast_hot, sample 2 | stretch |
 
 The output rejection at the trim point carries a time-step error of up to about 0.8 dB.
@@ -141,13 +143,12 @@ the band with the same code. The table below gives the worst sample at each corn
 | Figure, worst sample | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Rejection at the trim point, default code (untrimmed_db) | 38.6 dB | 39.2 dB | 37.1 dB |
-| Rejection at the trim point, chosen code (trim_point_db) | 46.6 dB | 47.1 dB | 48.0 dB |
-| Rejection after trim, worst of both band points | 47.9 dB | 45.8 dB | 48.9 dB |
+| Rejection at the trim point, chosen code (trim_point_db) | 46.6 dB | 47.1 dB | 46.1 dB |
+| Rejection after trim, worst of both band points | 47.9 dB | 45.8 dB | 48.5 dB |
 | LO tone after trim, worst of both band points | -41.8 dBc | -40.3 dBc | -42.4 dBc |
-| Model against transistors at the agreement codes, width fitted to the compression | 0.96 dB | 0.81 dB | 1.27 dB |
-| The same with the model's default width, before any fit | 1.91 dB | 1.51 dB | 2.11 dB |
-| Model over the band after trim (model) | 50.3 dB | 49.2 dB | 49.4 dB |
-| Chosen GTRIM/PTRIM of samples 1 to 6 | 8/8, 6/8, 8/8, 6/5, 8/7, 7/6 | 8/8, 6/8, 9/9, 7/6, 8/7, 7/7 | 8/8, 5/8, 8/8, 6/5, 8/7, 7/6 |
+| Model against transistors at the agreement codes (model_agreement) | 1.08 dB | 0.83 dB | 1.38 dB |
+| Model over the band after trim (model) | 50.9 dB | 51.7 dB | 49.9 dB |
+| Chosen GTRIM/PTRIM of samples 1 to 6 | 8/8, 6/8, 8/8, 7/6, 8/8, 7/7 | 8/8, 6/8, 8/8, 7/6, 8/7, 7/6 | 8/8, 6/8, 8/8, 6/6, 8/8, 7/7 |
 
 The fit matches the I/Q error that the image sees with both paths running. The earlier fit
 matched the error of the two wanted tones, each path alone, carried twice its IF phase
@@ -162,14 +163,15 @@ LO so that a phase code moves that band three times as far as the fundamental, a
 transistors' do (design note 14).
 
 The band runs also read net sum and the mixer gates. After trim the transistors' image at
-the sum stands 40.7 to 72.0 dB down at the 36 band points and the model's 43.9 to 58.8 dB
-down, within 3 dB of each other at 21 points, more than 3 dB deeper in the model at 10 and
-shallower at 5. The output figure after trim is set partly by the limiter's load on the sum
-and by limiter and LO products, which the model does not carry (design note 11.11). The
-model's LO shape is refitted from the gates before its band sweep, 5.80 to 6.13 ps against
-a 6 ps default. In the CI run of commit 45f9c17 the band figure with the default shape
-stood -1.8 to +2.6 dB away wherever it was under 60 dB, and at the worst sample of each
-corner by at most 0.6 dB.
+the sum stands 40.7 to 72.0 dB down at the 36 band points and the model's 43.9 to 58.9 dB
+down, within 3 dB of each other at 22 points, more than 3 dB deeper in the model at 5 and
+shallower at 9. At the output the model's rejection stands 11.2 dB under to 18.4 dB over
+the transistors'. After trim the output figure is set partly by the limiter's load on the sum
+and by products that the model does not carry; it carries the limiter's conversion of the
+quads' third-harmonic band (design notes 11.11 and 14.2). The model's LO shape is refitted
+from the gates before its band sweep, 5.82 to 6.13 ps against a 6 ps default. In the CI
+run of commit 45f9c17 the band figure with the default shape stood -1.8 to +2.6 dB away
+wherever it was under 60 dB, and at the worst sample of each corner by at most 0.6 dB.
 
 The project adds rows of its own, on budgets of its design review and on the model fitted
 without mismatch at each process corner. The same runs met all of them but
@@ -185,12 +187,13 @@ gain_range_slow_hot, which stands in `signoff/pending`.
 | phase_cross | at most 0.02 dB of Q gain per phase code, wanted tone | 0.008 dB | fast_hot |
 | gain_range_slow_hot | at least 1 dB of gain reach at ss, wcs, 125 C, 2.375 V | 0.971 dB, missed | slow_cold, 125 C |
 | phase_range_slow_hot | at least 4 deg of phase reach at ss, wcs, 125 C, 2.375 V | 4.37 deg | slow_cold, 125 C |
-| trim_point_rejection | at least 45 dB with the chosen code at the trim point, each sample | 46.6 dB | tt, sample 2 |
-| model_gain_dnl | at most 0.5 LSB, gain_law bench (model) | 0.137 LSB | fast_hot |
-| model_phase_dnl | at most 0.5 LSB (model) | 0.109 LSB | slow_cold |
+| trim_point_rejection | at least 45 dB with the chosen code at the trim point, each sample | 46.1 dB | fast_hot, sample 2 |
+| model_gain_dnl | at most 0.5 LSB, gain_law bench (model) | 0.135 LSB | fast_hot |
+| model_phase_dnl | at most 0.5 LSB (model) | 0.100 LSB | slow_cold |
 | model_gain_reach | at least 1 dB (model) | 1.060 dB | slow_cold |
-| model_phase_reach | at least 4 deg (model) | 4.82 deg | fast_hot |
-| model_rejection | at least 30 dB at the trim point, default code (model) | 47.2 dB | tt |
+| model_phase_reach | at least 4 deg (model) | 4.83 deg | fast_hot |
+| model_rejection | at least 30 dB at the trim point, default code (model) | 46.5 dB | tt |
+| model_agreement_fixed | at most 2 dB, the model fixed before the agreement run | 1.38 dB | fast_hot, sample 6 |
 
 The model's trim rows come from a model fitted to the I/Q error that the image sees with
 both paths running. There the phase code moves the Q gain by 0.027 dB a code at slow_cold
@@ -227,7 +230,8 @@ mismatch record comes from an earlier circuit, read on the wanted tone, and was 
 
 The trim curves below come from the trim bench at tt of the CI run of commit 6f4f4f8, read
 on the image tone of each path alone at net sum. `make plots` draws them and the
-datasheet's figures from that run's folder.
+datasheet's figures from a run's folder; the datasheet's model figures come from the CI run
+of commit 26e93a5.
 
 ![Gain and phase trim at tt](doc/trim_tt.png)
 
@@ -295,40 +299,41 @@ fails CI.
 
 CPU time is counted in F, the ngspice CPU time of the function bench's deck at tt in the
 same run, because machines differ by a factor of two and more. The last CI run, of
-commit 6f4f4f8 (`.ci/run` on a clean clone with an empty HOME, 8 cores), took 58.9 minutes
-and 427.6 CPU-minutes by bash's `times`, with F = 103.0 s, or 249 F. The table below gives
+commit 26e93a5 (`.ci/run` on a clean clone with an empty HOME, 8 cores), took 22.7 minutes
+and 156.3 CPU-minutes by bash's `times`, with F = 32.7 s, or 286 F. The table below gives
 the ngspice CPU time of each bench and fault of the macro in that run, as `make runtime`
-summed it from the run's deck logs. The rest, 20.1 CPU-minutes or 11.7 F, went to the
+summed it from the run's deck logs. The rest, 8.0 CPU-minutes or 14.5 F, went to the
 tests, the drawn cells' configurations, signoff's own decks and the benches' Python, and
 to the model decks that a bench reruns under one name, whose logs keep only their last
 run.
 
 | Bench or fault | Decks | CPU-minutes | F |
 |---|---|---|---|
-| sideband, 18 samples | 594 | 275.4 | 160.5 |
-| trim, 3 corners and slow_cold at 125 C | 16 | 71.2 | 41.5 |
-| model, 3 corners | 30 | 20.2 | 11.8 |
-| vce, 9 conditions | 9 | 18.5 | 10.8 |
-| gain_law, 3 corners | 9 | 8.9 | 5.2 |
-| fault gain_bit_swap (gain_law bench at 3 corners) | 9 | 6.9 | 4.0 |
-| function, 3 corners | 3 | 5.1 | 3.0 |
-| fault lo_q_polarity (function at tt) | 1 | 1.3 | 0.8 |
-| all ngspice runs | 671 | 407.5 | 237.5 |
-| whole CI run | | 427.6 | 249.2 |
+| sideband, 18 samples | 594 | 105.1 | 192.7 |
+| trim, 3 corners and slow_cold at 125 C | 16 | 22.2 | 40.7 |
+| model, 3 corners | 33 | 7.3 | 13.5 |
+| vce, 9 conditions | 9 | 5.7 | 10.5 |
+| gain_law, 3 corners | 9 | 2.9 | 5.4 |
+| fault gain_bit_swap (gain_law bench at 3 corners) | 9 | 2.8 | 5.1 |
+| function, 3 corners | 3 | 1.7 | 3.0 |
+| fault lo_q_polarity (function at tt) | 1 | 0.5 | 1.0 |
+| all ngspice runs | 674 | 148.3 | 271.9 |
+| whole CI run | | 156.3 | 286.4 |
 
 Each sideband sample simulates 50 ns of the whole macro (the stepped run 13 ns, I alone
 4.8 ns, the chosen code and the agreement codes in one run 12.2 ns, both band points 20 ns)
-besides its .ac and model decks, 8.9 F a sample on average in this run. The trim bench
-runs four sessions a condition since commit 346041b, a stepped one and a reference for
-each path (design note 13.2), and its new condition, slow_cold at 125 C, adds a fourth
-run. It took 41.5 F against 33.3 F in the CI run of commit d66150c. That run, with the
-same sideband decks, took 28.4 minutes and 202.1 CPU-minutes with F = 35.8 s, or 339 F.
-This run took about twice the CPU time for nearly the same decks, and its F was 2.9 times
-larger, because F is one deck's reading under load. In the run of d66150c the function
-deck ran at 6.3 s a simulated nanosecond, and on the idle machine the same deck took 38.9
-to 67.3 s from one run to the next (design note 12.8), so a run's count in F moves with
-its F. The total of 249 F is still over the plan's 245 F for this step, and ci_run_time
-stands in `signoff/pending`.
+and 12.3 ns of the limiter alone, besides its .ac and model decks, 10.7 F a sample on
+average in this run. The model runs at a 0.25 ps step since commit 26e93a5 (design note
+14.3). Run one after another on the same machine, the sideband bench's 18 samples took
+98.9 CPU-minutes before that change and 110.1 after it, 11 percent more, or about 20 F at
+this run's F. The trim bench runs four sessions a condition, a stepped one and a reference
+for each path (design note 13.2). The CI run of commit 6f4f4f8, before the model's change,
+took 58.9 minutes and 427.6 CPU-minutes with F = 103.0 s, or 249 F, on a machine that ran
+the same trim, vce and function decks at 3.0 to 3.2 times this run's CPU time, and that of
+commit d66150c 339 F with F = 35.8 s. F is one deck's reading under load, and on an idle machine the same deck
+took 38.9 to 67.3 s from one run to the next (design note 12.8), so a run's count in F
+moves with its F. The total of 286 F is over the plan's 245 F for this step, and
+ci_run_time stands in `signoff/pending`.
 
 ## 7. Files
 
