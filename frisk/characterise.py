@@ -9,6 +9,7 @@ from . import deck, spectrum
 
 POINT = deck.TRIM_POINT
 WANTED = POINT["flo"] - POINT["fif"]
+IMAGE = POINT["flo"] + POINT["fif"]
 RECORD = 1 / POINT["fif"]
 SETTLE = 1e-9
 DEFAULT = (deck.DEFAULT_CODE, deck.DEFAULT_CODE)
@@ -179,8 +180,7 @@ def limiter_deck(header, netlist):
     starts = limiter_windows()
     image_levels = list(LIMITER_IMAGES_DB) + [None] * len(LIMITER_THIRDS_DB)
     third_levels = [None] * len(LIMITER_IMAGES_DB) + list(LIMITER_THIRDS_DB)
-    image = POINT["flo"] + POINT["fif"]
-    tones = (f"{LIMITER_EMF:g}*sin(2*pi*{WANTED:g}*time) + v(ai)*sin(2*pi*{image:g}*time)"
+    tones = (f"{LIMITER_EMF:g}*sin(2*pi*{WANTED:g}*time) + v(ai)*sin(2*pi*{IMAGE:g}*time)"
              f" + v(at)*sin(2*pi*{THIRD_IMAGE:g}*time)")
     stop = starts[-1] + RECORD + deck.RECORD_MARGIN
     lines = [f"FRISK limiter alone at {temp:g} C and {vdd:g} V", deck.header(header, temp, vdd).rstrip(),
@@ -210,12 +210,10 @@ def read_limiter(values, folder):
     image, with the input tones of each window."""
     gain = abs(phasor(values, "limiter_gain", "limiter"))
     time, (vin, vout) = spectrum.read_wave(folder / "limiter.txt", 2)
-    image = POINT["flo"] + POINT["fif"]
-    starts = limiter_windows()
     windows = []
-    for start in starts:
-        into = spectrum.tones(time, vin, start, RECORD, [WANTED, image, THIRD_IMAGE])
-        out = spectrum.tones(time, vout, start, RECORD, [WANTED, image])
+    for start in limiter_windows():
+        into = spectrum.tones(time, vin, start, RECORD, [WANTED, IMAGE, THIRD_IMAGE])
+        out = spectrum.tones(time, vout, start, RECORD, [WANTED, IMAGE])
         if min(abs(into[0]), abs(out[0])) == 0:
             raise spectrum.MeasurementError("limiter: no wanted tone")
         windows.append((into, out))

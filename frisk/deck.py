@@ -305,8 +305,8 @@ def compare_fingerprints(prints, tolerance_uv=10.0):
                                 f"({prints[names[0]][key]:.3f} uV) and {other} ({prints[other][key]:.3f} uV)")
 
 
-def transient(stop):
-    return f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}"
+def transient(stop, step=TIME_STEP):
+    return f"tran {step:g} {stop:g} 0 {step:g}"
 
 
 def emit(figures):

@@ -219,9 +219,11 @@ def sum_poles(tilt_db, third_db, switching_db, point=POINT):
     """
     wanted, third = point["flo"] - point["fif"], 3 * point["flo"] + point["fif"]
 
+    def first_of(second):
+        return sum_pole(tilt_db, second, point) if second < top else top
+
     def kept(second):
-        first = sum_pole(tilt_db, second, point) if second < top else top
-        return switching_db - sum(pole_db(third, tau) - pole_db(wanted, tau) for tau in (first, second))
+        return switching_db - sum(pole_db(third, tau) - pole_db(wanted, tau) for tau in (first_of(second), second))
 
     # the second pole at most equal to the first
     top = brentq(lambda tau: 2 * (pole_db(point["flo"] + point["fif"], tau) - pole_db(wanted, tau)) - tilt_db,
@@ -232,8 +234,7 @@ def sum_poles(tilt_db, third_db, switching_db, point=POINT):
         second = top
     else:
         second = brentq(lambda tau: kept(tau) - third_db, 0.0, top, xtol=1e-16)
-    first = sum_pole(tilt_db, second, point) if second < top else top
-    return first, second, kept(second) - third_db
+    return first_of(second), second, kept(second) - third_db
 
 
 LIMITER_SAMPLES = 16384
@@ -246,10 +247,9 @@ def limiter_output(vlim, tau_li, tau_o, tones):
     at its input that repeat in one IF period."""
     period = 1 / POINT["fif"]
     time = np.arange(LIMITER_SAMPLES) * period / LIMITER_SAMPLES
-    wave = sum((value / (1 + 2j * np.pi * freq * tau_li) * np.exp(2j * np.pi * freq * time)).real
-               for freq, value in tones)
+    wave = sum((value * lowpass(freq, tau_li) * np.exp(2j * np.pi * freq * time)).real for freq, value in tones)
     spectrum_out = np.fft.rfft(np.tanh(wave / vlim))
-    return [spectrum_out[int(round(freq * period))] / (1 + 2j * np.pi * freq * tau_o) for freq in (WANTED, IMAGE)]
+    return [spectrum_out[int(round(freq * period))] * lowpass(freq, tau_o) for freq in (WANTED, IMAGE)]
 
 
 def limiter_compression(vlim, tau_li, tau_o, wanted, image):

@@ -98,7 +98,7 @@ def stepped(params, name, folder, code_sets, point, temp=27.0, vdd=2.5, record=N
     stop = starts[-1] + record + deck.RECORD_MARGIN
     pins = deck.stepped_code_sets(code_sets, starts, SETTLE, vdd)
     text = circuit(params, point, temp, vdd, pins=pins, **sources)
-    control = [".control", f"save v(outp) v(outn) v({SUM_NODE})", f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}",
+    control = [".control", f"save v(outp) v(outn) v({SUM_NODE})", deck.transient(stop, TIME_STEP),
                "let vout = v(outp) - v(outn)", f"let vsum = v({SUM_NODE})",
                f"wrdata {name}.txt vout vsum", ".endc", ".end"]
     run(name, text + "\n".join(control) + "\n", folder)
