@@ -22,7 +22,9 @@ The macro has the following features:
 * 4-bit I/Q gain trim (GTRIM) by a switched rppd array on the I attenuator node.
 * 4-bit I/Q phase trim (PTRIM) by a switched cap_cmim array on the Q LO follower bases.
 * Gain and phase trims placed on nodes whose source and load are nearly real, so that a
-  gain code moves little phase and a phase code little gain.
+  gain code moves the wanted tone's phase little and a phase code its gain little. The
+  I/Q error that the image sees moves more, and the production procedure takes it up
+  (sections 5 and 6).
 * Three-stage npn13G2 CML limiter with emitter-follower outputs.
 * Single 2.5 V supply and a 100 uA bias current from the chip's reference.
 * A Python production-trim procedure and a Verilog-A behavioural model for ngspice.
@@ -422,16 +424,16 @@ model fitted without mismatch. They are listed below.
      - CI f573478
    * - gain_cross
      - I phase moved by one gain code
-     - larger slope over GTRIM 0 to 8 and 8 to 15, wanted tone of I alone at net sum,
-       each corner
+     - larger slope over GTRIM 0 to 8 and 8 to 15, read on the wanted tone of I
+       alone at net sum, not on the image, each corner
      - at most 0.04 deg
      - 0.036 deg
      - extracted
      - CI 6f4f4f8
    * - phase_cross
      - Q gain moved by one phase code
-     - larger slope over PTRIM 0 to 8 and 8 to 15, wanted tone of Q alone at net sum,
-       each corner
+     - larger slope over PTRIM 0 to 8 and 8 to 15, read on the wanted tone of Q
+       alone at net sum, not on the image, each corner
      - at most 0.02 dB
      - 0.008 dB
      - extracted
@@ -502,6 +504,18 @@ model fitted without mismatch. They are listed below.
      - 46.5 dB
      - model
      - CI 26e93a5
+
+gain_cross and phase_cross are read on the wanted tone, f_LO - f_IF, of one path alone.
+The trim nulls the image, f_LO + f_IF, and the cross terms that the image sees are larger.
+Read with the same slopes on the image tone of the same path alone, a gain code turns the I
+phase by up to 0.125 degree at tt, 0.176 degree at slow_cold and 0.060 degree at fast_hot,
+and a phase code moves the Q gain by up to 0.013, 0.015 and 0.014 dB (trim bench,
+extracted arrays, CI run of commit 26e93a5). Over the whole code, I's image turned by 1.16
+and -0.86 degrees at gain codes 0 and 15 while its wanted tone turned by -0.09 and +0.16
+degree (FRISK design notes, section 12.2, stepped decks of the model bench before the LO
+buffer of section 12.9). The procedure of section 6 takes these
+terms up, because it searches the phase code at the chosen gain code and then the gain
+code again at the chosen phase.
 
 The model's rows describe a model fitted to the I/Q error that the image sees with both
 paths running. There the phase code moves the Q gain by 0.027 dB a code at slow_cold in the
@@ -1096,7 +1110,10 @@ missed at three crossings on the schematic: gain_cross with MOS ff against passi
 (0.085 degree), at slow_hot (0.043 degree) and with IBIAS at 110 uA (0.0404 degree),
 against 0.04. They are explained in the FRISK design notes, sections 8.3 and 12.9, and
 stand in the project's pending list. The gain reach and phase_cross at slow_hot, missed in
-the earlier record, are now met (1.035 dB and 0.018 dB).
+the earlier record, are met on the schematic (1.035 dB and 0.018 dB). On the extracted
+arrays, the trim bench of the own row gain_range_slow_hot reads them at 0.971 dB and
+0.022 dB at the same crossing (CI run of commit 26e93a5), and both misses stand in the
+pending list.
 
 Three planted faults check that the verification catches a designer's slip. Each is a patch
 that signoff applies to a copy of the project, and the named check must fail on that copy.

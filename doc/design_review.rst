@@ -459,8 +459,8 @@ trim arrays unless a line names another run.
        beside the transistors'. At 30 of 36 points the model's I/Q part lies more than 3
        dB under the transistors' image at the sum, so after trim the output is set mostly
        by the limiter's load on the sum and by limiter and LO products (design note 11.11).
-     - The sideband bench's low_sum_rejection_db, high_sum_rejection_db and their model_
-       counterparts.
+     - The sideband bench's low_sum_rejection_db, high_sum_rejection_db and their
+       ``model_`` counterparts.
 
 The plan beyond the specification was reviewed in the same way. The table below holds
 findings P1 to P5. P2 to P5 concern the LO path, the upper-sideband mode, the noise floor
@@ -516,9 +516,10 @@ and the background trim, and stand as planned, none of them built yet.
 The plan's cut of the sideband bench was read against the code and the per-deck CPU times
 of a clean-clone repeat of the CI run of commit ae8314c, and the build after the first
 cost issue was tried on mismatch draws that the project's seeds never gave. The table
-below holds findings C1 to C5, H1 and H2 and what became of them, and T1, from the trim
-rows read on the image tone. Figures come from the CI run of commit 45f9c17 unless a line
-names another run. The build found one more fault, which no reader had named. With both
+below holds findings C1 to C5, H1 and H2 and what became of them, T1, from the trim rows
+read on the image tone, M1, on the model's agreement, and D1, on the documents' cross
+terms. Figures come from the CI run of commit 45f9c17 unless a line names another run.
+The build found one more fault, which no reader had named. With both
 paths running the trims are less orthogonal than the single-path trim rows show, and the
 gain reach over the code square falls under 1 dB at slow_cold (design note 12.3). The LO
 follower at two fingers and the CML pair at six pass less of the trim node's amplitude
@@ -622,3 +623,9 @@ and the transistors 1.027 dB there (design note 12.9).
      - Judged on the procedure's model. The quads now switch, the sum has two poles, the
        limiter comes from its own deck.
      - Own row, design note 14.
+   * - D1
+     - README: a gain code moves no phase. The image sees 0.125 degree a code at tt
+       (CI 26e93a5).
+     - low
+     - README and datasheet name the tone of each cross term.
+     - Image figures given; slow, hot phase_cross pending.

@@ -9,8 +9,11 @@ detector sees the lower sideband, f_LO - f_IF, as a CML square wave. The I/Q gai
 trimmed by a 4-bit switched-rppd array on the I attenuator's node (GTRIM), and the I/Q
 phase by a 4-bit switched cap_cmim array on the bases of the Q LO buffer's input followers
 (PTRIM). Both arrays sit where the node's source and load are nearly real, so a gain code
-moves no phase and a phase code no gain. The limiter strips the amplitude part of a
-residual image, so its output image sits about 5 dB below that of the summing node.
+moves the wanted tone's phase little and a phase code its gain little. The I/Q error that
+the image sees moves more (design notes 12.2 and 12.3), and the procedure's second and
+third passes, which search each code at the other's choice, take it up. The limiter
+strips the amplitude part of a residual image, so its output image sits about 5 dB below
+that of the summing node.
 
 Every block is a hand-written SPICE subcircuit in `cells/`, built on the kit's devices.
 The mixer and both trim arrays are drawn by one klayout.db script in `layout/`, and every
@@ -225,8 +228,11 @@ budgets at 130 to 190 mV peak differential. It reads 105 mV at tt, 116 mV at slo
 Two sweeps outside CI add to these figures: `make mismatch` (doc/mismatch.rst) and
 `make corners` at the crossed corners (doc/corners.rst). The crossed-corner record was
 rerun on the circuit of this run (commit 0a17705's cells) with the trim rows read on the
-wanted tone, and three crossings that miss gain_cross stand in `signoff/pending`. The
-mismatch record comes from an earlier circuit, read on the wanted tone, and was not rerun.
+wanted tone, and three crossings that miss gain_cross stand in `signoff/pending`. At the
+slow, hot crossing, the trim bench of gain_range_slow_hot on the extracted arrays reads
+phase_cross at 0.022 dB (CI run of commit 26e93a5), against 0.018 dB on the schematic
+and the row's 0.02 dB, and that miss stands in `signoff/pending` as well. The mismatch
+record comes from an earlier circuit, read on the wanted tone, and was not rerun.
 
 The trim curves below come from the trim bench at tt of the CI run of commit 6f4f4f8, read
 on the image tone of each path alone at net sum. `make plots` draws them and the
