@@ -513,9 +513,9 @@ and a phase code moves the Q gain by up to 0.013, 0.015 and 0.014 dB (trim bench
 extracted arrays, CI run of commit 26e93a5). Over the whole code, I's image turned by 1.16
 and -0.86 degrees at gain codes 0 and 15 while its wanted tone turned by -0.09 and +0.16
 degree (FRISK design notes, section 12.2, stepped decks of the model bench before the LO
-buffer of section 12.9). The procedure of section 6 takes these
-terms up, because it searches the phase code at the chosen gain code and then the gain
-code again at the chosen phase.
+buffer of section 12.9). The procedure of section 6 takes these terms up, because it
+searches the phase code at the chosen gain code and then the gain code again at the
+chosen phase.
 
 The model's rows describe a model fitted to the I/Q error that the image sees with both
 paths running. There the phase code moves the Q gain by 0.027 dB a code at slow_cold in the
@@ -1167,7 +1167,9 @@ against 0.8) and gain_range_slow_hot (0.971 dB against 1 dB) in the pending list
 SIGNOFF PASS for every drawn cell. The FRISK design notes, section 13, record the attempts
 to mend the phase array. The CI run of commit 26e93a5, with the model of design notes
 section 14, took 22.7 minutes and 156.3 CPU-minutes, or 286 of those units, and ended the
-same way, with model_agreement at 1.38 dB at worst.
+same way, with model_agreement at 1.38 dB at worst. The CI run of commit 33df44c, which
+changed documents only, read every row equal to it, took 23.3 minutes and 159.4
+CPU-minutes, or 284 of those units, and ended the same way.
 
 The upper-sideband mode and the additive noise floor have not been simulated, and the
 limiter, LO buffers, IF pads and amplifiers have not been drawn.

@@ -86,7 +86,9 @@ the CI run of commit 6f4f4f8 on the same circuit, which read every other figure 
 verdict for the macro was `SIGNOFF OPEN`, with phase_trim_step and gain_range_slow_hot in
 `signoff/pending`, and `SIGNOFF PASS` for every drawn cell. The sideband rows and the
 model's rows come from the CI run of commit 26e93a5, whose model changed (design note 14);
-it read every other row of the tables below equal and ended the same way.
+it read every other row of the tables below equal and ended the same way. The CI run of
+commit 33df44c, which changed documents only, read every row equal to it and ended the
+same way.
 
 The table below gives each locked row with the worst value over its corners, temperatures
 and samples.
@@ -305,26 +307,28 @@ fails CI.
 
 CPU time is counted in F, the ngspice CPU time of the function bench's deck at tt in the
 same run, because machines differ by a factor of two and more. The last CI run, of
-commit 26e93a5 (`.ci/run` on a clean clone with an empty HOME, 8 cores), took 22.7 minutes
-and 156.3 CPU-minutes by bash's `times`, with F = 32.7 s, or 286 F. The table below gives
-the ngspice CPU time of each bench and fault of the macro in that run, as `make runtime`
-summed it from the run's deck logs. The rest, 8.0 CPU-minutes or 14.5 F, went to the
+commit 33df44c (`.ci/run` on a clean clone with an empty HOME, 8 cores), took 23.3 minutes
+and 159.4 CPU-minutes by bash's `times`, with F = 33.7 s, or 284 F. That commit changed
+documents only; the run of commit 26e93a5 before it took 22.7 minutes and 156.3
+CPU-minutes, or 286 F with F = 32.7 s. The table below gives the ngspice CPU time of each
+bench and fault of the macro in the run of commit 33df44c, as `make runtime` summed it
+from the run's deck logs. The rest, 8.3 CPU-minutes or 14.8 F, went to the
 tests, the drawn cells' configurations, signoff's own decks and the benches' Python, and
 to the model decks that a bench reruns under one name, whose logs keep only their last
 run.
 
 | Bench or fault | Decks | CPU-minutes | F |
 |---|---|---|---|
-| sideband, 18 samples | 594 | 105.1 | 192.7 |
-| trim, 3 corners and slow_cold at 125 C | 16 | 22.2 | 40.7 |
-| model, 3 corners | 33 | 7.3 | 13.5 |
-| vce, 9 conditions | 9 | 5.7 | 10.5 |
-| gain_law, 3 corners | 9 | 2.9 | 5.4 |
-| fault gain_bit_swap (gain_law bench at 3 corners) | 9 | 2.8 | 5.1 |
+| sideband, 18 samples | 594 | 108.5 | 193.2 |
+| trim, 3 corners and slow_cold at 125 C | 16 | 21.8 | 38.9 |
+| model, 3 corners | 33 | 7.1 | 12.6 |
+| vce, 9 conditions | 9 | 5.5 | 9.8 |
+| gain_law, 3 corners | 9 | 3.2 | 5.6 |
+| fault gain_bit_swap (gain_law bench at 3 corners) | 9 | 2.9 | 5.1 |
 | function, 3 corners | 3 | 1.7 | 3.0 |
 | fault lo_q_polarity (function at tt) | 1 | 0.5 | 1.0 |
-| all ngspice runs | 674 | 148.3 | 271.9 |
-| whole CI run | | 156.3 | 286.4 |
+| all ngspice runs | 674 | 151.1 | 269.2 |
+| whole CI run | | 159.4 | 284.0 |
 
 Each sideband sample simulates 50 ns of the whole macro (the stepped run 13 ns, I alone
 4.8 ns, the chosen code and the agreement codes in one run 12.2 ns, both band points 20 ns)
@@ -335,10 +339,10 @@ average in this run. The model runs at a 0.25 ps step since commit 26e93a5 (desi
 this run's F. The trim bench runs four sessions a condition, a stepped one and a reference
 for each path (design note 13.2). The CI run of commit 6f4f4f8, before the model's change,
 took 58.9 minutes and 427.6 CPU-minutes with F = 103.0 s, or 249 F, on a machine that ran
-the same trim, vce and function decks at 3.0 to 3.2 times this run's CPU time, and that of
-commit d66150c 339 F with F = 35.8 s. F is one deck's reading under load, and on an idle machine the same deck
-took 38.9 to 67.3 s from one run to the next (design note 12.8), so a run's count in F
-moves with its F. The total of 286 F is over the plan's 245 F for this step, and
+the same trim, vce and function decks at 3.0 to 3.2 times the CPU time of the run of
+commit 26e93a5, and that of commit d66150c 339 F with F = 35.8 s. F is one deck's reading
+under load, and on an idle machine the same deck took 38.9 to 67.3 s from one run to the
+next (design note 12.8), so a run's count in F moves with its F. The total of 284 F is over the plan's 245 F for this step, and
 ci_run_time stands in `signoff/pending`.
 
 ## 7. Files
